@@ -1,0 +1,128 @@
+`timescale 1ns / 1ps
+
+module bidstep_logic #(
+    parameter int RESET_CLOCKS = 256,
+    parameter int COUNT_CLOCKS = 1536
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        comp,
+    output logic        zero,
+    output logic        reset,
+    output logic [11:0] code,
+    output logic        ready,
+    output logic        overrange
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    PRIME,
+    STEP1,
+    STEP2
+  } step_t;
+
+  step_t       step;
+  logic        counting;
+  logic [10:0] clocks;
+  logic [10:0] count;
+  logic [10:0] code1;
+  logic        crossed;
+  logic        over1;
+  logic        over;
+  logic [1:0]  comp_sync;
+
+  wire comp_seen = comp_sync[1];
+  wire last_reset = !counting && clocks == 11'(RESET_CLOCKS - 1);
+  wire last_count = counting && clocks == 11'(COUNT_CLOCKS - 1);
+
+  // two-stage synchroniser, same latency in both steps
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) comp_sync <= '0;
+    else comp_sync <= {comp_sync[0], comp};
+
+  // step sequencer
+  // After idle a discarded step with the bridge connected runs first, so that step 1
+  // starts after a ramp dump and a zero edge exactly as it does in continuous operation.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step     <= IDLE;
+      counting <= 1'b0;
+      clocks   <= '0;
+    end else if (!enable) begin
+      step     <= IDLE;
+      counting <= 1'b0;
+      clocks   <= '0;
+    end else if (step == IDLE) begin
+      step     <= PRIME;
+      counting <= 1'b0;
+      clocks   <= '0;
+    end else if (last_reset) begin
+      counting <= 1'b1;
+      clocks   <= '0;
+    end else if (last_count) begin
+      counting <= 1'b0;
+      clocks   <= '0;
+      if (step == STEP1) step <= STEP2;
+      else step <= STEP1;
+    end else begin
+      clocks <= clocks + 11'd1;
+    end
+
+  // ramp and mux controls
+  // Both change only on the edge that starts a step's reset, so zero covers the whole step.
+  always_comb begin
+    reset = !counting;
+    zero  = step == STEP1;
+  end
+
+  // crossing count
+  // Every step runs all count clocks whatever the crossing, so the ramp ends at the same
+  // level and dumps the same charge in every step.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count   <= '0;
+      crossed <= 1'b0;
+      over    <= 1'b0;
+    end else if (!counting) begin
+      count   <= '0;
+      crossed <= 1'b0;
+      over    <= 1'b0;
+    end else if (!crossed) begin
+      if (comp_seen) begin
+        crossed <= 1'b1;
+        over    <= clocks == '0;
+      end else if (last_count) begin
+        count <= 11'(COUNT_CLOCKS);
+        over  <= 1'b1;
+      end else begin
+        count <= count + 11'd1;
+      end
+    end
+
+  // step results and subtraction
+  wire step_done = last_count;
+  wire [10:0] step_count = crossed || comp_seen ? count : 11'(COUNT_CLOCKS);
+  wire step_over = crossed ? over : comp_seen ? clocks == '0 : 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code1     <= '0;
+      over1     <= 1'b0;
+      code      <= '0;
+      ready     <= 1'b0;
+      overrange <= 1'b0;
+    end else begin
+      ready <= 1'b0;
+      if (step_done && step == STEP1) begin
+        code1 <= step_count;
+        over1 <= step_over;
+      end
+      if (step_done && step == STEP2) begin
+        code      <= {1'b0, step_count} - {1'b0, code1};
+        overrange <= over1 || step_over;
+        ready     <= 1'b1;
+      end
+    end
+
+endmodule

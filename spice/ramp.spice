@@ -1,0 +1,50 @@
+* ramp generator
+
+.subckt ramp vdd vss iramp reset start out
+
+* mirror input, five units in parallel
+xin0 drain_in gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit, long for strong inversion
+xin1 drain_in gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xin2 drain_in gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xin3 drain_in gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xin4 drain_in gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xcasin gate iramp drain_in vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1 ad=3.05 as=3.05 pd=21.6 ps=21.6 $ 25 times the output cascode density
+xrcas gate iramp vss sky130_fd_pr__res_high_po_0p35 l=150 $ sets the cascode gate below the mirror gate
+
+* gate filter
+* The output gate is filtered so that the input branch and the bias add little to the ramp noise.
+xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=250 $ half of 500 kohm
+xrfilt1 filt0 filt vss sky130_fd_pr__res_high_po_0p35 l=250 $ half of 500 kohm
+xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit, 10 pf in all
+xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
+
+* mirror output, five units in series for 1:25
+xout0 stack1 filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout1 stack2 filt stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout2 stack3 filt stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout3 stack4 filt stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout4 drain_out filt stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xcasout out iramp drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion for low saturation voltage
+
+* ramp capacitor, 16 units
+xcramp0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp4 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp5 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp6 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp7 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp8 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp9 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp10 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp11 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp12 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp13 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp14 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp15 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+
+* reset switch
+xreset out reset start vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long enough to keep off-state leakage out of the ramp
+
+.ends ramp
