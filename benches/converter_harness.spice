@@ -26,6 +26,8 @@ vreference vref_src 0 {vref}
 rreference vref_src vref_ip 200
 
 * 16 MHz clock with 2 ns edges through 50 ohm
+* The clock reaches the logic alone, so it takes no kit buffer. A buffer on it costs
+* three quarters of the run time and drives nothing analog.
 vclock clock_src 0 pulse(0 {vdd} 31.25n 2n 2n 29.25n 62.5n)
 rclock clock_src clock_pin 50
 
@@ -37,16 +39,14 @@ venable enable_src 0 pwl(0 0 1u 0 1.002u {vdd})
 xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip reset_ip comp_ip bidstep_analog
 
 * kit buffers between the logic and the converter
-xbuf_clock clock_pin 0 0 vdd_logic vdd_logic clock_buf sky130_fd_sc_hd__buf_2
 xbuf_zero zero_drv 0 0 vdd_logic vdd_logic zero_ip sky130_fd_sc_hd__buf_2
 xbuf_reset reset_drv 0 0 vdd_logic vdd_logic reset_ip sky130_fd_sc_hd__buf_2
 xbuf_comp comp_ip 0 0 vdd_logic vdd_logic comp_buf sky130_fd_sc_hd__buf_2
 
 * logic
-ain [clock_buf rstn_src enable_src comp_buf] [clk rst_n enable comp] to_logic
+ain [clock_pin rstn_src enable_src comp_buf] [clk rst_n enable comp] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [clk rst_n enable comp] [zero reset c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ready over] bidstep_logic
-.model bidstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bidstep_logic.vvp"]
 aout [zero reset] [zero_drv reset_drv] from_logic
 aread [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ready over] [b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 ready_v over_v] to_probe
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -1,0 +1,81 @@
+ramp block bench: ramp released from reset, and mirror output resistance
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias.spice
+.include ../spice/preamp.spice
+.include ../spice/ramp.spice
+.include ../spice/pedestal.spice
+.include ../spice/comparator.spice
+
+.param vdd=1.8 vref=1.2
+
+* supplies
+vsupply vdd 0 {vdd}
+vref_source vref_ideal 0 {vref}
+rvref vref_ideal vref 200
+
+* preamp inputs at the bridge midpoint
+vin_p in_p 0 {vdd/2}
+vin_n in_n 0 {vdd/2}
+
+* reset released at 16 us
+* The dc value keeps the switch open in the dc sweep, the transient starts in reset.
+vreset reset_source 0 dc 0 pwl(0 {vdd} 16u {vdd} 16.002u 0)
+rreset reset_source reset 1k
+
+* slope core, wired as in slope_core
+xbias vdd 0 vset ipre icmp iramp bias
+xpre vdd 0 in_p in_n out_p out_n ipre preamp
+xdivider vref 0 vset reset_level pedestal pedestal
+xramp vdd 0 iramp reset reset_level ramp ramp
+xcomparator vdd 0 out_p out_n ramp pedestal icmp comp comparator
+
+* estimated wire loads
+cw_ipre ipre 0 20f
+cw_icmp icmp 0 20f
+cw_iramp iramp 0 20f
+cw_vset vset 0 20f
+cw_ramp ramp 0 20f
+
+* forcing source for the output resistance
+* rforce is open during the transient and set to 1 ohm for the dc sweep.
+vforce force 0 0.9
+rforce ramp force 1e15
+
+.control
+set num_threads=1
+save v(ramp) v(reset_level) v(pedestal) v(vdd)
+tran 20n 113u 0 50n
+
+* line from release to the latest crossing
+meas tran reset_v find v(reset_level) at=15.9u
+meas tran pedestal_v find v(pedestal) at=15.9u
+let late = pedestal_v + 70m
+meas tran v_start find v(ramp) at=17u
+meas tran t_late when v(ramp)=$&late rise=1
+meas tran end_level_v find v(ramp) at=112u
+meas tran supply_v find v(vdd) at=1u
+let slope = (late - v_start)/(t_late - 17u)
+let line_error = abs(v(ramp) - v_start - slope*(time - 17u))
+meas tran error_max max line_error from=17u to=$&t_late
+let slope_mv_per_us = slope*1e-3
+let line_error_mv = error_max*1e3
+let start_offset_mv = (v_start - slope*1u - reset_v)*1e3
+print slope_mv_per_us end_level_v line_error_mv start_offset_mv
+set reset_level = "$&reset_v"
+set latest = "$&late"
+set supply = "$&supply_v"
+destroy all
+
+* output resistance, reset open
+alter rforce = 1
+save i(vforce)
+dc vforce 0.5 $supply 5m
+let iout = i(vforce)
+let rout = -1/deriv(iout)
+meas dc iout_late find iout at=$latest
+meas dc rout_min min rout from=$reset_level to=$latest
+let iout_na = iout_late*1e9
+let rout_mohm = rout_min*1e-6
+print iout_na rout_mohm
+.endc
+.end
