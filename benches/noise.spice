@@ -27,11 +27,12 @@ rzero zero_source zero 1k
 vreset reset_source 0 0
 rreset reset_source reset 1k
 
-* ramp node held at the crossing
-* The ideal source holds the comparator's ramp input at balance and sinks the mirror current.
-* hsense turns that current into a voltage for .noise, one volt per ampere.
-vhold hold 0 0.84
-vramp_meter ramp hold 0
+* ramp held at the crossing
+* Two noiseless sources hold the comparator's ramp input and the mirror output at the same level, so
+* the mirror current is read without the comparator's gate current. hsense turns it into one volt per ampere.
+vhold ramp 0 0.96
+vload load 0 0.96
+vramp_meter mirror load 0
 hsense sense 0 vramp_meter 1
 
 * device under test
@@ -39,7 +40,7 @@ xbias vdd 0 vset ipre icmp iramp bias
 xmux vdd 0 bridge_p bridge_n in_p in_n zero input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
-xramp vdd 0 iramp reset reset_level ramp ramp
+xramp vdd 0 iramp reset reset_level mirror ramp
 xcomp vdd 0 out_p out_n ramp pedestal icmp comp comparator
 
 * estimated wire loads
@@ -58,18 +59,22 @@ cw_bridge_n bridge_n 0 30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2) v(sense)
-
 foreach state 0 1
   if $state = 0
     set label = zero_low
+    set file = noise_zero_low.dat
   else
     set label = zero_high
+    set file = noise_zero_high.dat
     alter vzero dc = $vdd_level
   end
+  save v(vdd) v(pedestal) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2)
 
   * balance of the comparator
-  dc vhold 0.74 0.94 0.5m
+  op
+  let low = v(pedestal) - 0.1
+  let top = v(pedestal) + 0.1
+  dc vhold $&low $&top 0.5m
   let half = v(vdd)[0]/2
   let level = v(vdd)[0]
   set vdd_level = $&level
@@ -82,6 +87,7 @@ foreach state 0 1
   set balance = $&balance
   echo "balance_$label = $balance"
   alter vhold dc = $balance
+  alter vload dc = $balance
 
   * step 2 gains at 1 Hz
   if $state = 0
@@ -94,10 +100,12 @@ foreach state 0 1
   end
 
   * first stage output referred to the bridge
+  * A save list leaves .noise with no data, so it is dropped here.
+  delete all
   noise v(xcomp.y) vsig dec 40 1 100meg
   setplot previous
   let density = onoise_spectrum/$step2
-  wrdata noise_$label.dat density
+  wrdata $file density
 
   * ramp mirror current into the held node
   if $state = 0

@@ -13,8 +13,10 @@ vsupply vdd 0 {vdd}
 vref_source vref_ideal 0 {vref}
 rvref vref_ideal vref 200
 
-* preamp inputs at the bridge midpoint
-vin_p in_p 0 {vdd/2}
+* preamp inputs near the bridge midpoint
+* A 10 mV input puts the comparator flip 100 mV above the pedestal, beyond the
+* latest crossing, so its kickback stays out of the line fit.
+vin_p in_p 0 {vdd/2+10m}
 vin_n in_n 0 {vdd/2}
 
 * reset released at 16 us
@@ -23,7 +25,8 @@ vreset reset_source 0 dc 0 pwl(0 {vdd} 16u {vdd} 16.002u 0)
 rreset reset_source reset 1k
 
 * slope core, wired as in slope_core
-xbias vdd 0 vset ipre icmp iramp bias
+xbias vdd 0 vset ipre icmp iramp_bias bias
+viramp iramp iramp_bias 0
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
 xramp vdd 0 iramp reset reset_level ramp ramp
@@ -43,7 +46,7 @@ rforce ramp force 1e15
 
 .control
 set num_threads=1
-save v(ramp) v(reset_level) v(pedestal) v(vdd)
+save v(ramp) v(reset_level) v(pedestal) v(vdd) i(viramp)
 tran 20n 113u 0 50n
 
 * line from release to the latest crossing
@@ -54,6 +57,7 @@ meas tran v_start find v(ramp) at=17u
 meas tran t_late when v(ramp)=$&late rise=1
 meas tran end_level_v find v(ramp) at=112u
 meas tran supply_v find v(vdd) at=1u
+meas tran iramp_in avg i(viramp) from=17u to=$&t_late
 let slope = (late - v_start)/(t_late - 17u)
 let line_error = abs(v(ramp) - v_start - slope*(time - 17u))
 meas tran error_max max line_error from=17u to=$&t_late
@@ -64,6 +68,7 @@ print slope_mv_per_us end_level_v line_error_mv start_offset_mv
 set reset_level = "$&reset_v"
 set latest = "$&late"
 set supply = "$&supply_v"
+set iramp_in = "$&iramp_in"
 destroy all
 
 * output resistance, reset open
@@ -76,6 +81,7 @@ meas dc iout_late find iout at=$latest
 meas dc rout_min min rout from=$reset_level to=$latest
 let iout_na = iout_late*1e9
 let rout_mohm = rout_min*1e-6
-print iout_na rout_mohm
+let mirror_ratio = $iramp_in/iout_late
+print iout_na rout_mohm mirror_ratio
 .endc
 .end

@@ -37,8 +37,7 @@ xloady y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.
 
 * second stage
 xstage2 stage2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load current density, small gate on the high-impedance node
-xcass2 stage2 icmp mid_s2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail cascode
-xbots2 mid_s2 bias_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ tail unit
+xbots2 stage2 bias_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, its channel charge kicks the shared bias line as stage2 swings
 
 * output inverters
 xinv1n inv1 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

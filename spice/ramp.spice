@@ -20,10 +20,10 @@ xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
 
 * mirror output, five units in series for 1:25
 xout0 stack1 filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout1 stack2 filt stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout2 stack3 filt stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout3 stack4 filt stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout4 drain_out filt stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout1 stack2 filt stack1 stack1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout2 stack3 filt stack2 stack2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout3 stack4 filt stack3 stack3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout4 drain_out filt stack4 stack4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
 xcasout out iramp drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion for low saturation voltage
 
 * ramp capacitor, 16 units

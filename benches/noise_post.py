@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEP_PERIOD = 112e-6
+CROSSING_TIME = 48e-6
+RAMP_CAPACITANCE = 8e-12
+BOLTZMANN = 1.380649e-23
+
+# linear grid steps per period of the difference weighting
+GRID_DENSITY = 64
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != list(columns):
+        raise BenchError(f"{path}: header is not {' '.join(columns)}")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != len(columns):
+        raise BenchError(f"{path}: expected rows of {len(columns)} numbers")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: value that is not finite")
+    return table
+
+
+def read_spectrum(path):
+    table = read_table(path, ("frequency", "density"))
+    frequency, density = table[:, 0], table[:, 1]
+    if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError(f"{path}: frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: noise density must be positive")
+    return frequency, density**2
+
+
+def integration_grid(low, high):
+    logarithmic = np.geomspace(low, high, 4000)
+    linear = np.arange(low, high, 1 / (GRID_DENSITY * STEP_PERIOD))
+    return np.union1d(logarithmic, np.append(linear, high))
+
+
+def resample(frequency, power, grid):
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
+
+
+def difference_weight(grid):
+    return 4 * np.sin(math.pi * grid * STEP_PERIOD) ** 2
+
+
+def difference_variance(high, low):
+    frequency = high[0]
+    if not np.array_equal(frequency, low[0]):
+        raise BenchError("the two states of zero were run on different frequencies")
+    grid = integration_grid(frequency[0], frequency[-1])
+    power = (resample(frequency, high[1], grid) + resample(frequency, low[1], grid)) / 2
+    return np.trapezoid(difference_weight(grid) * power, grid)
+
+
+def ramp_variance(current):
+    # Each step integrates the mirror current on the ramp capacitor until the crossing, and the two
+    # windows lie one step apart, so slow current noise cancels in the difference like any other.
+    frequency, power = current
+    grid = integration_grid(frequency[0], frequency[-1])
+    window = (np.sin(math.pi * grid * CROSSING_TIME) / (math.pi * grid)) ** 2
+    weight = window * difference_weight(grid) / RAMP_CAPACITANCE**2
+    return np.trapezoid(weight * resample(frequency, power, grid), grid)
+
+
+def ktc_variance(temperature):
+    return 2 * BOLTZMANN * (temperature + 273.15) / RAMP_CAPACITANCE
+
+
+def preamp_gain(path):
+    table = read_table(path, ("frequency", "preamp_gain", "step2_gain"))
+    gain = table[0, 1]
+    if gain <= 0:
+        raise BenchError(f"{path}: preamp gain must be positive")
+    return gain
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    try:
+        temperature = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError("$SIGNOFF_TEMP is not a number") from None
+
+    gain = preamp_gain(folder / "gains.dat")
+    high = read_spectrum(folder / "noise_zero_high.dat")
+    low = read_spectrum(folder / "noise_zero_low.dat")
+    current = read_spectrum(folder / "ramp_current.dat")
+
+    parts = {
+        "difference_uv": math.sqrt(difference_variance(high, low)) * 1e6,
+        "ramp_current_uv": math.sqrt(ramp_variance(current)) / gain * 1e6,
+        "ktc_uv": math.sqrt(ktc_variance(temperature)) / gain * 1e6,
+    }
+    parts["noise_uv"] = math.sqrt(sum(value**2 for value in parts.values()))
+
+    print("input-referred noise after the two-step difference, an estimate from .noise")
+    for name, value in parts.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"noise_post: error: {error}", file=sys.stderr)
+        sys.exit(1)
