@@ -47,3 +47,15 @@ The synchroniser delays ``comp`` by two clocks, so such a crossing is counted
 as a small code, which is what the logic should do. The physical case is
 ``comp`` already high during reset, and the testbench models that instead. The
 logic was not changed.
+
+First conversion after enable
+-----------------------------
+
+The second review of the plan found that after idle, step 1 starts from
+settled divider taps while step 2 follows a ramp dump, so the first conversion
+does not cancel. A copy of the logic that goes from idle straight to step 1
+was run through the zero bench at tt (``signoff sim``, schematic). Its first
+conversion after enable read 1 and the second read 0. With the discarded step
+that the logic runs after idle, both read 0. The disturbance is smaller than
+the review's estimate of 3 counts, because each tap carries 25 pF and the
+string is 200 kΩ, but it is still a whole count at the typical corner.

@@ -102,4 +102,6 @@ Findings R1 to R5 came from the first review, and C1 to C4 from the second.
        magnitude of the code over the first conversion after enable and the
        one after it.
      - Row residual_offset. The logic sequence testbench checks that the
-       first step after enable has ``zero`` low.
+       first step after enable has ``zero`` low. The zero bench at tt read 1
+       for the first conversion of a copy of the logic without the discarded
+       step, and 0 with it.
