@@ -65,9 +65,9 @@ let sum_x4 = 0
 let sum_y = 0
 let sum_xy = 0
 let sum_x2y = 0
-let input = -70m
-set flip = "none"
-dowhile input < 70.1m
+dowhile count < 15
+  set flip = "none"
+  let input = (count - 7)*10m
   alter vdiff_p dc = input/2
   alter vdiff_n dc = input/2
   let low = input - 40m
@@ -83,7 +83,7 @@ dowhile input < 70.1m
   setplot const
   unlet y
   let count = count + 1
-  let x = input*1e3
+  let x = (count - 8)*10
   let y = $flip*1e3
   echo "point_{$&count}_in_mv = $&x"
   echo "point_{$&count}_ramp_mv = $&y"
@@ -94,7 +94,6 @@ dowhile input < 70.1m
   let sum_y = sum_y + y
   let sum_xy = sum_xy + x*y
   let sum_x2y = sum_x2y + x^2*y
-  let input = input + 10m
 end
 
 * quadratic fit in mV, y = a + b x + c x^2, by Cramer's rule
@@ -106,6 +105,50 @@ let intercept_mv = det_a/det
 let slope = det_b/det
 let curvature = det_c/det*1e3
 print intercept_mv slope curvature
+
+* tail headroom over the ramp range at zero input
+alter vdiff_p dc = 0
+alter vdiff_n dc = 0
+save v(comp) v(xcomparator.src_br) v(xcomparator.src_bp) @m.xcomparator.xbotap.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xbotap.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xcasap.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xcasap.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xbotan.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xbotan.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xcasan.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xcasan.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xbotbr.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xbotbr.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xcasbr.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xcasbr.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xbotbp.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xbotbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcomparator.xcasbp.msky130_fd_pr__nfet_01v8[vds] @m.xcomparator.xcasbp.msky130_fd_pr__nfet_01v8[vdsat]
+dc vramp -70m 70m 1m
+meas dc src_br_min_v min v(xcomparator.src_br)
+meas dc src_bp_min_v min v(xcomparator.src_bp)
+let headroom = @m.xcomparator.xbotap.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xbotap.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_botap min headroom
+let headroom = @m.xcomparator.xcasap.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xcasap.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_casap min headroom
+let headroom = @m.xcomparator.xbotan.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xbotan.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_botan min headroom
+let headroom = @m.xcomparator.xcasan.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xcasan.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_casan min headroom
+let headroom = @m.xcomparator.xbotbr.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xbotbr.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_botbr min headroom
+let headroom = @m.xcomparator.xcasbr.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xcasbr.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_casbr min headroom
+let headroom = @m.xcomparator.xbotbp.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xbotbp.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_botbp min headroom
+let headroom = @m.xcomparator.xcasbp.msky130_fd_pr__nfet_01v8[vds] - @m.xcomparator.xcasbp.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc headroom_casbp min headroom
+let worst = headroom_botap
+let worst = worst + (headroom_casap lt worst)*(headroom_casap - worst)
+let worst = worst + (headroom_botan lt worst)*(headroom_botan - worst)
+let worst = worst + (headroom_casan lt worst)*(headroom_casan - worst)
+let worst = worst + (headroom_botbr lt worst)*(headroom_botbr - worst)
+let worst = worst + (headroom_casbr lt worst)*(headroom_casbr - worst)
+let worst = worst + (headroom_botbp lt worst)*(headroom_botbp - worst)
+let worst = worst + (headroom_casbp lt worst)*(headroom_casbp - worst)
+let tail_margin_mv = worst*1e3
+let src_br_mv = src_br_min_v*1e3
+let src_bp_mv = src_bp_min_v*1e3
+let margin_botap_mv = headroom_botap*1e3
+let margin_casap_mv = headroom_casap*1e3
+let margin_botan_mv = headroom_botan*1e3
+let margin_casan_mv = headroom_casan*1e3
+let margin_botbr_mv = headroom_botbr*1e3
+let margin_casbr_mv = headroom_casbr*1e3
+let margin_botbp_mv = headroom_botbp*1e3
+let margin_casbp_mv = headroom_casbp*1e3
+print src_br_mv src_bp_mv margin_botap_mv margin_casap_mv margin_botan_mv margin_casan_mv margin_botbr_mv margin_casbr_mv margin_botbp_mv margin_casbp_mv tail_margin_mv
 
 * zero-input threshold for the delay
 alter vdiff_p dc = 0

@@ -19,30 +19,31 @@ xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit, 10 pf in all
 xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
 
 * mirror output, five units in series for 1:25
-xout0 stack1 filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout1 stack2 filt stack1 stack1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout2 stack3 filt stack2 stack2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout3 stack4 filt stack3 stack3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
-xout4 drain_out filt stack4 stack4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+* Each unit has its own well with the body on its source, so the stack has no body effect.
+xout0 stack1 filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit, 5% longer than the input unit because a stack of five units runs 5% strong
+xout1 stack2 filt stack1 stack1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout2 stack3 filt stack2 stack2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout3 stack4 filt stack3 stack3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
+xout4 drain_out filt stack4 stack4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror unit
 xcasout out iramp drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion for low saturation voltage
 
 * ramp capacitor, 16 units
-xcramp0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp4 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp5 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp6 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp7 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp8 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp9 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp10 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp11 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp12 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp13 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp14 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
-xcramp15 out vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pf unit
+xcramp0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ 0.48 pf unit, 8.2 pf on the node with pair b's gate, 5 mv/us at the bias's 1.03 ua
+xcramp1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp4 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp5 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp6 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp7 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp8 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp9 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp10 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp11 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp12 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp13 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp14 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
+xcramp15 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
 
 * reset switch
 xreset out reset start vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long enough to keep off-state leakage out of the ramp
