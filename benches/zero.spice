@@ -7,10 +7,19 @@ bidstep residual offset and supply ripple at zero input
 
 .control
 set num_threads=1
-save v(ready_v) v(comp_ip) v(vdd_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
+save v(ready_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
 
 * first two conversions after enable
-tran 20n 565u
+* The first run ends while step 1 counts, so that every output of the logic differs from
+* its reset value. The co-simulated model keeps its state across reset and sends only
+* changes, so outputs that were already at their reset value would not reach the bench.
+tran 20n 580u
+meas tran supply_start avg v(vdd_ip) from=1u to=2u
+let half = supply_start / 2
+meas tran release_clean when v(reset_ip)=$&half fall=1
+if abs(release_clean - 17.035u) > 0.2u
+  echo Error: the ramp was not held in reset through the discarded step
+end
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran tread_first when v(ready_v)=0.5 fall=1
 meas tran raw_first find bus at=$&tread_first
@@ -32,6 +41,12 @@ set cross_clean = $&cross_clean
 alterparam ripple_mv=20
 reset
 tran 20n 340u
+meas tran supply_start avg v(vdd_ip) from=1u to=2u
+let half = supply_start / 2
+meas tran release_ripple when v(reset_ip)=$&half fall=1
+if abs(release_ripple - 17.035u) > 0.2u
+  echo Error: the ramp was not held in reset through the discarded step
+end
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran tread_ripple when v(ready_v)=0.5 fall=1
 meas tran raw_ripple find bus at=$&tread_ripple

@@ -14,9 +14,24 @@ failed. Icarus, loaded through ``ivlng``, cannot be started a second time in one
 ngspice process. Decks that restart (``zero`` and ``gain``) therefore run a
 Verilator build of the same RTL through ``d_cosim``, wrapped in
 ``benches/bidstep_cosim.v``. Decks with a single transient (``convert`` and
-``power``) keep Icarus. A deck that restarted the Verilator build gave the same
-codes in both runs (a digital-only check with a modelled comparator, 32 and 80
-for crossings 2 us and 5 us apart).
+``power``) keep Icarus.
+
+Logic outputs lost after ``reset``
+----------------------------------
+
+With the Verilator build, the zero bench at ss read 8 under supply ripple and
+the gain bench read +121 and −112 at ±3 mV, although a single transient with
+the same ripple read 0 with either simulator. The analog crossings of both
+steps of the restarted run lay within 1 ns of each other. The restarted run
+never asserted ``reset`` for the discarded step, so the ramp ran free through
+it and step 1 began from another state than step 2. The co-simulated model
+keeps its state across ``reset`` and sends only changes of its outputs. The
+first run had ended during the reset clocks of a step, with ``reset`` already
+high, so the reset value of ``reset`` was never sent again, and its bridge
+started low. The first run of each restarting deck now ends while step 1
+counts, where every output differs from its reset value. Each run also checks
+that the ramp is released from reset at 17.035 us, the end of the discarded
+step, and stops with an error otherwise.
 
 Verilator build named ``.so``
 -----------------------------
