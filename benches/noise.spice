@@ -68,9 +68,10 @@ foreach state 0 1
     set file = noise_zero_high.dat
     alter vzero dc = $vdd_level
   end
-  save v(vdd) v(pedestal) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2)
+  save v(vdd) v(pedestal) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2) i(vramp_meter)
 
   * balance of the comparator
+  * A failed meas keeps the value it had, so each one starts from a sentinel that stops the run.
   op
   let low = v(pedestal) - 0.1
   let top = v(pedestal) + 0.1
@@ -78,25 +79,38 @@ foreach state 0 1
   let half = v(vdd)[0]/2
   let level = v(vdd)[0]
   set vdd_level = $&level
+  let coarse = -1
   meas dc coarse when v(xcomp.stage2)=$&half cross=1
+  if coarse < 0
+    echo "error: comparator does not balance within 100 mV of the pedestal tap, $label"
+    quit 1
+  end
   let low = coarse - 1m
   let top = coarse + 1m
   dc vhold $&low $&top 2u
   let half = v(vdd)[0]/2
+  let balance = -1
   meas dc balance when v(xcomp.stage2)=$&half cross=1
+  if balance < 0
+    echo "error: fine balance search failed, $label"
+    quit 1
+  end
   set balance = $&balance
   echo "balance_$label = $balance"
   alter vhold dc = $balance
   alter vload dc = $balance
 
-  * step 2 gains at 1 Hz
+  * gains at 1 Hz
+  ac lin 1 1 1
+  let preamp_gain = mag(v(out_p) - v(out_n))
+  let step2_gain = mag(v(xcomp.y))
   if $state = 0
-    ac lin 1 1 1
-    let preamp_gain = mag(v(out_p) - v(out_n))
-    let step2_gain = mag(v(xcomp.y))
     set step2 = $&step2_gain
     print preamp_gain step2_gain
     wrdata gains.dat preamp_gain step2_gain
+  else
+    let residual_gain = step2_gain/$step2
+    print residual_gain
   end
 
   * first stage output referred to the bridge
@@ -109,6 +123,9 @@ foreach state 0 1
 
   * ramp mirror current into the held node
   if $state = 0
+    op
+    let mirror_na = i(vramp_meter)*1e9
+    print mirror_na
     noise v(sense) vsig dec 40 1 100meg
     setplot previous
     let density = onoise_spectrum

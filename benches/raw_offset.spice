@@ -44,7 +44,7 @@ set num_threads=1
 save v(comp) v(vdd) i(vipre) i(vicmp)
 
 * coarse sweep
-dc vin -20m 20m 0.1m
+dc vin -20m 20m 0.5m
 let half = v(vdd)[0]/2
 let points = length(v(comp))
 let high = v(comp) gt half
@@ -66,11 +66,11 @@ if flips <> 1
   quit 1
 end
 meas dc coarse when v(comp)=$&half cross=1
-let low = coarse - 0.2m
-let top = coarse + 0.2m
+let low = coarse - 0.6m
+let top = coarse + 0.6m
 
 * fine sweep
-dc vin $&low $&top 1u
+dc vin $&low $&top 10u
 let half = v(vdd)[0]/2
 let points = length(v(comp))
 let high = v(comp) gt half
