@@ -74,3 +74,75 @@ conversion after enable read 1 and the second read 0. With the discarded step
 that the logic runs after idle, both read 0. The disturbance is smaller than
 the review's estimate of 3 counts, because each tap carries 25 pF and the
 string is 200 kΩ, but it is still a whole count at the typical corner.
+
+Ramp slope low at the typical corner
+------------------------------------
+
+The first whole-circuit conversion read 141 at +4 mV against a nominal 128,
+and the ramp ran at 4.56 mV/us. The five series units of the 1:25 mirror
+output had their bodies on vdd, so body effect made the mirror about 1:26.8,
+and pair B's gate and the junctions added about 0.4 pF to the 8 pF array.
+Each output unit now has its body on its own source, the units are 5% longer
+because a stack of five runs 5% strong in the model, and the MIM units are
+trimmed so the node holds 8.2 pF. The ramp block bench reads 5.00 mV/us at tt
+and the conversion reads 129.
+
+Comparator chatter and early flip
+---------------------------------
+
+The comparator chattered and flipped 240 ns before its DC threshold. As the
+second stage swung, its cascoded tail was pushed into triode, and its channel
+charge kicked the gate lines that the first-stage tails share. The second
+stage now has a quarter-size tail unit with no cascode.
+
+Comparator systematic offset
+----------------------------
+
+The comparator showed −2.1 mV of offset at its input. The second-stage PMOS
+(3/1) did not run at the current density of the mirror load, so at the flip
+node y sat about 100 mV away from node x. It is now 7.5/10, an eighth of the
+load at a quarter of its current, so y sits at x at the flip.
+
+Pair B tail headroom at the fast corner
+---------------------------------------
+
+The second review of the plan expected pair B's cascoded tails to run out of
+headroom at ss. With the taps at 0.6 and 0.8 of vref, ss kept 34 mV, but at ff
+with the ramp 70 mV below the pedestal the tail cascode was only 3 mV into
+saturation, because pair B's source sat at 253 mV and the saturation voltages
+grow with the ff current. The pair devices are now 16/14, which lifts the
+source by about 50 mV, the tail units are 48/16, and the self-biased cascode
+resistor is longer. The comparator transfer bench reads at least 47 mV of
+margin on every tail and cascode device at tt, ss and ff. The wider pairs run
+at about 0.11 V of overdrive rather than the planned 0.2 V, with gm·R about 5,
+and the measured transfer keeps a curvature of about −0.02 /V.
+
+Raw offset bench
+----------------
+
+The first raw offset bench fed the preamp and comparator from ideal PTAT
+current sources, and it read its flip threshold from a vector of the
+operating point after the DC sweep had made a new plot, so every sample
+failed. It now takes its currents from the bias block, checks them, computes
+its levels in the current plot, and stops with an error before printing when
+the comparator does not flip exactly once. Its sweeps use 0.5 mV and then
+10 uV steps, which brings a sample to 18 s of CPU.
+
+Noise runs outside the sign-off
+-------------------------------
+
+A ``.noise`` after a ``save`` list leaves no data, so the noise bench clears
+the list before each ``.noise``. A deck run by hand with ngspice without
+``set ngbehavior=hsa`` and ``set ng_nomodcheck`` gave a comparator balance
+2 mV away and 39 uV of noise instead of 13.8 uV, so block benches run by hand
+need a ``.spiceinit`` with both settings, as the sign-off uses.
+
+Ramp current noise in the difference
+------------------------------------
+
+Treating the ramp's current noise in the two steps as independent makes its
+1/f part grow with every decade added below the lowest frequency of the
+``.noise`` run (13.9 uV from 1 Hz at tt). The two integration windows lie one
+step apart, so the post weights the window by the same 4·sin²(πfT) as the rest
+of the difference. For white noise both forms agree, and a test checks that
+case.
