@@ -30,6 +30,8 @@ convert: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	@echo "open items, signoff/pending:"
+	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
