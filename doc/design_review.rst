@@ -74,7 +74,10 @@ Findings R1 to R5 came from the first review, and C1 to C4 from the second.
        (0.72 V, 0.96 V and 0.48 V), which lifts pair B's source node by
        0.12 V.
      - ``benches/comparator_transfer.spice`` prints pair B's source node and
-       the saturation margin of every tail and cascode device at tt and ss.
+       the saturation margin of every tail and cascode device. At ss the first
+       cut kept 34 mV, but at ff one cascode kept only 3 mV, so the pairs and
+       tails were resized. Pair B's source node now sits at 277 mV at ss, and
+       every tail and cascode keeps at least 47 mV at tt, ss and ff.
    * - C2
      - Differential pairs compress with odd symmetry, so a model that takes a
        gain and a curvature never sees their cubic error. A cubic error of
@@ -91,7 +94,8 @@ Findings R1 to R5 came from the first review, and C1 to C4 from the second.
      - medium
      - The noise bench runs ``.noise`` through the transistor mux in both
        states of ``zero``, driven from the bridge resistance.
-     - Row noise at every corner.
+     - Row noise at every corner. A per-device breakdown of the first noise
+       runs gave the mux 0.65, 1.85 and 0.49 uV at tt, ss and ff.
    * - C4
      - After idle, step 1 starts from settled taps while step 2 follows a
        ramp dump, so the reset tap is 0.7 mV high in step 2 and the first
