@@ -35,6 +35,9 @@ xrdegb1 degb src_bp vss sky130_fd_pr__res_high_po_0p69 l=158 $ half of 150 kohm
 xloadx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ low overdrive for headroom, area for offset
 xloady y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matched to the diode
 
+* first stage bandwidth
+xcband y vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf puts the y pole near 28 khz, so white noise is integrated over about 40 khz, and the added delay repeats in both steps
+
 * second stage
 * The stage2 tail has no cascode on icmp, because its swing kicked the shared cascode gates and made comp chatter.
 xstage2 stage2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=10 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ an eighth of the load at a quarter of its current, so y sits at x at the flip

@@ -12,11 +12,16 @@ xcasin gate iramp drain_in vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1 ad=3.05 as
 xrcas gate iramp vss sky130_fd_pr__res_high_po_0p35 l=150 $ sets the cascode gate below the mirror gate
 
 * gate filter
-* The output gate is filtered so that the input branch and the bias add little to the ramp noise.
-xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=250 $ half of 500 kohm
-xrfilt1 filt0 filt vss sky130_fd_pr__res_high_po_0p35 l=250 $ half of 500 kohm
-xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit, 10 pf in all
+* The input branch carries the bias's V-to-I noise at full scale, so the output gate is filtered near 1.3 kHz, below the 2 to 15 kHz band that the ramp window and the difference pass.
+* The 120 us time constant needs about 0.6 ms after power-up before the two steps see the same slope.
+xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
+xrfilt1 filt0 filt1 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
+xrfilt2 filt1 filt2 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
+xrfilt3 filt2 filt vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
+xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit, 20 pf in all, large so the resistor's own noise stays filtered too
 xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
+xcfilt2 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
+xcfilt3 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
 
 * mirror output, five units in series for 1:25
 * Each unit has its own well with the body on its source, so the stack has no body effect.
