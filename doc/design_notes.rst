@@ -146,3 +146,30 @@ Treating the ramp's current noise in the two steps as independent makes its
 step apart, so the post weights the window by the same 4·sin²(πfT) as the rest
 of the difference. For white noise both forms agree, and a test checks that
 case.
+
+Noise over the limit at tt and ff
+---------------------------------
+
+The first noise runs read 16.9 uV at tt and 19.2 uV at ff against 16 uV. Two
+parts were far over their budgets.
+
+The comparator gave 13 to 15 uV of the difference figure against a budget of
+3 uV. Its degenerated first stage turns the current noise of its split tails
+and mirror loads into about 300 nV/√Hz at its input, and that was integrated
+up to the pole at node y near 60 kHz. A 0.5 pF MIM capacitor from y to vdd
+moves the pole to about 28 kHz. The comparator's delay at 5 mV/us grows from
+1.6 us to 3.0 us at tt (3.8 us at ss), and it is the same in both steps, so it
+cancels.
+
+The ramp current gave about 10 uV against 5.3 uV. A per-device breakdown at tt
+showed that most of it came from the 1/f noise of the V-to-I output sink in the
+bias, which reaches the ramp through the mirror input, and not from the output
+stack. The old gate filter (500 kΩ, 10 pF, 32 kHz) passed it straight into the
+2 kHz to 15 kHz band that the ramp window and the difference pass. The filter
+is now 6 MΩ with 20 pF (about 1.3 kHz). Its 120 us time constant means that
+the ramp current needs about 0.6 ms after power-up before both steps see the
+same slope. The start-up row measures the bias currents alone and the
+whole-circuit benches start from an operating point, so no row shows this
+settling.
+
+The noise bench now reads 10.7, 9.6 and 12.8 uV at tt, ss and ff.
