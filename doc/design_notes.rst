@@ -173,3 +173,15 @@ whole-circuit benches start from an operating point, so no row shows this
 settling.
 
 The noise bench now reads 10.7, 9.6 and 12.8 uV at tt, ss and ff.
+
+First conversion after the operating point
+------------------------------------------
+
+After the slow ramp gate filter went in, the zero bench read 1 for the first
+conversion after enable and 0 for the second, at tt, ss and ff. Before, both
+read 0. The benches start from a DC operating point, and the filtered mirror
+gate, which the ramp's drain swing disturbs in every step, takes several of
+its 120 us time constants to reach the state that repeats from step to step.
+The row is met at every corner, but with no margin beyond quantisation on the
+first conversion. It is left as it is until the corners and mismatch are
+closed.
