@@ -34,17 +34,33 @@ converter*, section 2.3.
 
 ## Results
 
-All figures come from the schematic (hand-written SPICE with junction areas
-and estimated wire loads), simulated in ngspice with the logic co-simulated.
-The core is not drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematic (hand-written SPICE with junction
+areas and estimated wire loads), simulated in ngspice with the logic
+co-simulated where the bench converts. All of them were made by one CI run,
+the sign-off of `make test` on a clean clone (`signoff run
+signoff/bidstep.toml`, table in `build/signoff/bidstep/spec/table.md`). The
+core is not drawn yet, so no figure comes from an extracted layout.
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| function_tt, code at +4 mV | 76.8 to 179.2 LSB | 141 | | | bench convert |
-| residual offset, largest \|code\| at 0 mV | ≤ 1 LSB | 0 | | | bench zero |
-| supply ripple, shift of the code at 0 mV | ≤ 1 LSB | 0 | | | bench zero |
-| gain, code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | 209 | | | bench gain |
-| analog power from VDD | ≤ 200 uW | 99.8 | | | bench power |
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | 129 | 162 | 101 |
+| residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | 1 | 1 | 1 |
+| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | 193 | 243 | 151 |
+| supply_ripple: shift of the code at 0 mV | ≤ 1 LSB | 0 | 0 | 0 |
+| power: analog power from VDD | ≤ 200 uW | 98.3 | | |
+| raw_offset: 30 samples, least to greatest | ±3 mV | −0.83 to 0.96 | −0.88 to 1.02 | −0.82 to 0.93 |
+| noise: after the difference, estimate from `.noise` | ≤ 16 uV | 10.7 | 9.6 | 12.8 |
+| noise_stretch | ≤ 10 uV (stretch) | 10.7 | 9.6 | 12.8 |
+| vtoi_stability: phase margin | ≥ 45° | 70.1 | 74.1 | 67.7 |
+| bias_startup: 1 us supply ramp | ≤ 20 us | 5.5 | 8.0 | 4.3 |
+| bias_startup: 1 ms supply ramp | ≤ 20 us | 0 | 0 | 0 |
+
+The rows of the model (inl, model_agreement) and of the logic's bench and
+flow are not built yet and stand in `signoff/pending`. The first conversion
+after enable reads 1 at 0 mV at every corner and the second reads 0. One whole
+conversion (the discarded step and both steps, 340 us) took 84 s of CPU
+in a `signoff sim` of bench convert at tt, and the whole CI run took 594 s on
+8 cores (3550 s of CPU).
 
 ## Blocks
 
@@ -75,6 +91,10 @@ one discarded step with the bridge connected, so the first conversion starts
 from the same state as every later one. ``ready`` pulses for one clock when
 ``code`` is new, and ``overrange`` is set when a step sees no crossing in 1536
 counts or sees ``comp`` high at its first count.
+
+The ramp mirror's gate is filtered with a 120 us time constant, so after
+power-up the ramp current needs about 0.6 ms before both steps of a
+conversion see the same slope. Conversions started earlier can read off.
 
 ## Use
 
@@ -115,8 +135,7 @@ The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
 (sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``reset`` and ``comp``.
 The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
-behind 50 Ω, and vref comes through 200 Ω. One whole conversion (the discarded
-step and both steps, 340 us) takes 97 s of CPU. Block benches that are not
+behind 50 Ω, and vref comes through 200 Ω. Block benches that are not
 part of the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block`` and
 ``comparator_transfer``.
 
