@@ -16,10 +16,13 @@ vbias_meter vdd vdd_bias 0
 vref_source vref_ideal 0 {vref}
 rvref vref_ideal vref 200
 
-* preamp inputs at the bridge midpoint, ramp held in reset
-vin_p in_p 0 {vdd/2}
-vin_n in_n 0 {vdd/2}
-vreset reset 0 {vdd}
+* preamp inputs at the bridge midpoint through its 2.5 kohm, ramp held in reset
+vin_p source_p 0 {vdd/2}
+rin_p source_p in_p 2.5k
+vin_n source_n 0 {vdd/2}
+rin_n source_n in_n 2.5k
+vreset reset_source 0 {vdd}
+rreset reset_source reset 1k
 
 * device under test and its loads
 xbias vdd_bias 0 vset ipre_bias icmp_bias iramp_bias bias

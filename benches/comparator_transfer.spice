@@ -16,9 +16,12 @@ vref_source vref_ideal 0 {vref}
 rvref vref_ideal vref 200
 
 * bias, loaded by the preamp and by the ramp held in reset
-vin_p in_p 0 {vdd/2}
-vin_n in_n 0 {vdd/2}
-vreset reset 0 {vdd}
+vin_p source_p 0 {vdd/2}
+rin_p source_p in_p 2.5k
+vin_n source_n 0 {vdd/2}
+rin_n source_n in_n 2.5k
+vreset reset_source 0 {vdd}
+rreset reset_source reset 1k
 xbias vdd 0 vset ipre icmp_bias iramp bias
 vicmp_meter icmp_bias icmp 0
 xpre vdd 0 in_p in_n preamp_p preamp_n ipre preamp

@@ -16,8 +16,10 @@ rvref vref_ideal vref 200
 * preamp inputs near the bridge midpoint
 * A 10 mV input puts the comparator flip 100 mV above the pedestal, beyond the
 * latest crossing, so its kickback stays out of the line fit.
-vin_p in_p 0 {vdd/2+10m}
-vin_n in_n 0 {vdd/2}
+vin_p source_p 0 {vdd/2+10m}
+rin_p source_p in_p 2.5k
+vin_n source_n 0 {vdd/2}
+rin_n source_n in_n 2.5k
 
 * reset released at 16 us
 * The dc value keeps the switch open in the dc sweep, the transient starts in reset.

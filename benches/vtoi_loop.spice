@@ -14,10 +14,13 @@ vsupply vdd 0 {vdd}
 vref_source vref_ideal 0 {vref}
 rvref vref_ideal vref 200
 
-* preamp inputs at the bridge midpoint, ramp held in reset
-vin_p in_p 0 {vdd/2}
-vin_n in_n 0 {vdd/2}
-vreset reset 0 {vdd}
+* preamp inputs at the bridge midpoint through its 2.5 kohm, ramp held in reset
+vin_p source_p 0 {vdd/2}
+rin_p source_p in_p 2.5k
+vin_n source_n 0 {vdd/2}
+rin_n source_n in_n 2.5k
+vreset reset_source 0 {vdd}
+rreset reset_source reset 1k
 
 * bias with its loop opened
 * The two halves of the bias cell are placed here as the cell places them, except that the

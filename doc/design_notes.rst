@@ -47,11 +47,13 @@ Run time of the whole-circuit benches
 One conversion with the 16 MHz clock passed through a kit buffer took about
 350 s of CPU. Forty microseconds of the same deck took 38 s with the buffer, 11 s
 without it and 2.2 s with the clock stopped, so the buffer's fast internal
-nodes set the time step at every edge. The clock reaches only the logic, so it
+nodes set the time step at every edge (hand runs of the convert deck, 40 us
+each). The clock reaches only the logic, so it
 now goes from its 50 Ω source straight to the logic's input bridge, and the
 kit buffers stay on ``zero``, ``reset`` and ``comp``. One conversion (the
-discarded step, then steps 1 and 2, 340 us) now takes 97 s of CPU (``signoff
-sim`` of bench convert at tt).
+discarded step, then steps 1 and 2, 340 us) now takes 84 to 97 s of CPU
+(``signoff sim`` runs of bench convert at tt, the higher one on a loaded
+machine).
 
 Early crossing in the logic bench
 ---------------------------------
@@ -90,7 +92,8 @@ and the conversion reads 129.
 Comparator chatter and early flip
 ---------------------------------
 
-The comparator chattered and flipped 240 ns before its DC threshold. As the
+In the comparator transfer bench at tt, the comparator chattered and flipped
+240 ns before its DC threshold. As the
 second stage swung, its cascoded tail was pushed into triode, and its channel
 charge kicked the gate lines that the first-stage tails share. The second
 stage now has a quarter-size tail unit with no cascode.
@@ -98,7 +101,8 @@ stage now has a quarter-size tail unit with no cascode.
 Comparator systematic offset
 ----------------------------
 
-The comparator showed −2.1 mV of offset at its input. The second-stage PMOS
+The comparator transfer bench at tt showed −2.1 mV of offset at the
+comparator input. The second-stage PMOS
 (3/1) did not run at the current density of the mirror load, so at the flip
 node y sat about 100 mV away from node x. It is now 7.5/10, an eighth of the
 load at a quarter of its current, so y sits at x at the flip.
@@ -150,19 +154,22 @@ case.
 Noise over the limit at tt and ff
 ---------------------------------
 
-The first noise runs read 16.9 uV at tt and 19.2 uV at ff against 16 uV. Two
+The first noise runs (``signoff sim`` of bench noise) read 16.9 uV at tt and
+19.2 uV at ff against 16 uV. Two
 parts were far over their budgets.
 
-The comparator gave 13 to 15 uV of the difference figure against a budget of
+In a per-device breakdown from the same kind of hand run, the comparator gave
+13 to 15 uV of the difference figure against a budget of
 3 uV. Its degenerated first stage turns the current noise of its split tails
 and mirror loads into about 300 nV/√Hz at its input, and that was integrated
 up to the pole at node y near 60 kHz. A 0.5 pF MIM capacitor from y to vdd
-moves the pole to about 28 kHz. The comparator's delay at 5 mV/us grows from
-1.6 us to 3.0 us at tt (3.8 us at ss), and it is the same in both steps, so it
-cancels.
+moves the pole to about 28 kHz. The comparator's delay at 5 mV/us, from the
+comparator transfer bench, grows from 1.6 us to 3.0 us at tt (3.8 us at ss),
+and it is the same in both steps, so it cancels.
 
-The ramp current gave about 10 uV against 5.3 uV. A per-device breakdown at tt
-showed that most of it came from the 1/f noise of the V-to-I output sink in the
+The ramp current gave about 10 uV against 5.3 uV. A per-device breakdown at tt,
+from a hand run of a copy of the noise deck with per-device ``.noise``
+output, showed that most of it came from the 1/f noise of the V-to-I output sink in the
 bias, which reaches the ramp through the mirror input, and not from the output
 stack. The old gate filter (500 kΩ, 10 pF, 32 kHz) passed it straight into the
 2 kHz to 15 kHz band that the ramp window and the difference pass. The filter
@@ -172,7 +179,8 @@ same slope. The start-up row measures the bias currents alone and the
 whole-circuit benches start from an operating point, so no row shows this
 settling.
 
-The noise bench now reads 10.7, 9.6 and 12.8 uV at tt, ss and ff.
+The noise bench now reads 10.7, 9.6 and 12.8 uV at tt, ss and ff (the
+sign-off run of CI).
 
 First conversion after the operating point
 ------------------------------------------
