@@ -59,8 +59,8 @@ The rows of the model (inl, model_agreement) and of the logic's bench and
 flow are not built yet and stand in `signoff/pending`. The first conversion
 after enable reads 1 at 0 mV at every corner and the second reads 0. One whole
 conversion (the discarded step and both steps, 340 us) took 84 s of CPU
-in a `signoff sim` of bench convert at tt, and the whole CI run took 594 s on
-8 cores (3550 s of CPU).
+in a `signoff sim` of bench convert at tt, and the whole CI run took 609 s on
+8 cores (3669 s of CPU).
 
 ## Blocks
 
