@@ -1,16 +1,41 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/bidstep.toml
+CORE_CONFIG := signoff/slope_core.toml
+
+PYTHON_LAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+EXTRA := benches/extra_runs.toml
+CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_low_rc,ff_cold_high_rc
+CROSSING_BENCHES := bias_block preamp_block comparator_transfer ramp_block core startup vtoi_loop convert
 
 RTL := rtl/bidstep_logic.sv
 ICARUS_IMAGE := build/rtl/bidstep_logic.vvp
 VERILATOR_LIBRARY := build/rtl/bidstep_cosim.so
+LAYOUT := build/layout/slope_core.gds
+PICTURE := build/layout/slope_core.png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build convert test clean
+.PHONY: all build layout picture convert test powerup crossings clean
 
 all: convert
 
-build: $(ICARUS_IMAGE) $(VERILATOR_LIBRARY)
+build: $(ICARUS_IMAGE) $(VERILATOR_LIBRARY) $(LAYOUT) $(PICTURE)
+
+layout: $(LAYOUT)
+
+# magic exits 0 whatever the script does, so the script writes the GDS last and the rule checks for it
+$(LAYOUT): layout/slope_core.tcl layout/draw.tcl layout/comparator.tcl layout/ramp.tcl layout/pedestal.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slope_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -f $@ || (tail -30 build/layout/magic.log; exit 1)
+
+$(PICTURE): $(LAYOUT) layout/picture.py
+	$(PYTHON_LAYOUT) layout/picture.py $(LAYOUT) $@
+
+# the committed picture in doc/ is this file, copied
+picture: $(PICTURE)
+	cp $(PICTURE) doc/slope_core_layout.png
 
 $(ICARUS_IMAGE): $(RTL)
 	mkdir -p $(dir $@)
@@ -32,7 +57,16 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# outside CI: conversions after a 10 us supply ramp at ss
+powerup: build
+	$(SIGNOFF) sim $(EXTRA) powerup --corner ss --out build/powerup | tee build/powerup.log
+
+# outside CI: each block's shortest bench at the crossings of the ranges
+crossings: build
+	$(SIGNOFF) sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -2,14 +2,13 @@
 
 .include ../spice/bidstep_analog.spice
 
-.param vin_mv=0 ripple_mv=0
+.param vin_mv=0 ripple_mv=0 ripple_hz=1meg powerup_us=0
 .param imbalance={vin_mv*1m/vdd}
 
-* supply with ripple
-* The ripple is a square wave of exactly 1 MHz, so it has the same phase at the
-* crossings of both steps, which lie 112 periods apart.
-vsupply supply_dc 0 {vdd}
-vripple supply_rip supply_dc pulse({-ripple_mv*0.5m} {ripple_mv*0.5m} 0.5u 2n 2n 498n 1u)
+* supply with square ripple
+* A positive powerup_us ramps supply and reference from zero and holds rst_n low through the ramp.
+vsupply supply_dc 0 pwl(0 {powerup_us > 0 ? 0 : vdd} {max(powerup_us, 1m)*1u} {vdd})
+vripple supply_rip supply_dc pulse({-ripple_mv*0.5m} {ripple_mv*0.5m} 0.5u 2n 2n {0.5/ripple_hz-2n} {1/ripple_hz})
 rsupply supply_rip vdd_node 0.5
 vanalog vdd_node vdd_ip 0
 vlogic vdd_node vdd_logic 0
@@ -22,7 +21,7 @@ rb3 vdd_bridge bridge_n {5k*(1+imbalance)}
 rb4 bridge_n 0 {5k*(1-imbalance)}
 
 * reference through its source impedance
-vreference vref_src 0 {vref}
+vreference vref_src 0 pwl(0 {powerup_us > 0 ? 0 : vref} {max(powerup_us, 1m)*1u} {vref})
 rreference vref_src vref_ip 200
 
 * 16 MHz clock with 2 ns edges through 50 ohm
@@ -32,11 +31,18 @@ vclock clock_src 0 pulse(0 {vdd} 31.25n 2n 2n 29.25n 62.5n)
 rclock clock_src clock_pin 50
 
 * reset and enable from the bench
-vrstn rstn_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
-venable enable_src 0 pwl(0 0 1u 0 1.002u {vdd})
+vrstn rstn_src 0 pwl(0 0 {powerup_us*1u + 0.5u} 0 {powerup_us*1u + 0.502u} {vdd})
+venable enable_src 0 pwl(0 0 {powerup_us*1u + 1u} 0 {powerup_us*1u + 1.002u} {vdd})
 
 * converter
 xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip reset_ip comp_ip bidstep_analog
+
+* reset asserted in the operating point
+* The co-simulated logic sends its first outputs at the first clock edge, so the operating
+* point would have reset low and the ramp at the supply, although rst_n is low. The ramp's
+* discharge at t = 0 would then kick the mirror's filtered gate, and the divider would miss
+* the mirror current, both of which settle over several steps with the gate filter's 120 us.
+.ic v(reset_ip)={powerup_us > 0 ? 0 : vdd}
 
 * kit buffers between the logic and the converter
 xbuf_zero zero_drv 0 0 vdd_logic vdd_logic zero_ip sky130_fd_sc_hd__buf_2

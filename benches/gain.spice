@@ -16,7 +16,7 @@ save v(ready_v) v(reset_ip) v(vdd_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) 
 tran 20n 360u
 meas tran supply_start avg v(vdd_ip) from=1u to=2u
 let half = supply_start / 2
-meas tran release_high when v(reset_ip)=$&half fall=1
+meas tran release_high when v(reset_ip)=$&half fall=1 td=1u
 if abs(release_high - 17.035u) > 0.2u
   echo Error: the ramp was not held in reset through the discarded step
 end
@@ -32,7 +32,7 @@ reset
 tran 20n 340u
 meas tran supply_start avg v(vdd_ip) from=1u to=2u
 let half = supply_start / 2
-meas tran release_low when v(reset_ip)=$&half fall=1
+meas tran release_low when v(reset_ip)=$&half fall=1 td=1u
 if abs(release_low - 17.035u) > 0.2u
   echo Error: the ramp was not held in reset through the discarded step
 end

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each design failure met while building the converter is kept here with its
-cause and its fix. Figures name the run that gave them, and all of them come
-from the schematic.
+cause and its fix. Figures name the run that gave them and say whether they
+come from the schematic or the extracted core.
 
 Logic co-simulation after ``reset``
 -----------------------------------
@@ -193,3 +193,99 @@ its 120 us time constants to reach the state that repeats from step to step.
 The row is met at every corner, but with no margin beyond quantisation on the
 first conversion. It is left as it is until the corners and mismatch are
 closed.
+
+Drift of the first conversion in the operating point
+----------------------------------------------------
+
+The review of the first circuit timed each step's flip from the ramp's
+release in the zero bench's circuit at tt and found 803.79, 806.15, 807.11,
+807.53 and 807.72 counts (the discarded step, then two conversions), so the
+first conversion's analog residual was 0.96 LSB, and 1.08 LSB at ss. The
+mirror's filtered gate moved about 1.7 mV from its operating point.
+
+A copy of the circuit with reset driven by a periodic source instead of the
+logic showed no drift, each flip within 0.5 counts of the first (a hand run of
+800 us at tt, schematic). The difference was the operating point. The
+co-simulated logic sends its first outputs at the first clock edge, so in the
+operating point of the whole-circuit benches reset was low, and with no path
+to discharge it the ramp node sat at the supply. At t = 0 the logic asserted
+reset and the ramp fell by 1.08 V, and the output stack's drain swing pulled
+the filtered gate (6 MΩ, 20 pF) down by 1.7 mV, which then recovered with
+120 us.
+
+Holding the ramp node at the reset tap with ``.ic`` removed the kick but
+turned the drift round: 810.05, 808.73, 808.24, 808.02 and 807.93 counts, and
+a residual of −0.49 LSB on the first conversion (hand run and ``signoff sim``
+of bench zero at tt, schematic). The forced node took the mirror's 40 nA,
+which in idle flows through the reset switch into the reset tap, so the
+divider's taps and with them the V-to-I current started slightly low. The
+harness now asserts ``reset`` itself in the operating point
+(``.ic v(reset_ip)``), as the logic does while ``rst_n`` is low, and the
+flips came 825.16, 824.66, 824.54, 824.49 and 824.47 counts after release
+(hand run at tt, schematic, with the comparator's 1 pF below). No circuit
+changed. The zero bench prints the analog residual of both conversions, and
+its ``signoff sim`` runs at tt, ss and ff on the schematic read −0.12, −0.14
+and −0.12 LSB for the first conversion and −0.02, −0.04 and −0.02 LSB for
+the second. At ss the first code still reads −1, because any residual can
+put the two flips on either side of a clock edge.
+
+Noise stretch attempt
+---------------------
+
+One attempt was made at the stretch limit of 10 uV before the comparator was
+drawn. The 0.5 pF capacitor at the comparator's node y became 1 pF, which
+moves that pole from about 28 kHz to 14 kHz and integrates the white noise of
+the preamp and the comparator's first stage over half the band. The noise
+bench at ff (``signoff sim``, schematic) read 11.2 uV instead of 12.8 uV: the
+weighted ``.noise`` part fell from 10.8 to 8.9 uV, while the ramp current
+(5.8 uV) and kT/C (3.5 uV) stayed. The stretch row is still missed at ff. The
+change stays, because it costs only about 17 counts of comparator delay,
+which repeats in both steps, and the core's count at zero input is still 1068
+at ss against the window's 1222. Reaching 10 uV would also need the ramp's
+current noise and kT/C lowered, for instance by the plan's 16 pF ramp at
+80 nA, which was not tried.
+
+Capacitor units for the drawn core
+----------------------------------
+
+Magic's MIM generator draws units of at most 30 × 30 um, and the divider's
+tap capacitors and the ramp's gate filter were 50 × 50 um units. They are
+now 25 × 25 um units, four for each former unit (1.27 pF each): twenty on the
+reset tap, twenty on the pedestal tap, eight on vset and sixteen in the gate
+filter. The totals move by less than 1%.
+
+Resistor lengths in the drawn core
+----------------------------------
+
+LVS compares resistor lengths within 1%, and the first drawings of the cascode
+bias resistor and the comparator's degeneration resistors failed it. A folded
+resistor extracts its length from the drawn fingers and bends, and lengths off
+the 0.01 um grid snap, so l = 150 drawn as plain fingers extracted 147.95 um.
+The finger lengths are now chosen for the extracted length (16 fingers of
+100.14 um for each 1600 um filter resistor, 8 of 19.16 um for the cascode bias
+resistor, 13 of 12.25 um for the degeneration resistors and 11 of 11.44 um for
+the tail bias resistor), and each extracts within 0.1% of the schematic.
+
+Short between vss and vref in the core's channel
+------------------------------------------------
+
+The first assembly of the core failed LVS with vss and vref shorted. The
+channel between the pedestal divider and the comparator carries one metal1
+track a net, reached by metal2 stubs from the pins above and below it, and the
+comparator's vss stub came down over the divider's vref stub. The comparator
+now sits 14 um in from the divider's edge, and the layout script stops with an
+error, before writing any GDS, when stubs of two nets come within 0.3 um.
+
+Ramp slope on the extracted core
+--------------------------------
+
+The first extraction of the core (``signoff run`` of slope_core, capacitance
+only) read count_zero 877.7, 1129.1 and 674.8 at tt, ss and ff, against 825.3,
+1068.2 and 629.4 on the schematic. Magic extracts about 0.43 pF from the
+ramp node to vss on top of the MIM units, most of it in the kit's MIM cell
+itself, and the routing adds the rest, so the node holds about 8.8 pF and the
+ramp ran 7% slow. At ss that left 93 counts below the core's window limit of
+1222 and moved the gain towards its upper limit. The V-to-I resistor went
+from 480 kΩ to 449 kΩ (four units of l = 238.7), which raises the ramp current
+by the same 7%, and the extracted core reads 827.5, 1063.2 and 636.7 (``signoff
+sim`` of bench core). The schematic alone now runs about 7% fast.

@@ -6,6 +6,11 @@ the locked limits and the plan and working concrete cases through it. No
 simulation was part of either review. Each finding below is kept with its
 failing case, its severity, the fix taken and the test or run that covers it.
 Findings R1 to R5 came from the first review, and C1 to C4 from the second.
+Findings D1 to D3 came from a review of the first circuit, which read it
+block by block and ran one transient of the zero bench's circuit at tt with
+its inner nodes saved. Findings E1 to E5 came from a review of revision 3 of
+the plan (the drawn core, the model and the flow), with one-second checks
+only.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +114,70 @@ Findings R1 to R5 came from the first review, and C1 to C4 from the second.
        first step after enable has ``zero`` low. The zero bench at tt read 1
        for the first conversion of a copy of the logic without the discarded
        step, and 0 with it.
+   * - D1
+     - The flips of the zero bench came 803.79, 806.15, 807.11, 807.53 and
+       807.72 counts after the ramp's release (the discarded step, then two
+       conversions), so the first conversion's analog residual was 0.96 LSB
+       at tt and 1.08 LSB at ss, and the printed code depended on where the
+       flips fell between clock edges. The ramp mirror's filtered gate drifted
+       about 1.7 mV from its operating point.
+     - high
+     - The drift came from the benches' operating point, in which reset was
+       low and the ramp sat at the supply (see the design notes). The
+       whole-circuit harness now starts with reset asserted, as the logic
+       holds it while ``rst_n`` is low.
+     - The zero bench prints ``residual_first_lsb`` and
+       ``residual_second_lsb``, the analog residual of both conversions from
+       the flip times, at every corner. Row residual_offset.
+   * - D2
+     - A ripple of exactly 1 MHz has the same phase at both crossings, which
+       lie 112 periods apart, so the code hardly moves whatever the supply
+       rejection.
+     - medium
+     - The zero bench also runs the ripple at 1.00446 MHz, where the phases at
+       the two crossings are opposite, and ``ripple_shift_lsb`` is the larger
+       of the two shifts.
+     - Row supply_ripple at every corner, with ``shift_coherent`` and
+       ``shift_opposite`` printed beside it.
+   * - D3
+     - After power-up the ramp current settles with the gate filter's 120 us,
+       and no figure says when the first good conversion comes.
+     - medium
+     - A supply-ramp conversion run at ss outside CI (``make powerup``).
+     - The run's result in the design notes and the README.
+   * - E1
+     - The planned model fault, the ramp mirror's output cascode left out,
+       moves INL by about 0.05 LSB, and a patch to the core's SPICE no longer
+       reaches a bench once the extraction is simulated.
+     - high
+     - The model fault is a slip sized to take INL past 1 LSB, in a block
+       that stays schematic or patched into the layout script too.
+     - Not built yet. The model, its bench and the fault entry are listed in
+       signoff/pending.
+   * - E2
+     - INL read from codes on a grid reads 0.74 to 0.99 LSB on a perfect
+       model, with the sub-clock phase.
+     - high
+     - INL from the transition level of every code, found by bisection with
+       the model's noise off, against the endpoint line.
+     - Not built yet (model pytest, listed in signoff/pending).
+   * - E3
+     - Integer codes at −3, 0 and +3 mV miss a quadratic model error worth
+       1.5 LSB of INL about 60% of the time.
+     - medium
+     - The agreement bench also compares unquantised counts from the flip
+       times, and their even part.
+     - Not built yet (bench agreement, listed in signoff/pending).
+   * - E4
+     - 0.6 ms after power-up the ramp current is still 0.67% low, about
+       4 LSB at 0 mV at ss, and 0.5 LSB needs about 0.85 ms.
+     - medium
+     - As D3, at ss.
+     - The supply-ramp run of D3.
+   * - E5
+     - A model bench that also runs the agreement conversions would be rerun
+       whole by the model fault at every corner.
+     - medium
+     - Model (INL) and agreement are separate benches; the locked row
+       model_agreement reads ``agreement.agree_lsb``.
+     - Not built yet (listed in signoff/pending). CI wall time in the README.

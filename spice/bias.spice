@@ -57,10 +57,10 @@ xcc gv vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole
 
 * pass device and resistor
 xmv fold gv vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low gate voltage for the ota range
-xrv0 vr rv1 vss sky130_fd_pr__res_high_po_0p69 l=255 $ quarter of 480 kohm
-xrv1 rv1 rv2 vss sky130_fd_pr__res_high_po_0p69 l=255 $ quarter of 480 kohm
-xrv2 rv2 rv3 vss sky130_fd_pr__res_high_po_0p69 l=255 $ quarter of 480 kohm
-xrv3 rv3 vss vss sky130_fd_pr__res_high_po_0p69 l=255 $ quarter of 480 kohm
+xrv0 vr rv1 vss sky130_fd_pr__res_high_po_0p69 l=238.7 $ quarter of 449 kohm, trimmed for the 8.8 pf that the extracted ramp node holds
+xrv1 rv1 rv2 vss sky130_fd_pr__res_high_po_0p69 l=238.7 $ quarter of 449 kohm
+xrv2 rv2 rv3 vss sky130_fd_pr__res_high_po_0p69 l=238.7 $ quarter of 449 kohm
+xrv3 rv3 vss vss sky130_fd_pr__res_high_po_0p69 l=238.7 $ quarter of 449 kohm
 
 * folded output
 * The ramp input sits near 0.43 v at 1.62 v and -40 c, below vset, so the current is mirrored twice instead of sunk by the pass device.

@@ -36,7 +36,7 @@ xloadx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.
 xloady y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matched to the diode
 
 * first stage bandwidth
-xcband y vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf puts the y pole near 28 khz, so white noise is integrated over about 40 khz, and the added delay repeats in both steps
+xcband y vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf puts the y pole near 14 khz, so white noise is integrated over about 20 khz, and the added delay repeats in both steps
 
 * second stage
 * The stage2 tail has no cascode on icmp, because its swing kicked the shared cascode gates and made comp chatter.

@@ -18,10 +18,22 @@ xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt1 filt0 filt1 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt2 filt1 filt2 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt3 filt2 filt vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
-xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit, 20 pf in all, large so the resistor's own noise stays filtered too
-xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
-xcfilt2 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
-xcfilt3 filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf unit
+xcfilt0 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pf unit, 20 pf in all, large so the resistor's own noise stays filtered too
+xcfilt1 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt2 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt3 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt4 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt5 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt6 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt7 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt8 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt9 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt10 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt11 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt12 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt13 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt14 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+xcfilt15 filt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 
 * mirror output, five units in series for 1:25
 * Each unit has its own well with the body on its source, so the stack has no body effect.
