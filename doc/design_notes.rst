@@ -289,3 +289,73 @@ ramp ran 7% slow. At ss that left 93 counts below the core's window limit of
 from 480 kΩ to 449 kΩ (four units of l = 238.7), which raises the ramp current
 by the same 7%, and the extracted core reads 827.5, 1063.2 and 636.7 (``signoff
 sim`` of bench core). The schematic alone now runs about 7% fast.
+
+Crossings run
+-------------
+
+Each block's shortest bench, the core bench and one conversion at +4 mV were
+run once, outside CI, at the four crossings that no CI corner holds
+(``make crossings``, a ``signoff sim`` of ``benches/extra_runs.toml``, with the
+extracted core wherever a bench places slope_core and the other blocks as
+schematic). Every block worked and no row was missed, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 85 °C, 1.62 V, low R and C
+     - ss, −40 °C, 1.98 V
+     - ss, 85 °C, 1.62 V, low R and C
+     - ff, −40 °C, 1.98 V, high R and C
+   * - code at +4 mV (limit 76.8 to 179.2)
+     - 98
+     - 129
+     - 98
+     - 163
+   * - core count at zero input (limit 314 to 1222)
+     - 656.0
+     - 806.3
+     - 661.9
+     - 1003.6
+   * - bias start-up, 1 us ramp (limit 20 us)
+     - 4.6 us
+     - 6.3 us
+     - 4.8 us
+     - 7.3 us
+   * - V-to-I phase margin (limit 45°)
+     - 68.1°
+     - 71.2°
+     - 66.6°
+     - 72.9°
+   * - preamp output common mode
+     - 1.021 V
+     - 1.593 V
+     - 1.024 V
+     - 1.590 V
+   * - preamp gain
+     - 9.74
+     - 9.95
+     - 9.74
+     - 10.07
+   * - least comparator tail or cascode margin
+     - 60.9 mV
+     - 48.3 mV
+     - 37.6 mV
+     - 53.8 mV
+   * - ramp slope (schematic ramp)
+     - 6.65 mV/us
+     - 5.54 mV/us
+     - 6.69 mV/us
+     - 4.37 mV/us
+   * - ramp mirror output resistance
+     - 104 MΩ
+     - 13.6 GΩ
+     - 116 MΩ
+     - 42.9 GΩ
+
+The tightest case is slow transistors with low R and C at 85 °C and 1.62 V,
+where pair A's inputs sit at 1.02 V and one comparator tail device keeps
+37.6 mV of saturation margin, against at least 47 mV at the CI corners. The
+ramp mirror's output resistance falls to about 100 MΩ when hot at 1.62 V,
+half the 200 MΩ of the plan's linearity estimate. Its effect on INL is for the
+model to show.
