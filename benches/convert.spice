@@ -14,7 +14,8 @@ tran 20n 340u
 meas tran tread when v(ready_v)=0.5 fall=1
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran raw find bus at=$&tread
-let code_fs = raw - 4096 * (raw gt 2047)
+* the bus is read from analog bridge outputs, so it is rounded to whole counts
+let code_fs = floor(raw + 0.5) - 4096 * (raw gt 2047)
 meas tran overrange find v(over_v) at=$&tread
 
 * zero through the count of step 1

@@ -23,7 +23,8 @@ end
 meas tran tread_high when v(ready_v)=0.5 fall=1
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran raw_high find bus at=$&tread_high
-let code_high = raw_high - 4096 * (raw_high gt 2047)
+* the bus is read from analog bridge outputs, so it is rounded to whole counts
+let code_high = floor(raw_high + 0.5) - 4096 * (raw_high gt 2047)
 set code_high = $&code_high
 
 * -3 mV
@@ -39,7 +40,7 @@ end
 meas tran tread_low when v(ready_v)=0.5 fall=1
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran raw_low find bus at=$&tread_low
-let code_low = raw_low - 4096 * (raw_low gt 2047)
+let code_low = floor(raw_low + 0.5) - 4096 * (raw_low gt 2047)
 
 let code_high = $code_high
 let span_lsb = code_high - code_low

@@ -7,23 +7,23 @@ bidstep conversions at zero input after a 10 us supply ramp
 
 .control
 set num_threads=1
-save v(ready_v) v(comp_ip) v(reset_ip) v(vdd_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
+save v(ready_v) v(over_v) v(comp_ip) v(reset_ip) v(vdd_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
 
 * discarded step from rst_n at 10.5 us, then eight conversions
 tran 20n 1920u
 let half = vdd_ip[length(vdd_ip) - 1] / 2
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 let clock = 62.5e-9
-let codes = vector(8)
-let residuals = vector(8)
-let ends_us = vector(8)
 
 * code and analog residual of each conversion
 * Conversion k has its step 1 released at fall 2k of reset and its step 2 at fall 2k + 1,
-* counted from 20 us, after the supply ramp.
-* A failed meas keeps its old value, so each one starts from a sentinel that stops the run.
+* counted from 20 us, after the supply ramp. A failed meas keeps its old value, so each
+* one starts from a sentinel that stops the run.
+* The first conversion of the last unbroken run of good ones is kept: good codes are within
+* one count and not overrange, good residuals below 0.5 LSB.
+let good_code_us = -1
+let good_residual_us = -1
 foreach k 1 2 3 4 5 6 7 8
-  let index = $k - 1
   let fall_1 = 2 * $k
   let fall_2 = 2 * $k + 1
   let tread = -1
@@ -34,35 +34,41 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran tread when v(ready_v)=0.5 fall=$k
   meas tran release_1 when v(reset_ip)=$&half fall=$&fall_1 td=20u
   meas tran release_2 when v(reset_ip)=$&half fall=$&fall_2 td=20u
-  meas tran flip_1 when v(comp_ip)=$&half rise=1 td=$&release_1
-  meas tran flip_2 when v(comp_ip)=$&half rise=1 td=$&release_2
-  if tread < 0 | release_1 < 0 | release_2 < 0 | flip_1 < 0 | flip_2 < 0
-    echo "error: conversion $k has no ready, release or flip"
+  if tread lt 0 | release_1 lt 0 | release_2 lt 0
+    echo "error: conversion $k has no ready or release"
     quit 1
   end
   meas tran raw find bus at=$&tread
-  let codes[$&index] = raw - 4096 * (raw gt 2047)
-  let residuals[$&index] = ((flip_2 - release_2) - (flip_1 - release_1)) / clock
-  let ends_us[$&index] = tread * 1e6
-end
-print codes residuals ends_us
+  meas tran overrange find v(over_v) at=$&tread
+  * the bus is read from analog bridge outputs, so it is rounded to whole counts
+  let code = floor(raw + 0.5) - 4096 * (raw gt 2047)
+  let end_us = tread * 1e6
 
-* first conversion from which every code stays within one count, and every residual within 0.5
-let good_code_us = 9999
-let good_residual_us = 9999
-let codes_held = 1
-let residuals_held = 1
-let index = 7
-dowhile index >= 0
-  let codes_held = codes_held & (abs(codes[$&index]) <= 1)
-  let residuals_held = residuals_held & (abs(residuals[$&index]) < 0.5)
-  if codes_held
-    let good_code_us = ends_us[$&index]
+  * a step with no crossing has no flip, and its residual is left out
+  meas tran flip_1 when v(comp_ip)=$&half rise=1 td=$&release_1
+  meas tran flip_2 when v(comp_ip)=$&half rise=1 td=$&release_2
+  let crossed = flip_1 gt release_1 & flip_1 lt release_2 & flip_2 gt release_2 & flip_2 lt tread
+  if crossed
+    let residual = ((flip_2 - release_2) - (flip_1 - release_1)) / clock
+  else
+    let residual = 9999
   end
-  if residuals_held
-    let good_residual_us = ends_us[$&index]
+  echo "conversion $k ends at $&end_us us: code $&code, overrange $&overrange, residual $&residual LSB"
+
+  if abs(code) le 1 & overrange lt 0.5
+    if good_code_us lt 0
+      let good_code_us = end_us
+    end
+  else
+    let good_code_us = -1
   end
-  let index = index - 1
+  if abs(residual) lt 0.5
+    if good_residual_us lt 0
+      let good_residual_us = end_us
+    end
+  else
+    let good_residual_us = -1
+  end
 end
 print good_code_us good_residual_us
 .endc

@@ -25,8 +25,9 @@ meas tran tread_first when v(ready_v)=0.5 fall=1
 meas tran raw_first find bus at=$&tread_first
 meas tran tread_second when v(ready_v)=0.5 fall=2
 meas tran raw_second find bus at=$&tread_second
-let code_first = raw_first - 4096 * (raw_first gt 2047)
-let code_second = raw_second - 4096 * (raw_second gt 2047)
+* the bus is read from analog bridge outputs, so it is rounded to whole counts
+let code_first = floor(raw_first + 0.5) - 4096 * (raw_first gt 2047)
+let code_second = floor(raw_second + 0.5) - 4096 * (raw_second gt 2047)
 let offset_lsb = max(abs(code_first), abs(code_second))
 
 * analog residual, step 2's count from release to flip less step 1's
@@ -63,7 +64,7 @@ end
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran tread_coherent when v(ready_v)=0.5 fall=1
 meas tran raw_coherent find bus at=$&tread_coherent
-let code_coherent = raw_coherent - 4096 * (raw_coherent gt 2047)
+let code_coherent = floor(raw_coherent + 0.5) - 4096 * (raw_coherent gt 2047)
 meas tran release_coherent_1 when v(reset_ip)=$&half fall=2 td=1u
 meas tran release_coherent_2 when v(reset_ip)=$&half fall=3 td=1u
 meas tran flip_coherent_1 when v(comp_ip)=$&half rise=1 td=$&release_coherent_1
@@ -88,7 +89,7 @@ end
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 meas tran tread_opposite when v(ready_v)=0.5 fall=1
 meas tran raw_opposite find bus at=$&tread_opposite
-let code_opposite = raw_opposite - 4096 * (raw_opposite gt 2047)
+let code_opposite = floor(raw_opposite + 0.5) - 4096 * (raw_opposite gt 2047)
 meas tran release_opposite_1 when v(reset_ip)=$&half fall=2 td=1u
 meas tran release_opposite_2 when v(reset_ip)=$&half fall=3 td=1u
 meas tran flip_opposite_1 when v(comp_ip)=$&half rise=1 td=$&release_opposite_1

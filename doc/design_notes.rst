@@ -227,7 +227,10 @@ changed. The zero bench prints the analog residual of both conversions, and
 its ``signoff sim`` runs at tt, ss and ff on the schematic read −0.12, −0.14
 and −0.12 LSB for the first conversion and −0.02, −0.04 and −0.02 LSB for
 the second. At ss the first code still reads −1, because any residual can
-put the two flips on either side of a clock edge.
+put the two flips on either side of a clock edge. The CI run with the
+extracted core read −0.13, −0.14 and −0.11 LSB for the first conversion and
+−0.03, −0.04 and −0.02 LSB for the second, with codes −1, 0 and 0 for the
+first conversion at tt, ss and ff.
 
 Noise stretch attempt
 ---------------------
@@ -238,7 +241,9 @@ moves that pole from about 28 kHz to 14 kHz and integrates the white noise of
 the preamp and the comparator's first stage over half the band. The noise
 bench at ff (``signoff sim``, schematic) read 11.2 uV instead of 12.8 uV: the
 weighted ``.noise`` part fell from 10.8 to 8.9 uV, while the ramp current
-(5.8 uV) and kT/C (3.5 uV) stayed. The stretch row is still missed at ff. The
+(5.8 uV) and kT/C (3.5 uV) stayed. The stretch row is still missed at ff. In
+the CI run, after the V-to-I trim below, the noise bench read 9.5, 8.6 and
+11.3 uV at tt, ss and ff, so the stretch limit is met at tt and ss. The
 change stays, because it costs only about 17 counts of comparator delay,
 which repeats in both steps, and the core's count at zero input is still 1068
 at ss against the window's 1222. Reaching 10 uV would also need the ramp's
@@ -359,3 +364,34 @@ where pair A's inputs sit at 1.02 V and one comparator tail device keeps
 ramp mirror's output resistance falls to about 100 MΩ when hot at 1.62 V,
 half the 200 MΩ of the plan's linearity estimate. Its effect on INL is for the
 model to show.
+
+Conversions after power-up
+--------------------------
+
+``make powerup`` ramps the supply and vref from zero in 10 us at ss, releases
+``rst_n`` at 10.5 us and converts 0 mV eight times (``signoff sim`` of bench
+powerup, extracted core). The conversions ending at 347 and 571 us saw no
+crossing in at least one step and set overrange. Those ending at 795, 1019, 1243, 1467, 1691
+and 1915 us read −82, −20, −5, −1, −1 and 0, with analog residuals of −82.9,
+−20.2, −5.2, −1.4, −0.37 and −0.10 LSB. The residual falls below 0.5 LSB from
+the conversion that ends 1.69 ms after the supply ramp starts, and the code
+stays within ±1 from 1.47 ms. The review of the plan expected about 0.9 ms.
+
+The 20 pF gate filter capacitor returns to vdd, so during the supply ramp the
+filtered gate follows the supply and holds the mirror's output stack off. The
+first crossing comes only at about 563 us. The gate then settles through
+6 MΩ, and each conversion's residual is about a quarter of the one before. Running
+discarded steps after ``rst_n`` until 1.7 ms would make every whole-circuit
+bench simulate fifteen more steps, so the logic keeps its one discarded step
+and the README states that conversions ending less than 1.7 ms after power-up
+must be discarded. A faster power-up would need the filter resistor bypassed
+while the supply comes up, which was not tried.
+
+Codes read from the bridge outputs
+----------------------------------
+
+The first ``make powerup`` reported the codes as settled only from the last
+conversion, although the two before it printed −1. The benches rebuild the code
+from the analog outputs of the logic's bridges, and a bus a fraction of a
+microvolt under 4095 made |code| a little over 1. Every bench now rounds the
+bus to whole counts before it subtracts 4096.

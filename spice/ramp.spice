@@ -13,7 +13,8 @@ xrcas gate iramp vss sky130_fd_pr__res_high_po_0p35 l=150 $ sets the cascode gat
 
 * gate filter
 * The input branch carries the bias's V-to-I noise at full scale, so the output gate is filtered near 1.3 kHz, below the 2 to 15 kHz band that the ramp window and the difference pass.
-* The 120 us time constant needs about 0.6 ms after power-up before the two steps see the same slope.
+* The filter capacitor returns to vdd and holds the output off while the supply comes up, so after power-up
+* the two steps see the same slope only after about 1.7 ms at ss.
 xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt1 filt0 filt1 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt2 filt1 filt2 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
@@ -45,7 +46,7 @@ xout4 drain_out filt stack4 stack4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.65 ad
 xcasout out iramp drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak inversion for low saturation voltage
 
 * ramp capacitor, 16 units
-xcramp0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ 0.48 pf unit, 8.2 pf on the node with pair b's gate, 5 mv/us at the bias's 1.03 ua
+xcramp0 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ 0.49 pf unit, about 8.8 pf on the extracted node with pair b's gate and the wiring, 5 mv/us at the v-to-i's 1.1 ua
 xcramp1 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
 xcramp2 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit
 xcramp3 out vss sky130_fd_pr__cap_mim_m3_1 w=15.45 l=15.45 $ unit

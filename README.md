@@ -21,7 +21,7 @@ converter*, section 2.3.
    bridge_p ─┐  ┌───────────┐ in_p ┌─────────┐ out_p ┌──────────────────────────┐
              ├──┤ input_mux ├──────┤ preamp  ├───────┤ slope_core               │
    bridge_n ─┘  │ 5 TG      ├──────┤ gain 10 ├───────┤  comparator (DDA)       ├── comp ──┐
-                └─────▲─────┘ in_n └────▲────┘ out_n │  ramp 8 pF, 40 nA        │          │
+                └─────▲─────┘ in_n └────▲────┘ out_n │  ramp 8.8 pF, 43 nA      │          │
                       │ zero            │ ipre       │  pedestal divider        │          │
    vref ──────────────┼───────────┬─────┴──────┐icmp │                          │          │
                       │           │ bias       ├─────┤ vset, iramp, reset       │          │
@@ -34,33 +34,53 @@ converter*, section 2.3.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction
-areas and estimated wire loads), simulated in ngspice with the logic
-co-simulated where the bench converts. All of them were made by one CI run,
-the sign-off of `make test` on a clean clone (`signoff run
-signoff/bidstep.toml`, table in `build/signoff/bidstep/spec/table.md`). The
-core is not drawn yet, so no figure comes from an extracted layout.
+Every figure below was made by one CI run, ``.ci/run`` on a clean clone, whose
+``make test`` runs ``signoff run signoff/slope_core.toml`` and then ``signoff
+run signoff/bidstep.toml`` (tables in ``build/signoff/*/spec/table.md``). The
+netlist column says what was simulated. "Extracted core" means slope_core as
+Magic extracts it from its layout (capacitance only), with the other blocks as
+schematic: hand-written SPICE with junction areas, and estimated wire loads
+between blocks. The raw offset and noise benches hold the ramp node from the
+bench, so they run the core's three blocks as schematic. The sign-off's own
+table calls a row "on the schematic" whenever any block in it is schematic.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | 129 | 162 | 101 |
-| residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | 1 | 1 | 1 |
-| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | 193 | 243 | 151 |
-| supply_ripple: shift of the code at 0 mV | ≤ 1 LSB | 0 | 0 | 0 |
-| power: analog power from VDD | ≤ 200 uW | 98.3 | | |
-| raw_offset: 30 samples, least to greatest | ±3 mV | −0.83 to 0.96 | −0.88 to 1.02 | −0.82 to 0.93 |
-| noise: after the difference, estimate from `.noise` | ≤ 16 uV | 10.7 | 9.6 | 12.8 |
-| noise_stretch | ≤ 10 uV (stretch) | 10.7 | 9.6 | 12.8 |
-| vtoi_stability: phase margin | ≥ 45° | 70.1 | 74.1 | 67.7 |
-| bias_startup: 1 us supply ramp | ≤ 20 us | 5.5 | 8.0 | 4.3 |
-| bias_startup: 1 ms supply ramp | ≤ 20 us | 0 | 0 | 0 |
+| row | limit | netlist | tt | ss | ff |
+|---|---|---|---|---|---|
+| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | extracted core | 127 | 160 | 100 |
+| residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | extracted core | 1 | 0 | 0 |
+| analog residual of the first and second conversion, not a row | | extracted core | −0.13, −0.03 | −0.14, −0.04 | −0.11, −0.02 |
+| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted core | 192 | 240 | 151 |
+| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted core | 1 | 1 | 0 |
+| power: analog power from VDD | ≤ 200 uW | extracted core | 98.7 | | |
+| raw_offset: 30 samples, least to greatest | ±3 mV | schematic | −0.99 to 0.76 | −1.03 to 0.78 | −0.95 to 0.75 |
+| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | schematic | 9.5 | 8.6 | 11.3 |
+| noise_stretch | ≤ 10 uV (stretch) | schematic | 9.5 | 8.6 | 11.3 (missed) |
+| vtoi_stability: phase margin | ≥ 45° | extracted core | 70.2 | 74.2 | 67.8 |
+| bias_startup: 1 us supply ramp | ≤ 20 us | extracted core | 5.9 | 8.6 | 4.6 |
+| bias_startup: 1 ms supply ramp | ≤ 20 us | extracted core | 0 | 0 | 0 |
+| core_count: clocks from release to flip at zero input | 314 to 1222 | extracted core | 827.5 | 1063.2 | 636.7 |
 
-The rows of the model (inl, model_agreement) and of the logic's bench and
-flow are not built yet and stand in `signoff/pending`. The first conversion
-after enable reads 1 at 0 mV at every corner and the second reads 0. One whole
-conversion (the discarded step and both steps, 340 us) took 84 s of CPU
-in a `signoff sim` of bench convert at tt, and the whole CI run took 609 s on
-8 cores (3669 s of CPU).
+The analog residual is step 2's count from the ramp's release to the
+comparator's flip less step 1's, in counts with fractions, from the flip
+times. It stays below 0.15 LSB at every corner, so a code of ±1 at 0 mV comes
+only from where the two flips fall between clock edges. Ripple of 20 mVpp at
+1.00446 MHz, whose phases at the two crossings are opposite, moves the analog
+residual by 0.27, 0.39 and 0.25 LSB at tt, ss and ff.
+
+slope_core takes 157,690 um² (``slope_core.area_um2`` of the sign-off), with
+zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
+The rows of the model (inl, model_agreement) and of the logic's bench and flow
+are not built yet and stand in ``signoff/pending``. The CI run took 1107 s of
+wall time on 8 cores, with one other simulation running beside it.
+
+Two runs are kept outside CI (``make powerup`` and ``make crossings``, results
+in ``doc/design_notes.rst``). After a 10 us supply ramp at ss, the analog
+residual at 0 mV falls below 0.5 LSB from the conversion that ends 1.69 ms
+after the ramp starts, and the code stays within ±1 from 1.47 ms, so
+conversions before 1.7 ms after power-up must be discarded. Each block's
+shortest bench, the core bench and a conversion at +4 mV work and meet their
+rows at the four crossings of process, supply, temperature and passives that
+no CI corner holds.
 
 ## Blocks
 
@@ -69,9 +89,32 @@ in a `signoff sim` of bench convert at tt, and the whole CI run took 609 s on
 | input_mux | spice/input_mux.spice | vdd vss bridge_p bridge_n in_p in_n zero |
 | preamp | spice/preamp.spice | vdd vss in_p in_n out_p out_n ipre |
 | bias | spice/bias.spice | vdd vss vset ipre icmp iramp |
-| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | vdd vss vref out_p out_n iramp icmp reset vset comp |
+| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice; drawn by layout/slope_core.tcl | vdd vss vref out_p out_n iramp icmp reset vset comp |
 | bidstep_analog | spice/bidstep_analog.spice, the analog top level | vdd vss vref bridge_p bridge_n zero reset comp |
 | bidstep_logic | rtl/bidstep_logic.sv | clk rst_n enable comp zero reset code[11:0] ready overrange |
+
+## Layout of slope_core
+
+![slope_core layout](doc/slope_core_layout.png)
+
+The core is drawn by ``layout/slope_core.tcl``, run in Magic by ``make
+layout``. It places the kit's device generators, draws the wires between them
+and writes ``build/layout/slope_core.gds``. The three parts are subcells drawn
+by ``layout/comparator.tcl``, ``layout/ramp.tcl`` and ``layout/pedestal.tcl``,
+with the few placement helpers in ``layout/draw.tcl``. The pedestal divider
+lies below a routing channel that carries one metal1 track a net, and the
+comparator and the ramp, turned by 180°, lie above it. One p-tap guard ring
+encloses the core, and every port is a metal1 pin at the channel's left or
+right end.
+
+| part | size | matching |
+|---|---|---|
+| comparator | 228 × 88 um | pairs A and B each as A B B A halves in one row with end dummies; tails and cascodes in common-centroid rows with end dummies; mirror loads interleaved in their own n-well ring |
+| ramp | 175 × 217 um | 16 ramp MIM units as a 4 × 4 array inside a ring of 20 dummies; mirror input and output units interleaved, each output unit in its own well; gate filter resistors and capacitors away from the comparator |
+| pedestal | 336 × 109 um | ten divider units side by side with a dummy at each end; 48 MIM units of 25 um over the string |
+
+``doc/slope_core_layout.png`` is made from the built GDS by ``make picture``
+(``layout/picture.py``).
 
 ## Timing
 
@@ -79,8 +122,8 @@ in a `signoff sim` of bench convert at tt, and the whole CI run took 609 s on
 |---|---|
 | step | 256 reset clocks, then 1536 count clocks |
 | conversion | 2 steps, 3584 clocks, 224 us |
-| ramp | 40 nA into 8 pF from the reset tap, 5 mV/us |
-| pedestal | 240 mV above the reset level, count 768 at zero input |
+| ramp | 43 nA into the 8.8 pF of the extracted ramp node from the reset tap, 5 mV/us |
+| pedestal | 240 mV above the reset level, count 768 at zero input plus about 60 counts of comparator delay |
 | LSB | 31.25 uV at the input |
 
 ``zero`` is high for every clock of step 1 and low for every clock of step 2,
@@ -92,29 +135,39 @@ from the same state as every later one. ``ready`` pulses for one clock when
 ``code`` is new, and ``overrange`` is set when a step sees no crossing in 1536
 counts or sees ``comp`` high at its first count.
 
-The ramp mirror's gate is filtered with a 120 us time constant, so after
-power-up the ramp current needs about 0.6 ms before both steps of a
-conversion see the same slope. Conversions started earlier can read off.
+The ramp mirror's gate is filtered with a 120 us time constant. At power-up
+the filter capacitor, which returns to vdd, holds the mirror off, so the ramp
+current settles over many steps. Conversions that end less than 1.7 ms after
+the supply ramp starts read off (−82, −20, −5 and −1 LSB at 0 mV at ss), and
+must be discarded.
 
 ## Use
 
-The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Verilator, Python
-with pytest, the sky130A PDK under ``$PDK_ROOT`` and ``signoff``.
+The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Verilator, Magic,
+Netgen, KLayout with its Python module, Python with pytest, the sky130A PDK
+under ``$PDK_ROOT`` and ``signoff``.
 
 ```
-make          # builds the logic and runs one conversion at +4 mV, typical corner, and prints the code
-make test     # pytest, then the whole sign-off, signoff run signoff/bidstep.toml
+make            # builds the logic and the core's layout, runs one conversion at +4 mV, typical corner, and prints the code
+make test       # pytest, then the whole sign-off of signoff/slope_core.toml and signoff/bidstep.toml
+make layout     # the core's GDS alone
+make picture    # the layout picture in doc/
+make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
+make crossings  # outside CI: the block benches at the four crossings
 ```
 
 ``.ci/run`` installs what is missing and runs ``make test``.
 
 ## Sign-off
 
-``signoff`` is a tool that the project needs. It simulates every bench in
-``signoff/bidstep.toml`` at the typical, slow and fast corners, with 30 fixed
-mismatch samples where a row asks for them, and holds every figure to the
-specification's limits in ``signoff/bidstep.limits.toml``, an equal copy of the
-locked file. Only its last line ``SIGNOFF PASS`` is a sign-off. Until then
+``signoff`` is a tool that the project needs. ``signoff/slope_core.toml``
+checks the drawn core: DRC, LVS, its extraction and the core bench at the
+typical, slow and fast corners, against ``signoff/slope_core.limits.toml``.
+``signoff/bidstep.toml`` simulates every bench of the converter at the same
+corners, with 30 fixed mismatch samples where a row asks for them, and holds
+every figure to the specification's limits in ``signoff/bidstep.limits.toml``.
+Both limits files are equal copies of the locked ones. Only the last line
+``SIGNOFF PASS`` of a run is a sign-off. Until then
 every row that is not met or not built stands in ``signoff/pending`` with its
 reason, and the verdict is ``SIGNOFF OPEN``.
 
@@ -123,21 +176,36 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | bench | prints | rows |
 |---|---|---|
 | convert | code_fs, the code at +4 mV | function_tt, function |
-| zero | offset_lsb, ripple_shift_lsb, step_shift_lsb | residual_offset, supply_ripple |
+| zero | offset_lsb, the analog residual of both conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb | residual_offset, supply_ripple |
 | gain | span_lsb | gain |
 | power | power_uw over one conversion | power |
 | raw_offset | offset_mv, DC, 30 samples a corner | raw_offset |
 | noise | noise_uv and its parts, an estimate from ``.noise`` | noise, noise_stretch |
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
+| core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
 
 The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
 (sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``reset`` and ``comp``.
 The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
-behind 50 Ω, and vref comes through 200 Ω. Block benches that are not
-part of the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block`` and
-``comparator_transfer``.
+behind 50 Ω, and vref comes through 200 Ω. Their operating point has ``reset``
+asserted, as the logic holds it while ``rst_n`` is low. The core bench feeds
+the core from the preamp with a balanced bridge, the bias as schematic, vref
+through 200 Ω and reset from a kit buffer. Block benches that are not part of
+the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
+``comparator_transfer`` and ``powerup``, listed with the crossings in
+``benches/extra_runs.toml``.
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| the bias start-up kick device left out | tests/faults/bias_no_kick.patch | row bias_startup |
+| one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
+
+The fault that must move a figure of the model and the logic fault are not
+made yet.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
