@@ -392,6 +392,8 @@ Codes read from the bridge outputs
 
 The first ``make powerup`` reported the codes as settled only from the last
 conversion, although the two before it printed −1. The benches rebuild the code
-from the analog outputs of the logic's bridges, and a bus a fraction of a
-microvolt under 4095 made |code| a little over 1. Every bench now rounds the
-bus to whole counts before it subtracts 4096.
+from the analog outputs of the logic's bridges, so a bus value below 4095 by
+less than the printed precision makes |code| a little over 1. That is the
+likely cause, since the same test logic run on exact values kept −1 as
+settled. Every bench now rounds the bus to whole counts before it subtracts
+4096.
