@@ -111,7 +111,7 @@ right end.
 |---|---|---|
 | comparator | 228 × 88 um | pairs A and B each as A B B A halves in one row with end dummies; tails and cascodes in common-centroid rows with end dummies; mirror loads interleaved in their own n-well ring |
 | ramp | 175 × 217 um | 16 ramp MIM units as a 4 × 4 array inside a ring of 20 dummies; mirror input and output units interleaved, each output unit in its own well; gate filter resistors and capacitors away from the comparator |
-| pedestal | 336 × 109 um | ten divider units side by side with a dummy at each end; 48 MIM units of 25 um over the string |
+| pedestal | 336 × 109 um | ten divider units side by side with a dummy at each end, under the first of twelve columns of 25 um MIM units (48 units) |
 
 ``doc/slope_core_layout.png`` is made from the built GDS by ``make picture``
 (``layout/picture.py``).
