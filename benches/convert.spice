@@ -1,5 +1,6 @@
 bidstep conversion at full scale
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bidstep_analog.spice
 .include converter_harness.spice
 .include logic_icarus.spice
 .param vdd=1.8 vref=1.2

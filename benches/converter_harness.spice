@@ -1,6 +1,5 @@
 * whole-circuit harness shared by the conversion benches
-
-.include ../spice/bidstep_analog.spice
+* The including deck supplies the bidstep_analog top level and its cells.
 
 .param vin_mv=0 ripple_mv=0 ripple_hz=1meg powerup_us=0
 .param imbalance={vin_mv*1m/vdd}

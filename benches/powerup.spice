@@ -1,5 +1,6 @@
 bidstep conversions at zero input after a 10 us supply ramp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bidstep_analog.spice
 .include converter_harness.spice
 .include logic_icarus.spice
 .param vdd=1.8 vref=1.2

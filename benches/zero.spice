@@ -1,5 +1,6 @@
 bidstep residual offset and supply ripple at zero input
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bidstep_analog.spice
 .include converter_harness.spice
 .include logic_verilator.spice
 .param vdd=1.8 vref=1.2

@@ -28,12 +28,12 @@ only.
      - high
      - ``zero`` is high for all 1792 clocks of step 1, low for all of step 2,
        and changes only on the clock edge that asserts ``reset``.
-     - The logic sequence testbench (``tests/logic_sequence_tb.sv``, run by
+     - The logic testbench (``benches/logic_tb.sv``, bench logic and
        pytest) checks ``zero`` on every clock of every step against a step
        count taken from the ``reset`` edges, and a copy of the logic with the
        old sequencing must fail it. The convert bench prints the lowest level
        of ``zero`` over the count of step 1 (``zero_min_v``). Rows
-       function_tt and function.
+       function_tt, function and logic_bench.
    * - R2
      - The ramp integrates the mirror's current noise up to the crossing, and
        its reset leaves kT/C on 8 pF. A ``.noise`` run with the ramp held at
@@ -110,8 +110,9 @@ only.
        with the bridge connected before step 1. offset_lsb is the largest
        magnitude of the code over the first conversion after enable and the
        one after it.
-     - Row residual_offset. The logic sequence testbench checks that the
-       first step after enable has ``zero`` low. The zero bench at tt read 1
+     - Rows residual_offset and logic_bench. The logic testbench checks
+       that the first step after enable has ``zero`` low, and a copy of the
+       logic without the discarded step must fail it. The zero bench at tt read 1
        for the first conversion of a copy of the logic without the discarded
        step, and 0 with it.
    * - D1

@@ -1,37 +1,108 @@
-import re
-import shutil
-import subprocess
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl/bidstep_logic.sv"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic_bench.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+TYPICAL = {"typical": logic_bench.MODELS["typical"]}
 
 
-def run_bench(tmp_path, rtl):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    image = tmp_path / "logic_sequence.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/logic_sequence_tb.sv"), str(rtl)],
-                   check=True, capture_output=True, text=True)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
-    found = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
-    assert found, "the logic bench printed no failure count:\n" + done.stdout[-2000:]
-    return int(found[-1]), done.stdout
+def wrong_copy(tmp_path, old, new):
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "wrong.sv"
+    path.write_text(text.replace(old, new))
+    return path
 
 
-def test_sequence_and_codes(tmp_path):
-    failures, log = run_bench(tmp_path, ROOT / "rtl/bidstep_logic.sv")
-    assert failures == 0, log[-4000:]
+def typical_failures(rtl, work):
+    failures, _ = logic_bench.run_bench(rtl, work, TYPICAL)
+    return failures
 
 
-def test_bench_sees_zero_dropped_in_step1(tmp_path):
+# bench on the logic as it is
+
+def test_logic_passes_every_model(tmp_path, capsys):
+    assert logic_bench.main(["--work", str(tmp_path)]) == 0
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["failures = 0"], printed.err
+    for name in logic_bench.MODELS:
+        assert (tmp_path / name / "logic_tb.log").is_file()
+
+
+# wrong copies of the logic
+
+def test_zero_dropped_in_step1_fails(tmp_path):
     # deliberate test bug: zero held only through the reset clocks of step 1
-    # (the sequencing fault of the plan's first revision), applied to a copy
-    text = (ROOT / "rtl/bidstep_logic.sv").read_text()
-    wrong = text.replace("zero  = step == STEP1;", "zero  = step == STEP1 && !counting;")
-    assert wrong != text
-    (tmp_path / "wrong.sv").write_text(wrong)
-    failures, _ = run_bench(tmp_path, tmp_path / "wrong.sv")
-    assert failures > 0
+    wrong = wrong_copy(tmp_path, "zero  = step == STEP1;", "zero  = step == STEP1 && !counting;")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_missing_discarded_step_fails(tmp_path):
+    # deliberate test bug: idle goes straight to step 1
+    wrong = wrong_copy(tmp_path, "      step     <= PRIME;", "      step     <= STEP1;")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_code_left_unknown_after_reset_fails(tmp_path):
+    # deliberate test bug: rst_n does not clear code
+    wrong = wrong_copy(tmp_path, "      code      <= '0;\n", "")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_time_out_fails(tmp_path):
+    # deliberate test bug: ready never rises, so the stimulus waits for ever
+    wrong = wrong_copy(tmp_path, "        ready     <= 1'b1;", "        ready     <= 1'b0;")
+    with pytest.raises(logic_bench.BenchError, match="time-out"):
+        typical_failures(wrong, tmp_path / "work")
+
+
+def test_compile_failure_fails(tmp_path, capsys):
+    wrong = wrong_copy(tmp_path, "endmodule", "")
+    assert logic_bench.main(["--rtl", str(wrong), "--work", str(tmp_path / "work")]) != 0
+    printed = capsys.readouterr()
+    assert "failures" not in printed.out
+    assert "iverilog failed" in printed.err
+
+
+# failure count parser
+
+def test_count_read_among_other_lines():
+    log = "conversions = 52\nFAIL at 1.000 ns: zero 0 in step 1\nfailures = 7\nlogic_tb.sv:273: $finish called\n"
+    assert logic_bench.failure_count(log) == 7
+    assert logic_bench.failure_count("failures = 0\n") == 0
+    assert logic_bench.failure_count("failures = 12") == 12
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "conversions = 52\n",
+    "failed checks before the time-out: 3\n",
+])
+def test_missing_count_fails(log):
+    with pytest.raises(logic_bench.BenchError, match="no failure count"):
+        logic_bench.failure_count(log)
+
+
+@pytest.mark.parametrize("log", [
+    "failures = \n",
+    "failures = three\n",
+    "failures = -1\n",
+    "failures = 2.5\n",
+    "failures = 4 5\n",
+    "failures: 0\n",
+])
+def test_garbled_count_fails(log):
+    with pytest.raises(logic_bench.BenchError, match="garbled"):
+        logic_bench.failure_count(log)
+
+
+def test_two_counts_fail():
+    with pytest.raises(logic_bench.BenchError, match="2 failure counts"):
+        logic_bench.failure_count("failures = 0\nfailures = 3\n")

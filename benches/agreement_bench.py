@@ -1,0 +1,151 @@
+"""Model against transistor conversions at -3, 0 and +3 mV."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+INPUTS_MV = (-3.0, 0.0, 3.0)
+CONVERSION_DECK = ROOT / "benches" / "agreement_conversion.spice"
+CONVERSION_FIGURES = ("code", "count_step1", "count_step2", "count_difference", "release_phase")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_printed(text, names):
+    """Values of ngspice `print` lines (name = value) for every name asked for."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{name}: expected one printed value, found {len(found)}")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise BenchError(f"{name}: value {found[0]!r} is not a number")
+        values[name] = float(found[0])
+    return values
+
+
+def even_part(minus, zero, plus):
+    """(T(+3) + T(-3)) / 2 - T(0)"""
+    return (plus + minus) / 2 - zero
+
+
+def largest_difference(first, second):
+    """Largest |a - b| over pairs taken in order."""
+    if len(first) != len(second) or not first:
+        raise BenchError("the two lists must be equal in length and not empty")
+    return max(abs(a - b) for a, b in zip(first, second))
+
+
+def compare(model, transistor):
+    """Figures of the agreement from per-input results of both sides.
+
+    Each side maps an input in mV to a dict with code and count_difference.
+    """
+    inputs = sorted(transistor)
+    if sorted(model) != inputs or len(inputs) != 3:
+        raise BenchError(f"inputs differ or are not three: {sorted(model)} and {inputs}")
+    figures = {
+        "agree_lsb": largest_difference([model[x]["code"] for x in inputs],
+                                        [transistor[x]["code"] for x in inputs]),
+        "fraction_error_lsb": largest_difference([model[x]["count_difference"] for x in inputs],
+                                                 [transistor[x]["count_difference"] for x in inputs]),
+    }
+    even_model = even_part(*(model[x]["count_difference"] for x in inputs))
+    even_transistor = even_part(*(transistor[x]["count_difference"] for x in inputs))
+    figures["even_model_lsb"] = even_model
+    figures["even_transistor_lsb"] = even_transistor
+    figures["even_error_lsb"] = abs(even_model - even_transistor)
+    return figures
+
+
+def substitute(text, variables):
+    """Environment variables in a deck, with every one of them required."""
+    def value(match):
+        name = match.group(1)
+        if name not in variables:
+            raise BenchError(f"deck variable ${name} is not set")
+        return variables[name]
+    return re.sub(r"\$([A-Z][A-Z0-9_]*)", value, text)
+
+
+def input_label(vin_mv):
+    return f"{'m' if vin_mv < 0 else 'p'}{abs(vin_mv):g}".replace(".", "_")
+
+
+def run_conversion(vin_mv, folder, variables):
+    deck = substitute(CONVERSION_DECK.read_text(), variables)
+    deck = re.sub(r"^\.param vin_mv=.*$", f".param vin_mv={vin_mv:g}", deck, flags=re.MULTILINE)
+    name = f"conversion_{input_label(vin_mv)}"
+    (folder / f"{name}.spice").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    return parse_printed(text, CONVERSION_FIGURES)
+
+
+def build_logic(folder):
+    image = folder / "bidstep_logic.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "bidstep_logic.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def model_results(parameter_file):
+    import bidstep_model
+    converter = bidstep_model.Converter(bidstep_model.load_parameters(parameter_file))
+    return {x: {"code": converter.code(x * 1e-3),
+                "count_difference": converter.count_difference(x * 1e-3)} for x in INPUTS_MV}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        variables = {"ROOT": str(ROOT),
+                     "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
+                     "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
+    except KeyError as missing:
+        print(f"agreement: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+
+    import bidstep_model
+    try:
+        variables["LOGIC_IMAGE"] = str(build_logic(folder))
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            conversions = {x: pool.submit(run_conversion, x, folder, variables) for x in INPUTS_MV}
+            characterised = pool.submit(bidstep_model.characterise, folder / "model", 1)
+            transistor = {x: job.result() for x, job in conversions.items()}
+            parameter_file = characterised.result()
+        model = model_results(parameter_file)
+        figures = compare(model, transistor)
+    except BenchError as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+
+    for x in INPUTS_MV:
+        label = input_label(x)
+        print(f"code_transistor_{label} = {transistor[x]['code']:g}")
+        print(f"code_model_{label} = {model[x]['code']:g}")
+        print(f"fraction_transistor_{label} = {transistor[x]['count_difference']:.4f}")
+        print(f"fraction_model_{label} = {model[x]['count_difference']:.4f}")
+        print(f"release_phase_{label} = {transistor[x]['release_phase']:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import agreement_bench as bench
+
+PRINTED = """
+Note: no compatibility mode selected!
+code                =  -9.60000e+01
+count_step1         =  8.275125e+02
+count_step2         =  7.315000e+02
+"""
+
+
+def test_printed_values_are_read():
+    values = bench.parse_printed(PRINTED, ("code", "count_step1", "count_step2"))
+    assert values == {"code": -96.0, "count_step1": 827.5125, "count_step2": 731.5}
+
+
+def test_missing_printed_value_fails():
+    with pytest.raises(bench.BenchError, match="count_difference"):
+        bench.parse_printed(PRINTED, ("code", "count_difference"))
+
+
+def test_garbled_printed_value_fails():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.parse_printed("code = nan(ind)\n", ("code",))
+
+
+def test_repeated_printed_value_fails():
+    with pytest.raises(bench.BenchError, match="found 2"):
+        bench.parse_printed("code = 1\ncode = 2\n", ("code",))
+
+
+def test_even_part_of_a_pure_quadratic():
+    # T(x) = 0.1 x^2 + 30 x: the even part at 3 mV is 0.9, the odd term drops out
+    assert bench.even_part(0.9 - 90, 0.0, 0.9 + 90) == pytest.approx(0.9)
+    assert bench.even_part(-96.0, 0.0, 96.0) == pytest.approx(0.0)
+
+
+def test_largest_difference_in_both_orders():
+    assert bench.largest_difference([1, 5, 0], [1, 2, 0.5]) == pytest.approx(3)
+    assert bench.largest_difference([1, 2, 0.5], [1, 5, 0]) == pytest.approx(3)
+    assert bench.largest_difference([0, 0, 2], [0.5, 0, 0]) == pytest.approx(2)
+
+
+def side(codes, fractions):
+    return {x: {"code": c, "count_difference": f} for x, c, f in zip((-3.0, 0.0, 3.0), codes, fractions)}
+
+
+def test_comparison_of_known_sides():
+    model = side([-96, 0, 96], [-95.6, 0.1, 95.9])
+    transistor = side([-95, 0, 96], [-95.2, -0.05, 95.7])
+    figures = bench.compare(model, transistor)
+    assert figures["agree_lsb"] == pytest.approx(1)
+    assert figures["fraction_error_lsb"] == pytest.approx(0.4)
+    assert figures["even_model_lsb"] == pytest.approx(0.15 - 0.1)
+    assert figures["even_transistor_lsb"] == pytest.approx(0.25 + 0.05)
+    assert figures["even_error_lsb"] == pytest.approx(0.25)
+
+
+def test_comparison_needs_the_same_three_inputs():
+    model = side([-96, 0, 96], [-95.6, 0.1, 95.9])
+    transistor = {0.0: {"code": 0, "count_difference": 0.0}}
+    with pytest.raises(bench.BenchError):
+        bench.compare(model, transistor)
+
+
+def test_deck_variables_are_substituted_and_required():
+    text = ".include $SIGNOFF_HEADER\n.model x d_cosim sim_args=[\"$LOGIC_IMAGE\"]\n"
+    out = bench.substitute(text, {"SIGNOFF_HEADER": "/a/header.spice", "LOGIC_IMAGE": "/b/logic.vvp"})
+    assert out == ".include /a/header.spice\n.model x d_cosim sim_args=[\"/b/logic.vvp\"]\n"
+    with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST"):
+        bench.substitute(".include $SIGNOFF_NETLIST\n", {})

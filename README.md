@@ -69,8 +69,9 @@ residual by 0.27, 0.39 and 0.25 LSB at tt, ss and ff.
 
 slope_core takes 157,690 um² (``slope_core.area_um2`` of the sign-off), with
 zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
-The rows of the model (inl, model_agreement) and of the logic's bench and flow
-are not built yet and stand in ``signoff/pending``. The CI run took 1107 s of
+The rows of the model (inl, model_agreement) and of the logic's flow are not
+built yet and stand in ``signoff/pending``. The logic bench (row logic_bench)
+was added after this run, so its figure is not in the table. The CI run took 1107 s of
 wall time on 8 cores, with one other simulation running beside it.
 
 Two runs are kept outside CI (``make powerup`` and ``make crossings``, results
@@ -184,6 +185,7 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
+| logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 
 The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
@@ -197,15 +199,45 @@ the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
 ``comparator_transfer`` and ``powerup``, listed with the crossings in
 ``benches/extra_runs.toml``.
 
+The logic bench (``benches/logic_bench.py``) compiles ``benches/logic_tb.sv``
+with the RTL in Icarus and runs it around three models of the analog, in which
+the comparator flips a set number of clocks after the ramp's release. The flip
+comes at the zero-input count plus the gain times the input and the raw
+offset, with a seeded jitter of 0.1 counts rms. An input below the reset level
+holds ``comp`` high through reset, and ``comp`` stays high for 56 clocks of
+comparator delay into the next reset.
+
+| model | gain (counts/mV) | count at zero input | raw offset | seed |
+|---|---|---|---|---|
+| typical | 31.75 | 827.5 | +1 mV | 1 |
+| slow | 40.0 | 1063.2 | −1 mV | 2 |
+| fast | 25.0 | 636.7 | −1 mV | 3 |
+
+The gains are the codes at +4 mV of row function, and the counts are those of
+row core_count. Each model runs 52 conversions, which include −4 mV to +4 mV in 0.5 mV steps,
+±6 mV, 16 seeded inputs within ±30 mV, flips at both ends of the count window,
+and step 1 outside it at either end. The testbench checks on every clock that
+``zero`` is low in the discarded step after ``rst_n`` or ``enable`` and high
+for the whole of step 1, that ``zero`` changes only on the edge that asserts
+``reset``, that ``reset`` lasts 256 clocks and the count 1536, and that
+``ready`` pulses once a conversion. At each ``ready`` the code must equal the
+difference of the two counts that the flips give, and overrange must be set
+exactly when a step sees no crossing or ``comp`` high at its first count. Each
+code must also lie within 2 LSB of the gain times the input. ``rst_n`` is
+asserted at power-up and between clock edges in step 1 and in step 2, and
+``enable`` is dropped once in step 2. From the power-up reset on, any unknown
+or floating output fails. A compile failure, a time-out after 100 conversion
+times, or a run that prints no failure count makes the bench exit non-zero.
+
 ## Planted faults
 
 | fault | patch | caught by |
 |---|---|---|
 | the bias start-up kick device left out | tests/faults/bias_no_kick.patch | row bias_startup |
 | one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
+| the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
 
-The fault that must move a figure of the model and the logic fault are not
-made yet.
+The fault that must move a figure of the model is not made yet.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
