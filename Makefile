@@ -15,7 +15,7 @@ LAYOUT := build/layout/slope_core.gds
 PICTURE := build/layout/slope_core.png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout picture convert test powerup crossings clean
+.PHONY: all build layout picture convert test powerup crossings flow clean
 
 all: convert
 
@@ -67,6 +67,10 @@ powerup: build
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: build
 	$(SIGNOFF) sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log
+
+# the logic through the stock OpenROAD flow, as the bench flow runs it
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
