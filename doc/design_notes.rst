@@ -397,3 +397,20 @@ less than the printed precision makes |code| a little over 1. That is the
 likely cause, since the same test logic run on exact values kept −1 as
 settled. Every bench now rounds the bus to whole counts before it subtracts
 4096.
+
+Second noise stretch attempt
+----------------------------
+
+A second attempt at the stretch limit of 10 uV doubled the ramp, as the plan
+had proposed: 32 ramp units (about 16 pF) and a second output stack on the
+mirror's filtered gate, so the slope and the count at zero input stay as
+they are. The noise bench at ff (``signoff sim`` of a copy of the project,
+schematic, with the post script's ramp capacitance set to 16 pF) read
+10.68 uV against 11.3 uV. kT/C fell from 3.5 to 2.5 uV, but the ramp current
+part only from 5.8 to 5.3 uV, because most of it comes from the shared gate
+and the mirror's input side, which the second stack copies rather than
+averages. The weighted ``.noise`` part of the preamp and the comparator's first
+stage stays at 8.9 uV and now limits the row by itself, so the stretch limit
+needs less white noise in the preamp or a narrower comparator bandwidth, not
+a larger ramp. The change was not kept, because it would double the core's
+largest array for 0.6 uV and still miss the row.

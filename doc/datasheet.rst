@@ -1,0 +1,311 @@
+bidstep datasheet
+=================
+
+bidstep converts the output of a Wheatstone-bridge sensor, ±4 mV full scale,
+into a signed 12-bit code of nominally 31.25 uV steps, 4464 times a second. It
+is a single-slope converter that converts every sample twice. In step 1 the
+input mux shorts the preamp inputs at the bridge midpoint and the counter
+gives count1. In step 2 the bridge is connected and the counter gives count2.
+The code is count2 − count1, so the offsets of the preamp and the comparator,
+the comparator's delay and every disturbance that repeats in both steps
+cancel without trimming.
+
+The IP has two parts. ``bidstep_analog`` holds the input mux, the preamp
+(gain 10), the bias and the slope core (ramp, pedestal divider and
+comparator). ``bidstep_logic`` holds the sequencer, the counter with its
+comparator synchroniser, and the subtractor. The logic drives ``zero`` and
+``reset`` of the analog part, and takes ``comp`` back.
+
+Figures in this datasheet come from the runs named beside them. "CI run" is
+``signoff run`` of ``signoff/bidstep.toml`` in the project's CI, whose
+whole-circuit benches simulate the slope core as extracted from its layout
+(capacitance only) and the other blocks as schematic. "Model" is the
+project's Python model with parameters from transistor benches at the same
+corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff
+(1.98 V, 85 °C). Runs at a corner have no mismatch, and the raw offset
+bench adds 30 mismatch samples with fixed seeds at each corner.
+
+Pins
+----
+
+.. list-table:: bidstep_analog
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+     - analog supply
+   * - vref
+     - input
+     - 1.2 V
+     - reference for the ramp current, the reset level and the pedestal
+   * - bridge_p, bridge_n
+     - input
+     - about vdd/2, ±4 mV differential
+     - bridge outputs, for a bridge of four 5 kΩ arms excited from vdd
+   * - zero
+     - input
+     - CMOS, vdd
+     - high shorts the preamp inputs at the bridge midpoint (step 1)
+   * - reset
+     - input
+     - CMOS, vdd
+     - high holds the ramp at the reset level
+   * - comp
+     - output
+     - CMOS, vdd
+     - rises when the ramp passes the pedestal plus the preamp's output
+
+.. list-table:: bidstep_logic
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - clk
+     - input
+     - 16 MHz conversion clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released synchronously to clk
+   * - enable
+     - input
+     - high converts continuously, low returns to idle
+   * - comp
+     - input
+     - comparator output, asynchronous, taken by a two-stage synchroniser
+   * - zero, reset
+     - output
+     - to the analog part, through a buffer of at least the drive of
+       sky130_fd_sc_hd__buf_2
+   * - code[11:0]
+     - output
+     - count2 − count1, two's complement, valid from ``ready``
+   * - ready
+     - output
+     - high for one clock when ``code`` is new
+   * - overrange
+     - output
+     - set with ``code`` when a step saw no crossing in 1536 counts or saw
+       ``comp`` high at its first count
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+   * - supply vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - temperature
+     - −40 °C
+     - 27 °C
+     - 85 °C
+   * - clock
+     -
+     - 16 MHz
+     -
+   * - reference vref, source resistance up to 200 Ω
+     -
+     - 1.2 V
+     -
+   * - bridge arm resistance
+     -
+     - 5 kΩ
+     -
+
+The benches drive vref through 200 Ω. The reference sees the pedestal
+divider's string of about 200 kΩ (6 uA) and, at each ramp reset, the charge
+of the 8.8 pF ramp node returned into the reset tap, up to 4 pC. The
+clock in the benches has 2 ns edges behind 50 Ω.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - step
+     - 256 reset clocks, then 1536 count clocks (112 us)
+   * - conversion
+     - step 1 and step 2, 3584 clocks (224 us), 4464 conversions a second
+   * - first ``ready`` after ``enable`` or ``rst_n``
+     - 5377 clocks (336 us), after one discarded step with the bridge
+       connected
+   * - first good conversion after power-up
+     - conversions that end less than 1.7 ms after the supply ramp starts
+       must be discarded
+   * - count at zero input, release to flip
+     - 827.5 (tt), 1063.2 (ss), 636.7 (ff) counts of 1536
+
+``zero`` is high for every clock of step 1 and low for every clock of step 2,
+and changes only on the clock edge that asserts ``reset``. Every step runs all
+1536 count clocks whatever the crossing, so the ramp dumps the same charge in
+every step. The discarded step after ``enable`` or ``rst_n`` makes the first
+conversion start from the same state as every later one.
+
+The power-up time comes from ``make powerup`` at ss with the extracted core: a
+10 us supply ramp, then conversions at 0 mV. The ramp mirror's gate filter
+(120 us) starts with the mirror off, and the analog residual falls below
+0.5 LSB from the conversion that ends 1.69 ms after the ramp starts. The
+system must ignore codes before then, or hold ``enable`` low until then.
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's. Minimum and maximum are over tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - min
+     - typ (tt)
+     - max
+     - source
+   * - code at +4 mV
+     - 76.8 to 179.2 LSB
+     - 100
+     - 127
+     - 160
+     - CI run, bench convert, extracted core
+   * - gain, code(+3 mV) − code(−3 mV)
+     - 115.2 to 268.8 LSB
+     - 151
+     - 192
+     - 240
+     - CI run, bench gain, extracted core
+   * - residual offset, largest \|code\| at 0 mV over the first two
+       conversions
+     - ≤ 1 LSB
+     - 0
+     - 1
+     - 1
+     - CI run, bench zero, extracted core
+   * - analog residual at 0 mV, first conversion
+     -
+     - −0.14 LSB
+     - −0.13 LSB
+     - −0.11 LSB
+     - CI run, bench zero, extracted core
+   * - code shift under 20 mVpp supply ripple, 1 MHz and 1.00446 MHz
+     - ≤ 1 LSB
+     - 0
+     - 1
+     - 1
+     - CI run, bench zero, extracted core
+   * - raw offset before subtraction, input-referred, 30 samples a corner
+     - ±3 mV
+     - −1.03 mV
+     -
+     - 0.78 mV
+     - CI run, bench raw_offset, schematic
+   * - noise after the difference, input-referred, estimate from ``.noise``
+     - ≤ 16 uV
+     - 8.6 uV
+     - 9.5 uV
+     - 11.3 uV
+     - CI run, bench noise, schematic
+   * - INL over ±4 mV
+     - ≤ 1 LSB
+     - INL_MIN
+     - INL_TT
+     - INL_MAX
+     - CI run, bench model, model
+   * - model against transistors at −3, 0 and +3 mV
+     - ≤ 1 LSB
+     - AGREE_MIN
+     - AGREE_TT
+     - AGREE_MAX
+     - CI run, bench agreement
+   * - analog power from vdd
+     - ≤ 200 uW
+     -
+     - 98.7 uW
+     -
+     - CI run, bench power, extracted core, tt only
+   * - bias start-up after a 1 us supply ramp
+     - ≤ 20 us
+     - 4.6 us
+     - 5.9 us
+     - 8.6 us
+     - CI run, bench startup, extracted core
+   * - V-to-I loop phase margin
+     - ≥ 45°
+     - 67.8°
+     - 70.2°
+     - 74.2°
+     - CI run, bench vtoi_loop, extracted core
+
+Error budget
+------------
+
+ERROR_BUDGET
+
+Offset before and after subtraction
+-----------------------------------
+
+.. image:: plots/raw_offset.png
+
+The raw offset is the input-referred offset of the preamp and comparator
+together, before the subtraction, from the DC bench raw_offset (schematic,
+30 mismatch samples a corner). It spans −0.99 to 0.76 mV at tt, −1.03 to
+0.78 mV at ss and −0.95 to 0.75 mV at ff, about 32 LSB at its largest. After
+the subtraction the code at 0 mV is 1, 0 and 0 at tt, ss and ff for the first
+conversion after enable (bench zero, extracted core, without mismatch). The analog residual, step 2's count from the ramp's release
+to the flip less step 1's, is −0.13, −0.14 and −0.11 LSB for the first
+conversion and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
+0 mV therefore comes from where the two flips fall between clock edges, not
+from the analog part.
+
+Power
+-----
+
+The analog part draws 98.7 uW from vdd at tt over one conversion (bench
+power, CI run, extracted core), without the bridge and the logic. The bridge
+itself, four 5 kΩ arms, takes 648 uW at 1.8 V.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - slope_core
+     - 157,690 um²
+     - drawn, ``slope_core.area_um2`` of the CI run of
+       ``signoff/slope_core.toml``
+   * - bidstep_logic
+     - LOGIC_AREA
+     - OpenROAD flow, bench flow of the CI run
+   * - preamp
+     - 13,400 um² of devices (12,000 um² of it MIM)
+     - estimate from the device area in the schematic
+   * - bias
+     - 2,100 um² of devices
+     - estimate from the device area in the schematic
+   * - input_mux
+     - 70 um² of devices
+     - estimate from the device area in the schematic
+
+The core's devices take 54,700 um² of its drawn 157,690 um², so the undrawn
+blocks can be expected to need up to three times their device area once
+drawn.
+
+.. image:: slope_core_layout.png

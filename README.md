@@ -91,7 +91,7 @@ no CI corner holds.
 | preamp | spice/preamp.spice | vdd vss in_p in_n out_p out_n ipre |
 | bias | spice/bias.spice | vdd vss vset ipre icmp iramp |
 | slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice; drawn by layout/slope_core.tcl | vdd vss vref out_p out_n iramp icmp reset vset comp |
-| bidstep_analog | spice/bidstep_analog.spice, the analog top level | vdd vss vref bridge_p bridge_n zero reset comp |
+| bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | vdd vss vref bridge_p bridge_n zero reset comp |
 | bidstep_logic | rtl/bidstep_logic.sv | clk rst_n enable comp zero reset code[11:0] ready overrange |
 
 ## Layout of slope_core
@@ -186,6 +186,7 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
+| flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
 
 The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
@@ -228,6 +229,17 @@ asserted at power-up and between clock edges in step 1 and in step 2, and
 ``enable`` is dropped once in step 2. From the power-up reset on, any unknown
 or floating output fails. A compile failure, a time-out after 100 conversion
 times, or a run that prints no failure count makes the bench exit non-zero.
+
+The flow bench (``flow/run.sh``, also ``make flow``) runs the stock OpenROAD
+flow in ``$FLOW_HOME`` on sky130hd for ``bidstep_logic`` at 16 MHz, with
+``flow/config.mk`` and ``flow/constraint.sdc``. The flow repairs and reports
+at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty
+corners, and the SDC derates every delay by 5% (late 1.05, early 0.95).
+``comp`` is a false path, because only the two-stage synchroniser takes it,
+and the release of ``rst_n`` is timed as recovery and removal against
+``clk``. ``flow/flow_report.py`` reads the worst slack of each corner and the
+routing violations from the flow's own metrics, and a missing report or key
+fails the bench.
 
 ## Planted faults
 
