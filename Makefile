@@ -7,6 +7,7 @@ PYTHON_LAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 EXTRA := benches/extra_runs.toml
 CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_low_rc,ff_cold_high_rc
 CROSSING_BENCHES := bias_block preamp_block comparator_transfer ramp_block core startup vtoi_loop convert
+LINEARITY_CORNERS := tt ss ff
 
 RTL := rtl/bidstep_logic.sv
 ICARUS_IMAGE := build/rtl/bidstep_logic.vvp
@@ -15,7 +16,7 @@ LAYOUT := build/layout/slope_core.gds
 PICTURE := build/layout/slope_core.png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout picture convert test powerup crossings flow clean
+.PHONY: all build layout picture convert test powerup crossings flow linearity plots clean
 
 all: convert
 
@@ -71,6 +72,20 @@ crossings: build
 # the logic through the stock OpenROAD flow, as the bench flow runs it
 flow:
 	flow/run.sh build/flow
+
+# outside CI: the model's transfer and INL at each corner, one corner at a time, for the datasheet
+linearity: $(LAYOUT)
+	mkdir -p build/linearity
+	for corner in $(LINEARITY_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/linearity/$$corner > build/linearity/$$corner.log 2>&1; \
+		status=$$?; cat build/linearity/$$corner.log; test $$status -eq 0 || exit 1; \
+		cp build/linearity/$$corner/spec/model/$$corner/transfer.csv build/linearity/transfer_$$corner.csv || exit 1; \
+		cp build/linearity/$$corner/spec/model/$$corner/inl.csv build/linearity/inl_$$corner.csv || exit 1; \
+	done
+
+# outside CI, with matplotlib: the datasheet's plots from the last make test and make linearity
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/bidstep --linearity build/linearity --out doc/plots
 
 clean:
 	rm -rf build

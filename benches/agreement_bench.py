@@ -131,7 +131,7 @@ def main():
             parameter_file = characterised.result()
         model = model_results(parameter_file)
         figures = compare(model, transistor)
-    except BenchError as error:
+    except (BenchError, bidstep_model.ModelError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 

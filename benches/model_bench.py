@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bidstep_model as model
+
+JOBS = 3
+FULL_SCALE = 4e-3
+
+
+def write_transfer(path, converter, result):
+    rows = [(-FULL_SCALE, converter.code(-FULL_SCALE))]
+    rows += [(level, code) for code, level in sorted(result.levels.items())]
+    rows.append((FULL_SCALE, converter.code(FULL_SCALE)))
+    with open(path, "w", newline="") as output:
+        writer = csv.writer(output)
+        writer.writerow(["input_mv", "code", "count_difference"])
+        for level, code in rows:
+            writer.writerow([f"{level * 1e3:.6f}", code, f"{converter.count_difference(level):.4f}"])
+
+
+def write_inl(path, result):
+    codes = sorted(result.levels)
+    first = codes[0]
+    with open(path, "w", newline="") as output:
+        writer = csv.writer(output)
+        writer.writerow(["code", "transition_mv", "endpoint_mv", "inl_lsb"])
+        for code in codes:
+            endpoint = result.levels[first] + (code - first) * result.lsb
+            writer.writerow([code, f"{result.levels[code] * 1e3:.6f}", f"{endpoint * 1e3:.6f}",
+                             f"{result.deviations[code]:.4f}"])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model: environment variable $SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+
+    started = time.monotonic()
+    try:
+        parameters = model.load_parameters(model.characterise(folder / "model", JOBS))
+        wall_seconds = time.monotonic() - started
+        converter = model.Converter(parameters)
+        result = model.linearity(converter)
+        write_transfer(folder / "transfer.csv", converter, result)
+        write_inl(folder / "inl.csv", result)
+        figures = parameters.figures
+        printed = {
+            "inl_lsb": result.inl_lsb,
+            "inl_worst_mv": result.worst_level * 1e3,
+            "gain_counts_per_mv": result.counts_per_volt * 1e-3,
+            "code_fs": converter.code(FULL_SCALE),
+            "count_zero": converter.count_zero(),
+            "raw_offset_mv": figures["raw_offset"] * 1e3,
+            "preamp_gain": figures["preamp_gain"],
+            "ramp_slope_mv_per_us": figures["ramp_slope"] * 1e-3,
+            "first_step_lag_counts": figures["first_step_lag"] / figures["clock_period"],
+            "characterisation_cpu_s": figures["characterisation_cpu"],
+            "characterisation_wall_s": wall_seconds,
+        }
+    except model.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

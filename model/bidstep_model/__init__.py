@@ -1,0 +1,11 @@
+from .characterisation import characterise
+from .converter import Conversion, Converter, Step, quantise, ramp_time
+from .errors import CharacterisationError, ModelError, ParameterError
+from .linearity import Linearity, endpoint_inl, linearity, transition_levels
+from .parameters import Parameters, Table, load_parameters, parse_parameters, write_parameters
+
+__all__ = [
+    "CharacterisationError", "Conversion", "Converter", "Linearity", "ModelError", "ParameterError",
+    "Parameters", "Step", "Table", "characterise", "endpoint_inl", "linearity", "load_parameters",
+    "parse_parameters", "quantise", "ramp_time", "transition_levels", "write_parameters",
+]

@@ -1,0 +1,10 @@
+class ModelError(Exception):
+    pass
+
+
+class ParameterError(ModelError):
+    pass
+
+
+class CharacterisationError(ModelError):
+    pass

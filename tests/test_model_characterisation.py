@@ -1,0 +1,175 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bidstep_model as model
+from bidstep_model import characterisation as characterise
+
+START, SLOPE, CURVATURE = -0.24, 5000.0, 1e5
+OFFSET = 0.5e-3
+LAG = 10e-9
+
+
+def ramp(time):
+    return START + SLOPE * time + CURVATURE * time * time
+
+
+def decision(level):
+    return (-SLOPE + math.sqrt(SLOPE**2 + 4 * CURVATURE * (level - START))) / (2 * CURVATURE)
+
+
+def write_runs(folder, drop=None):
+    """Logs and ramp files of a converter of 10 V/V with a comparator 20 mV off."""
+    lines = [f"preamp_in_{index} = {(index * 0.5 - 6) * 1e-3:.10e}" for index in range(25)]
+    lines += [f"preamp_out_{index} = {(index * 0.5 - 6) * 1e-2:.10e}" for index in range(25)]
+    lines += [f"preamp_offset = {OFFSET:.10e}", "preamp_noise_output = 4.7e-05"]
+    (folder / "preamp.log").write_text("\n".join(lines) + "\n")
+
+    for name, inputs in characterise.TRANSIENTS.items():
+        lines, times, values = [], [], []
+        for step, (zero, bridge) in enumerate(characterise.transient_steps(inputs)):
+            release = characterise.clock_edge(characterise.release_edge(step)) + 2e-9
+            settled = OFFSET if zero else bridge * 1e-2
+            level = settled + 0.02
+            found = decision(level) + (LAG if zero else 0.0)
+            printed = {"release_delay": 2e-9, "release": release, "preamp_settled": settled,
+                       "preamp_decision": settled + 30e-6, "level": level, "decision_time": found,
+                       "comp_time": found + 500e-9, "buffer_time": found + 500.1e-9}
+            lines += [f"step_{step}_{key} = {value:.10e}" for key, value in printed.items()
+                      if f"step_{step}_{key}" != drop]
+            for index in range(200):
+                since = index * 0.5e-6
+                times.append(release + since)
+                values.append(ramp(since))
+        (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
+        rows = ["time ramp"] + [f"{time:.12e} {value:.12e}" for time, value in zip(times, values)]
+        (folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_parameters_from_known_runs(tmp_path):
+    data = characterise.analyse(write_runs(tmp_path), "tt", 12.0)
+    figures = {name: entry["value"] for name, entry in data["figures"].items()}
+    assert data["corner"] == "tt"
+    assert figures["ramp_slope"] == pytest.approx(SLOPE, rel=1e-6)
+    assert figures["ramp_curvature"] == pytest.approx(CURVATURE, rel=1e-4)
+    assert figures["ramp_start"] == pytest.approx(START, abs=1e-9)
+    assert figures["ramp_waveform_slope"] == pytest.approx(SLOPE, rel=1e-6)
+    assert figures["first_step_lag"] == pytest.approx(LAG, abs=1e-12)
+    assert figures["release_delay"] == pytest.approx(2e-9)
+    assert figures["comp_buffer_delay"] == pytest.approx(0.1e-9, abs=1e-13)
+    assert figures["preamp_gain"] == pytest.approx(10.0)
+    assert figures["raw_offset"] == pytest.approx(OFFSET / 10)
+    assert figures["preamp_noise"] == pytest.approx(4.7e-6)
+    assert figures["preamp_kick"] == pytest.approx(30e-6)
+    assert figures["ramp_fit_error"] < 1e-12
+
+    level = data["tables"]["comparator_level"]
+    # 13 bridge inputs, with the steps at zero high merged into the one at 0 mV
+    assert len(level["x"]) == 13
+    assert all(y - x == pytest.approx(0.02) for x, y in zip(level["x"], level["y"]))
+    assert data["tables"]["comparator_delay"]["y"] == pytest.approx([500e-9] * 13)
+    assert all(entry["bench"] and entry["unit"] for entry in data["figures"].values())
+
+
+def test_known_runs_make_a_working_model(tmp_path):
+    data = characterise.analyse(write_runs(tmp_path), "tt", 12.0)
+    path = model.write_parameters(tmp_path / "parameters.json", data)
+    converter = model.Converter(model.load_parameters(path), settled=True)
+    # step 1 decides at 0.5 mV + 20 mV, step 2 at 10 mV + 20 mV
+    expected = (decision(0.03) - decision(0.0205)) / 62.5e-9
+    assert converter.count_difference(1e-3) == pytest.approx(expected, abs=1e-6)
+    assert converter.count_difference(-1e-3) < 0
+    lagging = model.Converter(model.load_parameters(path))
+    assert lagging.count_difference(1e-3) == pytest.approx(converter.count_difference(1e-3) - LAG / 62.5e-9)
+
+
+def test_missing_printed_figure_fails(tmp_path):
+    write_runs(tmp_path, drop="step_3_level")
+    with pytest.raises(model.ModelError, match=r"core_a\.log: step_3_level printed 0 times"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+
+
+def test_garbled_printed_figure_fails(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "preamp.log"
+    log.write_text(log.read_text().replace("preamp_offset = 5", "preamp_offset = nan5"))
+    with pytest.raises(model.ModelError, match="preamp_offset = 'nan5.*' is not a number"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+
+
+def test_simulator_error_in_a_log_fails(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "core_b.log"
+    log.write_text("Error: no such vector ramp\n" + log.read_text())
+    with pytest.raises(model.ModelError, match="core_b.log: ngspice reported an error"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+    write_runs(tmp_path)
+    (tmp_path / "preamp.err").write_text("Note: Starting dynamic gmin stepping\nError: singular matrix\n")
+    with pytest.raises(model.ModelError, match="preamp.err: ngspice reported an error"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+
+
+def test_missing_log_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "core_a.log").unlink()
+    with pytest.raises(model.ModelError, match="core_a.log: cannot be read"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+
+
+def test_missing_or_garbled_ramp_file_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "core_c.dat").unlink()
+    with pytest.raises(model.ModelError, match="core_c.dat: cannot be read"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+    write_runs(tmp_path)
+    path = tmp_path / "core_c.dat"
+    path.write_text(path.read_text().replace("e-01\n", "e-01 x\n", 1))
+    with pytest.raises(model.ModelError, match="core_c.dat: line .* is not two numbers"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+
+
+def test_quadratic_fit_of_known_points():
+    points = [(time * 1e-6, 0.1 - 2000 * time * 1e-6 + 3e6 * (time * 1e-6) ** 2) for time in range(40)]
+    assert characterise.fit_quadratic(points) == pytest.approx((0.1, -2000, 3e6), rel=1e-6)
+
+
+def test_reset_edges_follow_the_logic():
+    # step 1's reset is asserted 256 clocks before its release at edge 272 + 1792
+    pwl = characterise.step_pwl([0, 4]).split()
+    assert float(pwl[2]) == pytest.approx(32.25e-9 + 1808 * 62.5e-9 + 1.4e-9)
+    assert (float(pwl[3]), float(pwl[5])) == (0.0, 4.0)
+    assert characterise.transient_steps((-6, 3)) == [(False, -6), (True, -6), (False, -6), (False, 3)]
+
+
+EXTRACTED = """.subckt slope_core vdd vss vref out_p out_n iramp icmp reset vset comp
+X10 xcomparator_src_ap out_p xcomparator_x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=14
+X24 xcomparator_y ramp xcomparator_src_br vss sky130_fd_pr__nfet_01v8_lvt w=8 l=14
+X5 pedestal vss sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+.ends slope_core
+"""
+
+SCHEMATIC = """.subckt slope_core vdd vss vref out_p out_n iramp icmp reset vset comp
+xdivider vref vss vset reset_level pedestal pedestal
+xramp vdd vss iramp reset reset_level ramp ramp
+xcomparator vdd vss out_p out_n ramp pedestal icmp comp comparator
+.ends slope_core
+"""
+
+
+def test_core_nodes_of_either_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED)
+    assert characterise.core_nodes(extracted)["FIRST_STAGE_X"] == "xdut.xcore.xcomparator_x"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    assert characterise.core_nodes(schematic)["FIRST_STAGE_Y"] == "xdut.xcore.xcomparator.y"
+    other = tmp_path / "other.spice"
+    other.write_text(SCHEMATIC.replace("xcomparator ", "xcmp "))
+    with pytest.raises(model.ModelError, match="other.spice: slope_core has neither"):
+        characterise.core_nodes(other)
