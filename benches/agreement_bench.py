@@ -124,7 +124,7 @@ def main():
     import bidstep_model
     try:
         variables["LOGIC_IMAGE"] = str(build_logic(folder))
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             conversions = {x: pool.submit(run_conversion, x, folder, variables) for x in INPUTS_MV}
             characterised = pool.submit(bidstep_model.characterise, folder / "model", 1)
             transistor = {x: job.result() for x, job in conversions.items()}

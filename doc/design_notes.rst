@@ -414,3 +414,60 @@ stage stays at 8.9 uV and now limits the row by itself, so the stretch limit
 needs less white noise in the preamp or a narrower comparator bandwidth, not
 a larger ramp. The change was not kept, because it would double the core's
 largest array for 0.6 uV and still miss the row.
+
+Preamp table from six-digit resistor values
+-------------------------------------------
+
+The first preamp deck of the model altered the bridge arms with ``alter rb1 =
+$&low_arm``, and the transfer table at tt showed a drop of 36 uV at the
+preamp output every 0.45 mV of input. A ``$&`` string keeps only six digits,
+so each arm was rounded to 0.01 Ω, which is 3.6 uV of input. The arms are now
+altered from the vectors themselves, and the table's local gain changes
+smoothly from 9.968 to 9.964 between 1.5 and 3 mV (hand run of the deck at
+tt, extracted core).
+
+Comparator delay with the default time step
+-------------------------------------------
+
+With ``tran 20n`` the time from the first stage's balance to the ``comp``
+edge came out between 454 and 470 ns from step to step at tt, and the INL
+read 0.34 LSB. The 20 ns step lets the second stage's slow node through in
+large steps, so the edge lands wherever the step grid puts it. A maximum step
+of 5 ns gives 463 to 466 ns and 2 ns gives the same within 0.5 ns (hand runs
+of three steps at tt), and INL fell to 0.13 LSB. The model's core deck runs
+with 5 ns, at about three times the CPU time. The whole-circuit benches keep
+the default, so their flip times, and with them the fractional counts of
+bench agreement, can move by about 0.1 count.
+
+The comparator kicks the ramp
+-----------------------------
+
+Fitted from 8 us after release to 10 us before each step's decision, the free
+ramp at tt runs 5.03 mV/us with a curvature of 2.5·10⁵ V/s², but the decision
+comes 1.83 to 1.91 counts later than that fit reaches the decision level,
+varying with the input between −6 mV and +6 mV. Node y starts to fall about 10 us before the first stage
+balances, and its swing reaches the ramp through pair B's gate. The model
+therefore fits the ramp to the decision points themselves (time since release
+and ramp − pedestal at the balance), which it meets within 0.035 counts at
+every corner, and the free fit stays in the parameter file as a check.
+
+First step after one discarded step
+-----------------------------------
+
+In the model's core transients, the step at zero high that follows the
+discarded step decides 0.21, 0.24 and 0.18 counts later at tt, ss and ff than
+the fit through the later steps puts it, while the step after it is within
+0.035 counts. This is the same settling of the ramp mirror's gate filter as in
+the zero bench's residual of the first conversion. The model keeps the lag
+for step 1 of the first conversion, because the whole-circuit benches and
+bench agreement convert once after enable.
+
+Printed values split by ngspice's notes
+---------------------------------------
+
+One run of bench agreement stopped because the model's preamp log held
+``preamp_out_18 = 2.990282969Note: Starting dynamic gmin stepping``.
+ngspice writes its notes to stderr, and with both streams in one file a note
+can land inside a printed line. The model's decks now write stdout and stderr
+to separate files, and both are searched for errors. The transistor
+conversions of bench agreement still share one file.

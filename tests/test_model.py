@@ -236,3 +236,41 @@ def test_missing_bench_fails(tmp_path):
     path = written(tmp_path, data)
     with pytest.raises(model.ModelError, match="field figures.preamp_offset.bench is missing"):
         model.load_parameters(path)
+
+
+# bench model
+
+def bench_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    return model_bench
+
+
+def test_bench_writes_transfer_and_inl(tmp_path):
+    bench = bench_module()
+    linear = converter(tmp_path)
+    result = model.linearity(linear)
+    bench.write_transfer(tmp_path / "transfer.csv", linear, result)
+    bench.write_inl(tmp_path / "inl.csv", result)
+
+    transfer = [line.split(",") for line in (tmp_path / "transfer.csv").read_text().split()]
+    assert transfer[0] == ["input_mv", "code", "count_difference"]
+    assert (float(transfer[1][0]), int(transfer[1][1])) == (-4.0, linear.code(-4e-3))
+    assert (float(transfer[-1][0]), int(transfer[-1][1])) == (4.0, linear.code(4e-3))
+    codes = [int(row[1]) for row in transfer[1:]]
+    assert codes == sorted(codes)
+
+    inl = [line.split(",") for line in (tmp_path / "inl.csv").read_text().split()]
+    assert inl[0] == ["code", "transition_mv", "endpoint_mv", "inl_lsb"]
+    assert len(inl) - 1 == len(result.levels)
+    assert all(abs(float(row[3])) < 0.01 for row in inl[1:])
+    assert inl[1][1] == inl[1][2] and inl[-1][1] == inl[-1][2]
+
+
+def test_bench_fails_without_its_simulations(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    assert not (tmp_path / "inl.csv").exists()

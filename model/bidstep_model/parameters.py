@@ -82,7 +82,8 @@ def _entry(section, name, path, field):
 def _figure(section, name, unit, path):
     field = f"figures.{name}"
     entry = _entry(section, name, path, field)
-    if _text(entry, "unit", path, field) != unit and unit is not None:
+    found = _text(entry, "unit", path, field)
+    if unit is not None and found != unit:
         raise ParameterError(f"{path}: field {field}.unit is {entry['unit']!r}, expected {unit!r}")
     if "value" not in entry:
         raise ParameterError(f"{path}: field {field}.value is missing")

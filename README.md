@@ -69,9 +69,10 @@ residual by 0.27, 0.39 and 0.25 LSB at tt, ss and ff.
 
 slope_core takes 157,690 um² (``slope_core.area_um2`` of the sign-off), with
 zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
-The rows of the model (inl, model_agreement) and of the logic's flow are not
-built yet and stand in ``signoff/pending``. The logic bench (row logic_bench)
-was added after this run, so its figure is not in the table. The CI run took 1107 s of
+The logic bench (row logic_bench) and the model's benches (rows inl,
+inl_stretch and model_agreement) were added after this run, so their figures
+are not in the table, and the model's stand in the section Model. The rows of
+the logic's flow are not built yet and stand in ``signoff/pending``. The CI run took 1107 s of
 wall time on 8 cores, with one other simulation running beside it.
 
 Two runs are kept outside CI (``make powerup`` and ``make crossings``, results
@@ -155,6 +156,7 @@ make layout     # the core's GDS alone
 make picture    # the layout picture in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
 make crossings  # outside CI: the block benches at the four crossings
+make linearity  # outside CI: the model's transfer and INL at tt, ss and ff, in build/linearity
 ```
 
 ``.ci/run`` installs what is missing and runs ``make test``.
@@ -187,6 +189,8 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
+| model | inl_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch |
+| agreement | agree_lsb, fraction_error_lsb and even_error_lsb, the model against three conversions | model_agreement, and two goals |
 
 The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
@@ -240,6 +244,61 @@ and the release of ``rst_n`` is timed as recovery and removal against
 ``clk``. ``flow/flow_report.py`` reads the worst slack of each corner and the
 routing violations from the flow's own metrics, and a missing report or key
 fails the bench.
+
+## Model
+
+``model/bidstep_model`` is a Python model of one conversion, on the standard
+library alone. Its parameters come from two decks that ``characterise`` runs at
+the corner of the sign-off through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so the core is the extracted one. Both run
+``bidstep_analog`` as instance ``xdut`` on the harness's supply, reference and
+bridge, with ``zero``, ``reset`` and ``comp`` through kit buffers.
+
+| deck | runs | gives |
+|---|---|---|
+| benches/model_preamp.spice | op at zero low from −6 mV to +6 mV in 0.5 mV steps, op at zero high, ``.noise`` from 4464 Hz, ramp held in reset | preamp transfer table, raw offset, input-referred noise |
+| benches/model_core.spice | three transients, each of a discarded step, a step at zero high and four or five steps at zero low, the bridge stepped from −6 mV to +6 mV in 1 mV steps, reset timed as the logic times it | comparator level and delay tables, ramp at the decision, first-step lag, release delay |
+
+In each step the preamp's output is the transfer table at the bridge input, or
+the raw offset when ``zero`` is high. The comparator decides when ramp −
+pedestal reaches the level table at that output, where its first stage
+balances (node x equal to node y), and ``comp`` rises after the delay table.
+The ramp reaches a level at the time since release given by start + slope·t +
+curvature·t². The logic counts from the clock edge that releases reset to the
+first edge at or after the buffered ``comp`` edge, plus one clock for the
+two-stage synchroniser, and a count at or below 0 or at 1536 sets overrange.
+The code is count2 − count1. Both tables hold at least nine points over ±4 mV
+and are interpolated linearly. Noise is off unless asked for, and is then
+drawn from a seeded generator at the input-referred level of the ``.noise``
+run, once a step.
+
+The ramp's start, slope and curvature are fitted to the decision points of
+the steps at zero low, not to the free ramp. Node y starts to fall about 10 us
+before the first stage balances, and through pair B it pulls the ramp down by
+about 0.5 mV (1.9 counts at tt) by the time of the decision. The free ramp's
+own fit stays in the parameter file as a check. Step 1 of the first
+conversion after enable follows a single discarded step while the ramp
+mirror's gate filter is still settling, and it decides about 0.2 counts later
+than a settled step. The model applies that lag (``first_step_lag``), as the
+whole-circuit benches convert, and ``Converter(parameters, settled=True)``
+models continuous conversion.
+
+INL comes from the transition level of every code within ±4 mV, found by
+bisection on the model with its noise off, against the line through the first
+and last transition, in LSB of that line. Bench model writes the parameter
+file (``model/parameters.json`` in its run folder, every figure with its unit
+and deck), ``transfer.csv`` and ``inl.csv``. The figures below come from
+``signoff sim`` runs of bench model on the extracted core.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.130 | 0.212 | 0.111 |
+| gain, counts/mV of the endpoint line | 31.99 | 39.94 | 25.16 |
+| code at +4 mV | 127 | 160 | 100 |
+| count at zero input, release to buffered comp | 826.9 | 1061.6 | 636.3 |
+| first-step lag, counts | 0.21 | 0.24 | 0.18 |
+| characterisation CPU time, 4 ngspice runs | 254 s | 258 s | 244 s |
+| wall time of the bench, 3 runs at once | 97 s | 99 s | 93 s |
 
 ## Planted faults
 
