@@ -54,8 +54,10 @@ only.
        from one mirror. The model takes the comparator transfer from a block
        bench.
      - ``benches/comparator_transfer.spice`` prints the transfer of
-       ramp − pedestal against out_p − out_n. The model and its rows inl and
-       model_agreement are not built yet (listed in signoff/pending).
+       ramp − pedestal against out_p − out_n. The model takes its comparator
+       level and delay tables from benches/model_core.spice, run on the
+       extracted core at each corner, and row model_agreement compares it
+       with whole-circuit conversions (bench agreement).
    * - R4
      - With W·L = 100 um² a device the preamp pair alone has σ = 0.77 mV,
        and a 30-sample run misses ±3 mV with about 2.6% chance a corner.
@@ -68,8 +70,8 @@ only.
      - medium
      - I·RL is 0.5 V at 27 °C, and the crossing of 1.62 V with 85 °C is named
        as the tightest case for pair A.
-     - The crossings run of each block's shortest bench, which is not run
-       yet (listed in signoff/pending).
+     - The crossings run of each block's shortest bench (``make crossings``),
+       with its results in the design notes, section Crossings run.
    * - C1
      - At ss, 1.62 V and −40 °C, pair B's gates at 0.84 V leave its cascoded
        tails about 0.11 V, so they leave saturation and the matched
@@ -91,8 +93,11 @@ only.
      - The model must take the preamp and comparator transfers as DC tables
        of at least nine points covering ±4 mV plus the raw offset, and
        compute INL through them.
-     - Not built yet. The model rows inl and model_agreement are listed in
-       signoff/pending with this rule.
+     - model/bidstep_model/parameters.py refuses a preamp transfer,
+       comparator level or comparator delay table of fewer than nine points
+       (pytest ``test_short_table_fails``); benches/model_preamp.spice and
+       benches/model_core.spice sweep −6 to +6 mV, and bench model computes
+       INL through the tables.
    * - C3
      - The noise bench left out the input mux, whose gates have the least
        drive at ss. Two 50 kΩ switches in series would add about 14 uV.
@@ -153,22 +158,29 @@ only.
      - high
      - The model fault is a slip sized to take INL past 1 LSB, in a block
        that stays schematic or patched into the layout script too.
-     - Not built yet. The model, its bench and the fault entry are listed in
-       signoff/pending.
+     - Fault ``preamp_load_long`` (tests/faults/preamp_load_long.patch): both
+       preamp load resistors 360 um long in place of 145.5 um, in the preamp,
+       which stays schematic. It must fail row inl on bench model.
    * - E2
      - INL read from codes on a grid reads 0.74 to 0.99 LSB on a perfect
        model, with the sub-clock phase.
      - high
      - INL from the transition level of every code, found by bisection with
        the model's noise off, against the endpoint line.
-     - Not built yet (model pytest, listed in signoff/pending).
+     - pytest tests/test_model.py: ``test_linear_converter_has_no_inl``
+       (a linear ramp reads below 0.01 LSB), ``test_known_bow_reads_back``
+       (a 0.5 LSB bow reads 0.5 ± 0.02 LSB) and
+       ``test_endpoint_inl_picks_the_largest_deviation_either_way``.
    * - E3
      - Integer codes at −3, 0 and +3 mV miss a quadratic model error worth
        1.5 LSB of INL about 60% of the time.
      - medium
      - The agreement bench also compares unquantised counts from the flip
        times, and their even part.
-     - Not built yet (bench agreement, listed in signoff/pending).
+     - Bench agreement prints ``fraction_error_lsb`` and ``even_error_lsb``,
+       each bounded at 0.25 LSB by a ``[[goal]]`` of the project's own in
+       signoff/bidstep.toml; its post code is tested in
+       tests/test_agreement_bench.py.
    * - E4
      - 0.6 ms after power-up the ramp current is still 0.67% low, about
        4 LSB at 0 mV at ss, and 0.5 LSB needs about 0.85 ms.
@@ -181,4 +193,5 @@ only.
      - medium
      - Model (INL) and agreement are separate benches; the locked row
        model_agreement reads ``agreement.agree_lsb``.
-     - Not built yet (listed in signoff/pending). CI wall time in the README.
+     - Benches model and agreement are separate in signoff/bidstep.toml, and
+       the model fault reruns bench model alone. CI wall time in the README.
