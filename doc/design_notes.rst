@@ -471,3 +471,45 @@ ngspice writes its notes to stderr, and with both streams in one file a note
 can land inside a printed line. The model's decks now write stdout and stderr
 to separate files, and both are searched for errors. The transistor
 conversions of bench agreement still share one file.
+
+INL stretch
+-----------
+
+The attempt at the stretch limit of 0.5 LSB is the circuit as it stands:
+bench model reads inl_lsb = 0.13, 0.21 and 0.11 LSB at tt, ss and ff
+(``signoff sim`` of bench model, extracted core), so row inl_stretch is met
+at every corner without a change. To see what limits it, the model was rerun
+on the ss and ff parameter files of bench agreement with one part at a time
+made ideal (a hand run of the model outside the benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part made ideal
+     - ss
+     - ff
+   * - none
+     - 0.212
+     - 0.111
+   * - ramp curvature set to 0
+     - 0.175
+     - 0.091
+   * - preamp table replaced by its slope at 0 mV
+     - 0.212
+     - 0.105
+   * - comparator level table replaced by its slope at 0
+     - 0.052
+     - 0.037
+   * - comparator delay held at its value at 0
+     - 0.216
+     - 0.100
+   * - all four
+     - 0.000
+     - 0.000
+
+The comparator's level table, where its first stage balances against the
+preamp's output, sets most of the INL: pairs A and B compress alike, but not
+exactly, over ±40 mV of preamp output. The ramp's curvature adds about
+0.03 LSB and the preamp almost nothing. A further cut would come from a
+smaller preamp output swing at the comparator or more degeneration in its
+pairs, neither of which the rows need.

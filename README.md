@@ -147,7 +147,8 @@ must be discarded.
 
 The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Verilator, Magic,
 Netgen, KLayout with its Python module, Python with pytest, the sky130A PDK
-under ``$PDK_ROOT`` and ``signoff``.
+under ``$PDK_ROOT``, the OpenROAD flow scripts in ``$FLOW_HOME`` (with Yosys
+and OpenROAD) and ``signoff``. ``make plots`` alone also needs matplotlib.
 
 ```
 make            # builds the logic and the core's layout, runs one conversion at +4 mV, typical corner, and prints the code
@@ -157,6 +158,8 @@ make picture    # the layout picture in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
 make crossings  # outside CI: the block benches at the four crossings
 make linearity  # outside CI: the model's transfer and INL at tt, ss and ff, in build/linearity
+make flow       # the logic through the stock OpenROAD flow, as bench flow runs it, in build/flow
+make plots      # outside CI, needs matplotlib: the datasheet's plots from the last make test and make linearity
 ```
 
 ``.ci/run`` installs what is missing and runs ``make test``.
@@ -307,8 +310,13 @@ and deck), ``transfer.csv`` and ``inl.csv``. The figures below come from
 | the bias start-up kick device left out | tests/faults/bias_no_kick.patch | row bias_startup |
 | one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
 | the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
+| both preamp load resistors 360 um long in place of 145.5 um, so the preamp's outputs sit near 0.57 V | tests/faults/preamp_load_long.patch | row inl, bench model |
 
-The fault that must move a figure of the model is not made yet.
+Each patch is applied by ``signoff run`` to a copy of the project, whose
+named check must then fail. The preamp fault is in a block that stays
+schematic, so the model's characterisation sees it; at tt bench model read
+inl_lsb = 3.38 with it (``signoff sim`` of bench model on a patched copy,
+extracted core), against 0.13 without it.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
