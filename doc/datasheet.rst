@@ -253,7 +253,72 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
 Error budget
 ------------
 
-ERROR_BUDGET
+The code is ``count2 − count1``. Its errors, part by part, at tt, ss and ff.
+
+**Offset.** The raw offset of the preamp and comparator, up to ±1.03 mV at the
+input over the mismatch samples (about 33 LSB), is in both steps and cancels
+in the difference. What is left is the analog residual, step 2's count from
+the ramp's release to the flip less step 1's, in counts with fractions:
+−0.13, −0.14 and −0.11 LSB for the first conversion after enable and −0.03,
+−0.04 and −0.02 LSB for the second (CI run, bench zero, extracted core, no
+mismatch). The two counts are each rounded up to a clock edge, so the code
+at 0 mV is the residual plus a quantisation error between −1 and +1 LSB, and
+reads −1, 0 or +1 with the flips' phase against the clock.
+
+**Gain.** The nominal gain is 32 codes per mV (31.25 uV a code). The gain
+is the preamp's gain times the comparator's level slope, divided by the
+ramp's slope times the 62.5 ns clock:
+
+.. list-table:: gain parts (model, ``make linearity``, extracted core)
+   :header-rows: 1
+
+   * - part
+     - tt
+     - ss
+     - ff
+   * - preamp gain at 0 mV
+     - 9.970
+     - 9.761
+     - 10.055
+   * - comparator level slope, ramp − pedestal per preamp output
+     - 1.011
+     - 1.009
+     - 1.012
+   * - ramp slope, mV/us
+     - 5.043
+     - 3.944
+     - 6.472
+   * - gain, codes per mV
+     - 31.99
+     - 39.94
+     - 25.16
+   * - gain error against 32 codes per mV
+     - −0.04%
+     - +24.8%
+     - −21.4%
+
+The preamp's gain is set mostly by its load and degeneration resistors and
+holds within 2.4%. The ramp's current is vset, 0.4 of the reference, over a
+poly resistor of 449 kΩ, scaled down by mirrors to 43 nA into the ramp's MIM capacitors, so its slope
+follows the resistor and capacitor over process and temperature; it sets the
+gain's spread, which the specification allows (76.8 to 179.2 codes at
++4 mV). The gain is not trimmed.
+
+**INL.** From the model with its noise off, the largest deviation of a code's
+transition from the endpoint line over ±4 mV is 0.13, 0.21 and 0.11 LSB at
+tt, ss and ff (``make linearity``, extracted core). Most of it comes from the
+comparator's level table: with that table made straight the INL falls to
+0.05 LSB at ss. The ramp's curvature adds about 0.03 LSB and the preamp
+almost nothing (design notes, section INL stretch).
+
+**Noise.** Input-referred, after the difference of the two steps, an
+estimate from ``.noise`` (CI run, bench noise, schematic):
+
+NOISE_TABLE
+
+The sum of the three parts is taken in power. The difference part is the
+preamp and the comparator's first stage, weighted by the two-step
+difference, and limits the noise at every corner.
 
 Offset before and after subtraction
 -----------------------------------

@@ -513,3 +513,27 @@ exactly, over ±40 mV of preamp output. The ramp's curvature adds about
 0.03 LSB and the preamp almost nothing. A further cut would come from a
 smaller preamp output swing at the comparator or more degeneration in its
 pairs, neither of which the rows need.
+
+Planted model fault that stopped the bench
+------------------------------------------
+
+The first preamp load fault drew both loads 360 um long. Bench model caught
+it at tt (3.38 LSB), but in the CI run's fault check it stopped at ss and ff
+instead of failing row inl: at ss the gain of about 89 counts/mV put the
++6 mV step of the model's core deck past the 1536-count end of the step, so
+its measures found no flip, and at ff the preamp's outputs fell to 0.50 V,
+its gain to 0.1, and every comparator point merged into one. A stopped bench
+is no catch. A DC sweep of the preamp alone at the three corners for loads
+from 250 to 360 um put the limit of a working preamp at ff near 320 um; at
+310 um bench model runs at every corner and reads 0.75, 3.39 and 0.90 LSB at
+tt, ss and ff, so the fault now draws 310 um.
+
+Agreement bounds as goals
+-------------------------
+
+The first goals on ``agreement.fraction_error_lsb`` and
+``agreement.even_error_lsb`` stopped the CI run's goals check with "this run
+measured no figure": a goal bounds only figures of rows. Each figure now has
+a stretch row of the project's own (agreement_fraction and agreement_even,
+max 0.25 LSB), and the goals bound ``spec.agreement_fraction`` and
+``spec.agreement_even``.

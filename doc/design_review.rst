@@ -159,8 +159,10 @@ only.
      - The model fault is a slip sized to take INL past 1 LSB, in a block
        that stays schematic or patched into the layout script too.
      - Fault ``preamp_load_long`` (tests/faults/preamp_load_long.patch): both
-       preamp load resistors 360 um long in place of 145.5 um, in the preamp,
-       which stays schematic. It must fail row inl on bench model.
+       preamp load resistors 310 um long in place of 145.5 um, in the preamp,
+       which stays schematic. It must fail row inl on bench model; a
+       ``signoff sim`` of bench model on a patched copy read 0.75, 3.39 and
+       0.90 LSB at tt, ss and ff.
    * - E2
      - INL read from codes on a grid reads 0.74 to 0.99 LSB on a perfect
        model, with the sub-clock phase.

@@ -59,6 +59,26 @@ table calls a row "on the schematic" whenever any block in it is schematic.
 | bias_startup: 1 us supply ramp | ≤ 20 us | extracted core | 5.9 | 8.6 | 4.6 |
 | bias_startup: 1 ms supply ramp | ≤ 20 us | extracted core | 0 | 0 | 0 |
 | core_count: clocks from release to flip at zero input | 314 to 1222 | extracted core | 827.5 | 1063.2 | 636.7 |
+| inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted core | 0.130 | 0.212 | 0.111 |
+| inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted core | 0.130 | 0.212 | 0.111 |
+| model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted core | 0 | 0 | 0 |
+| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted core | 0.115 | 0.143 | 0.070 |
+| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted core | 0.008 | 0.008 | 0.023 |
+
+The logic's rows have no simulation corner: the testbench runs the RTL, and
+the flow times the routed logic itself at the kit's slow (ss, 100 °C, 1.60 V)
+and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5% derate.
+
+| row | limit | netlist | figure | slow | fast |
+|---|---|---|---|---|---|
+| logic_bench: failed checks of the logic testbench | 0 | RTL in Icarus | 0 | | |
+| logic_setup_slack | ≥ 0 ns | routed logic | 46.88 ns | 46.88 ns | 48.74 ns |
+| logic_hold_slack | ≥ 0 ns | routed logic | 0.154 ns | 0.623 ns | 0.154 ns |
+| logic_route: routing violations | 0 | routed logic | 0 | | |
+
+The routed logic takes 3,717 um² of standard cells (489 cells, taps
+included) in a core of 9,955 um² and a die of 12,066 um², from the flow
+bench's own metrics.
 
 The analog residual is step 2's count from the ramp's release to the
 comparator's flip less step 1's, in counts with fractions, from the flip
@@ -69,11 +89,10 @@ residual by 0.27, 0.39 and 0.25 LSB at tt, ss and ff.
 
 slope_core takes 157,690 um² (``slope_core.area_um2`` of the sign-off), with
 zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
-The logic bench (row logic_bench) and the model's benches (rows inl,
-inl_stretch and model_agreement) were added after this run, so their figures
-are not in the table, and the model's stand in the section Model. The rows of
-the logic's flow are not built yet and stand in ``signoff/pending``. The CI run took 1107 s of
-wall time on 8 cores, with one other simulation running beside it.
+The model's rows use parameters that bench model (and, for agreement, bench
+agreement) characterises at each corner from transistor decks that run the
+extracted core and the schematic preamp, so the sign-off calls them "on the
+schematic". The CI run took CI_WALL s of wall time on 8 cores.
 
 Two runs are kept outside CI (``make powerup`` and ``make crossings``, results
 in ``doc/design_notes.rst``). After a 10 us supply ramp at ss, the analog
@@ -172,7 +191,10 @@ typical, slow and fast corners, against ``signoff/slope_core.limits.toml``.
 ``signoff/bidstep.toml`` simulates every bench of the converter at the same
 corners, with 30 fixed mismatch samples where a row asks for them, and holds
 every figure to the specification's limits in ``signoff/bidstep.limits.toml``.
-Both limits files are equal copies of the locked ones. Only the last line
+Both limits files are equal copies of the locked ones. Beside them,
+``signoff/bidstep.toml`` holds the project's own stretch rows
+agreement_fraction and agreement_even, each gated by a ``[[goal]]`` at
+0.25 LSB (a goal bounds only figures of rows), and the planted faults. Only the last line
 ``SIGNOFF PASS`` of a run is a sign-off. Until then
 every row that is not met or not built stands in ``signoff/pending`` with its
 reason, and the verdict is ``SIGNOFF OPEN``.
@@ -193,7 +215,7 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
 | model | inl_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch |
-| agreement | agree_lsb, fraction_error_lsb and even_error_lsb, the model against three conversions | model_agreement, and two goals |
+| agreement | agree_lsb, fraction_error_lsb and even_error_lsb, the model against three conversions | model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
 
 The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
 with the logic as ``d_cosim``, through kit buffer cells
@@ -291,17 +313,20 @@ bisection on the model with its noise off, against the line through the first
 and last transition, in LSB of that line. Bench model writes the parameter
 file (``model/parameters.json`` in its run folder, every figure with its unit
 and deck), ``transfer.csv`` and ``inl.csv``. The figures below come from
-``signoff sim`` runs of bench model on the extracted core.
+``make linearity``, which runs bench model with ``signoff sim`` at tt, ss and
+ff in turn, on the extracted core; the CI run's rows inl and inl_stretch are
+in the results table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.130 | 0.212 | 0.111 |
 | gain, counts/mV of the endpoint line | 31.99 | 39.94 | 25.16 |
+| preamp gain at 0 mV | 9.970 | 9.761 | 10.055 |
+| ramp slope, linear term of the fit to the decision points, mV/us | 5.043 | 3.944 | 6.472 |
 | code at +4 mV | 127 | 160 | 100 |
 | count at zero input, release to buffered comp | 826.9 | 1061.6 | 636.3 |
 | first-step lag, counts | 0.21 | 0.24 | 0.18 |
-| characterisation CPU time, 4 ngspice runs | 254 s | 258 s | 244 s |
-| wall time of the bench, 3 runs at once | 97 s | 99 s | 93 s |
+| characterisation CPU time, 4 ngspice runs | 229 s | 230 s | 237 s |
 
 ## Planted faults
 
@@ -310,13 +335,18 @@ and deck), ``transfer.csv`` and ``inl.csv``. The figures below come from
 | the bias start-up kick device left out | tests/faults/bias_no_kick.patch | row bias_startup |
 | one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
 | the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
-| both preamp load resistors 360 um long in place of 145.5 um, so the preamp's outputs sit near 0.57 V | tests/faults/preamp_load_long.patch | row inl, bench model |
+| both preamp load resistors 310 um long in place of 145.5 um, so the preamp's outputs sit near 0.70 to 0.81 V | tests/faults/preamp_load_long.patch | row inl, bench model |
 
 Each patch is applied by ``signoff run`` to a copy of the project, whose
 named check must then fail. The preamp fault is in a block that stays
-schematic, so the model's characterisation sees it; at tt bench model read
-inl_lsb = 3.38 with it (``signoff sim`` of bench model on a patched copy,
-extracted core), against 0.13 without it.
+schematic, so the model's characterisation sees it. With it, bench model
+read inl_lsb = 0.75, 3.39 and 0.90 at tt, ss and ff (``signoff sim`` of bench
+model on a patched copy, extracted core), against 0.13, 0.21 and 0.11
+without it. At ss the comparator's level table sets nearly all of it: made
+straight in the model, it leaves 0.13 LSB. A longer load (360 um) was tried
+first; it starved the preamp at ff and pushed the ±6 mV steps of the
+model's core deck past the end of the count at ss, so the bench stopped
+instead of failing the row.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
