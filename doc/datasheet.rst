@@ -16,7 +16,10 @@ comparator). ``bidstep_logic`` holds the sequencer, the counter with its
 comparator synchroniser, and the subtractor. The logic drives ``zero`` and
 ``reset`` of the analog part, and takes ``comp`` back.
 
-Figures in this datasheet come from the runs named beside them. "CI run" is
+Figures in this datasheet come from the runs named beside them. The plots
+are made by ``doc/plots.py`` (``make plots``) from the output of the CI run
+and of ``make linearity``; the layout picture by ``layout/picture.py`` from
+the GDS built in CI. "CI run" is
 ``signoff run`` of ``signoff/bidstep.toml`` in the project's CI, whose
 whole-circuit benches simulate the slope core as extracted from its layout
 (capacitance only) and the other blocks as schematic. "Model" is the
@@ -221,16 +224,22 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - CI run, bench noise, schematic
    * - INL over ±4 mV
      - ≤ 1 LSB
-     - INL_MIN
-     - INL_TT
-     - INL_MAX
-     - CI run, bench model, model
+     - 0.111 LSB
+     - 0.130 LSB
+     - 0.212 LSB
+     - CI run, bench model, model with parameters from the extracted core
    * - model against transistors at −3, 0 and +3 mV
      - ≤ 1 LSB
-     - AGREE_MIN
-     - AGREE_TT
-     - AGREE_MAX
-     - CI run, bench agreement
+     - 0
+     - 0
+     - 0
+     - CI run, bench agreement, model against the extracted core
+   * - model against transistors, unquantised counts, largest difference
+     - the project's goal, ≤ 0.25 LSB
+     - 0.070 LSB
+     - 0.115 LSB
+     - 0.143 LSB
+     - CI run, bench agreement, model against the extracted core
    * - analog power from vdd
      - ≤ 200 uW
      -
@@ -311,14 +320,42 @@ comparator's level table: with that table made straight the INL falls to
 0.05 LSB at ss. The ramp's curvature adds about 0.03 LSB and the preamp
 almost nothing (design notes, section INL stretch).
 
+.. image:: plots/linearity.png
+
 **Noise.** Input-referred, after the difference of the two steps, an
 estimate from ``.noise`` (CI run, bench noise, schematic):
 
-NOISE_TABLE
+.. list-table::
+   :header-rows: 1
 
-The sum of the three parts is taken in power. The difference part is the
-preamp and the comparator's first stage, weighted by the two-step
-difference, and limits the noise at every corner.
+   * - part
+     - tt
+     - ss
+     - ff
+   * - input mux, preamp and comparator from ``.noise``, weighted by the
+       two-step difference
+     - 7.16 uV
+     - 6.41 uV
+     - 8.91 uV
+   * - ramp current
+     - 5.39 uV
+     - 4.92 uV
+     - 6.04 uV
+   * - kT/C of the ramp's reset
+     - 3.23 uV
+     - 2.91 uV
+     - 3.50 uV
+   * - total (row noise, ≤ 16 uV)
+     - 9.52 uV
+     - 8.59 uV
+     - 11.32 uV
+
+.. image:: plots/noise.png
+
+The total is the sum of the three parts in power. The first part limits the
+noise at every corner; it also keeps the stretch limit of 10 uV out of reach
+at ff (design notes, sections Noise stretch attempt and Second noise stretch
+attempt).
 
 Offset before and after subtraction
 -----------------------------------
@@ -357,8 +394,9 @@ Area
      - drawn, ``slope_core.area_um2`` of the CI run of
        ``signoff/slope_core.toml``
    * - bidstep_logic
-     - LOGIC_AREA
-     - OpenROAD flow, bench flow of the CI run
+     - 3,717 um² of cells (489, taps included) in a core of 9,955 um²,
+       die 12,066 um²
+     - routed, OpenROAD flow on sky130hd, bench flow of the CI run
    * - preamp
      - 13,400 um² of devices (12,000 um² of it MIM)
      - estimate from the device area in the schematic

@@ -248,7 +248,7 @@ change stays, because it costs only about 17 counts of comparator delay,
 which repeats in both steps, and the core's count at zero input is still 1068
 at ss against the window's 1222. Reaching 10 uV would also need the ramp's
 current noise and kT/C lowered, for instance by the plan's 16 pF ramp at
-80 nA, which was not tried.
+80 nA, which the second attempt below tried.
 
 Capacitor units for the drawn core
 ----------------------------------
