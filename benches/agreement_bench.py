@@ -86,12 +86,16 @@ def run_conversion(vin_mv, folder, variables):
     deck = re.sub(r"^\.param vin_mv=.*$", f".param vin_mv={vin_mv:g}", deck, flags=re.MULTILINE)
     name = f"conversion_{input_label(vin_mv)}"
     (folder / f"{name}.spice").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
+    # ngspice's notes on stderr would split the printed lines on stdout, so they go to a file of their own
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
         result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+                                stdout=log, stderr=notes, stdin=subprocess.DEVNULL)
     text = (folder / f"{name}.log").read_text()
+    notes = (folder / f"{name}.err").read_text()
     if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log and {name}.err")
+    if re.search(r"^\s*error", text + "\n" + notes, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{name}: ngspice reported an error, see {name}.log and {name}.err")
     return parse_printed(text, CONVERSION_FIGURES)
 
 

@@ -365,9 +365,10 @@ Offset before and after subtraction
 The raw offset is the input-referred offset of the preamp and comparator
 together, before the subtraction, from the DC bench raw_offset (schematic,
 30 mismatch samples a corner). It spans −0.99 to 0.76 mV at tt, −1.03 to
-0.78 mV at ss and −0.95 to 0.75 mV at ff, about 32 LSB at its largest. After
-the subtraction the code at 0 mV is 1, 0 and 0 at tt, ss and ff for the first
-conversion after enable (bench zero, extracted core, without mismatch). The analog residual, step 2's count from the ramp's release
+0.78 mV at ss and −0.95 to 0.75 mV at ff, about 33 LSB at its largest. After
+the subtraction the largest \|code\| at 0 mV over the first two conversions
+after enable is 1, 0 and 0 at tt, ss and ff (CI run, bench zero, extracted
+core, without mismatch). The analog residual, step 2's count from the ramp's release
 to the flip less step 1's, is −0.13, −0.14 and −0.11 LSB for the first
 conversion and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
 0 mV therefore comes from where the two flips fall between clock edges, not

@@ -470,7 +470,8 @@ One run of bench agreement stopped because the model's preamp log held
 ngspice writes its notes to stderr, and with both streams in one file a note
 can land inside a printed line. The model's decks now write stdout and stderr
 to separate files, and both are searched for errors. The transistor
-conversions of bench agreement still share one file.
+conversions of bench agreement do the same (tests in
+tests/test_agreement_bench.py with a stand-in for ngspice).
 
 INL stretch
 -----------

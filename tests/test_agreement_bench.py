@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -74,3 +75,49 @@ def test_deck_variables_are_substituted_and_required():
     assert out == ".include /a/header.spice\n.model x d_cosim sim_args=[\"/b/logic.vvp\"]\n"
     with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST"):
         bench.substitute(".include $SIGNOFF_NETLIST\n", {})
+
+
+# a stand-in for ngspice that writes what a run printed on each stream
+CONVERSION_PRINTED = """code = -9.600000000e+01
+count_step1 = 8.275125e+02
+count_step2 = 7.315000e+02
+count_difference = -9.596125e+01
+release_phase = 5.04e-02
+"""
+
+
+def fake_ngspice(printed, notes, status=0):
+    def run(command, cwd, stdout, stderr, stdin):
+        stdout.write(printed)
+        stderr.write(notes)
+        return subprocess.CompletedProcess(command, status)
+    return run
+
+
+def conversion(tmp_path, monkeypatch, stdout, stderr, status=0):
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice(stdout, stderr, status))
+    monkeypatch.setattr(bench, "CONVERSION_DECK", tmp_path / "deck.spice")
+    (tmp_path / "deck.spice").write_text(".param vin_mv=0\n")
+    return bench.run_conversion(3.0, tmp_path, {})
+
+
+def test_conversion_notes_on_stderr_leave_the_printed_lines_whole(tmp_path, monkeypatch):
+    values = conversion(tmp_path, monkeypatch, CONVERSION_PRINTED, "Note: Starting dynamic gmin stepping\n")
+    assert values["count_difference"] == pytest.approx(-95.96125)
+    assert values["code"] == -96.0
+    assert "vin_mv=3" in (tmp_path / "conversion_p3.spice").read_text()
+
+
+def test_conversion_error_on_stderr_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="reported an error"):
+        conversion(tmp_path, monkeypatch, CONVERSION_PRINTED, "Error: measure  flip_2  when(WHEN) : out of interval\n")
+
+
+def test_conversion_simulator_failure_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="exited with 1"):
+        conversion(tmp_path, monkeypatch, CONVERSION_PRINTED, "", status=1)
+
+
+def test_conversion_missing_figure_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="release_phase"):
+        conversion(tmp_path, monkeypatch, CONVERSION_PRINTED.replace("release_phase = 5.04e-02\n", ""), "")
