@@ -92,8 +92,8 @@ zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
 The model's rows use parameters that bench model (and, for agreement, bench
 agreement) characterises at each corner from transistor decks that run the
 extracted core and the schematic preamp, so the sign-off calls them "on the
-schematic". The CI run took 1365 s of wall time on 8 cores (the spec of
-bidstep 1112 s, its planted faults 177 s), and both configurations ended in
+schematic". The CI run took 1295 s of wall time on 8 cores (the spec of
+bidstep 1058 s, its planted faults 186 s), and both configurations ended in
 ``SIGNOFF PASS``; the one stretch row missed, noise_stretch at ff, stands in
 ``signoff/pending``.
 
