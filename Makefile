@@ -12,31 +12,34 @@ LINEARITY_CORNERS := tt ss ff
 RTL := rtl/bidstep_logic.sv
 ICARUS_IMAGE := build/rtl/bidstep_logic.vvp
 VERILATOR_LIBRARY := build/rtl/bidstep_cosim.so
-LAYOUT := build/layout/slope_core.gds
-PICTURE := build/layout/slope_core.png
+BLOCKS := slope_core
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+PICTURES := $(BLOCKS:%=build/layout/%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build layout picture convert test powerup crossings flow linearity plots clean
 
 all: convert
 
-build: $(ICARUS_IMAGE) $(VERILATOR_LIBRARY) $(LAYOUT) $(PICTURE)
+build: $(ICARUS_IMAGE) $(VERILATOR_LIBRARY) $(LAYOUTS) $(PICTURES)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
+
+build/layout/slope_core.gds: layout/comparator.tcl layout/ramp.tcl layout/pedestal.tcl
 
 # magic exits 0 whatever the script does, so the script writes the GDS last and the rule checks for it
-$(LAYOUT): layout/slope_core.tcl layout/draw.tcl layout/comparator.tcl layout/ramp.tcl layout/pedestal.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slope_core.tcl > build/layout/magic.log 2>&1 < /dev/null
-	test -f $@ || (tail -30 build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -f $@ || (tail -30 build/layout/$*.log; exit 1)
 
-$(PICTURE): $(LAYOUT) layout/picture.py
-	$(PYTHON_LAYOUT) layout/picture.py $(LAYOUT) $@
+build/layout/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_LAYOUT) layout/picture.py $< $@
 
-# the committed picture in doc/ is this file, copied
-picture: $(PICTURE)
-	cp $(PICTURE) doc/slope_core_layout.png
+# the committed pictures in doc/ are these files, copied
+picture: $(PICTURES)
+	for block in $(BLOCKS); do cp build/layout/$$block.png doc/$${block}_layout.png || exit 1; done
 
 $(ICARUS_IMAGE): $(RTL)
 	mkdir -p $(dir $@)
@@ -74,7 +77,7 @@ flow:
 	flow/run.sh build/flow
 
 # outside CI: the model's transfer and INL at each corner, one corner at a time, for the datasheet
-linearity: $(LAYOUT)
+linearity: $(LAYOUTS)
 	mkdir -p build/linearity
 	for corner in $(LINEARITY_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/linearity/$$corner > build/linearity/$$corner.log 2>&1; \
