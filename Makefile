@@ -1,7 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/bidstep.toml
-CORE_CONFIG := signoff/slope_core.toml
 
 PYTHON_LAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 EXTRA := benches/extra_runs.toml
@@ -12,7 +11,8 @@ LINEARITY_CORNERS := tt ss ff
 RTL := rtl/bidstep_logic.sv
 ICARUS_IMAGE := build/rtl/bidstep_logic.vvp
 VERILATOR_LIBRARY := build/rtl/bidstep_cosim.so
-BLOCKS := slope_core
+BLOCKS := slope_core preamp bias input_mux
+BLOCK_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 PICTURES := $(BLOCKS:%=build/layout/%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -61,7 +61,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
-	$(SIGNOFF) run $(CORE_CONFIG)
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 # outside CI: conversions after a 10 us supply ramp at ss

@@ -40,7 +40,7 @@ cw_vset vset 0 20f
 
 .control
 set num_threads=1
-save vset ipre icmp iramp i(vipre) i(vicmp) i(viramp) i(vbias_meter) @m.xbias.xcore.xsu2.msky130_fd_pr__pfet_01v8[id]
+save vset ipre icmp iramp i(vipre) i(vicmp) i(viramp) i(vbias_meter)
 tran 20n 40u
 
 * averages over the last 10 us
@@ -48,7 +48,6 @@ meas tran ipre_avg avg i(vipre) from=30u to=40u
 meas tran icmp_avg avg i(vicmp) from=30u to=40u
 meas tran iramp_avg avg i(viramp) from=30u to=40u
 meas tran ibias_avg avg i(vbias_meter) from=30u to=40u
-meas tran istart_avg avg @m.xbias.xcore.xsu2.msky130_fd_pr__pfet_01v8[id] from=30u to=40u
 meas tran vset_avg avg v(vset) from=30u to=40u
 meas tran vipre_avg avg v(ipre) from=30u to=40u
 meas tran vicmp_avg avg v(icmp) from=30u to=40u
@@ -60,10 +59,9 @@ let iramp_ua = iramp_avg*1e6
 let vset = vset_avg
 let bias_supply_ua = ibias_avg*1e6
 let own_ua = bias_supply_ua - ipre_ua - icmp_ua
-let startup_ua = abs(istart_avg)*1e6
 let ipre_node = vipre_avg
 let icmp_node = vicmp_avg
 let iramp_node = viramp_avg
-print ipre_ua icmp_ua iramp_ua vset bias_supply_ua own_ua startup_ua ipre_node icmp_node iramp_node
+print ipre_ua icmp_ua iramp_ua vset bias_supply_ua own_ua ipre_node icmp_node iramp_node
 .endc
 .end

@@ -40,7 +40,7 @@ cw_vset vset 0 20f
 
 .control
 set num_threads=1
-save i(vipre) i(viramp) @m.xbias.xcore.xsu2.msky130_fd_pr__pfet_01v8[id]
+save i(vipre) i(viramp)
 
 * 100 us after the ramp, final values from the last 10 us
 * A 0.5 us step limit is enough because the settling time is interpolated between samples.
@@ -51,10 +51,8 @@ tran 0.5u $&tstop 0 0.5u
 
 meas tran ipre_final avg i(vipre) from=$&final_from to=$&tstop
 meas tran iramp_final avg i(viramp) from=$&final_from to=$&tstop
-meas tran istart_final avg @m.xbias.xcore.xsu2.msky130_fd_pr__pfet_01v8[id] from=$&final_from to=$&tstop
 let ipre_ua = ipre_final*1e6
 let iramp_ua = iramp_final*1e6
-let startup_ua = abs(istart_final)*1e6
 
 * worst relative error of the two currents
 let error_pre = abs(i(vipre)/ipre_final - 1)
@@ -86,6 +84,6 @@ else
 end
 
 let supply_rise_us = rise_us
-print supply_rise_us ipre_ua iramp_ua startup_ua start_us
+print supply_rise_us ipre_ua iramp_ua start_us
 .endc
 .end

@@ -9,12 +9,30 @@ xrs1 src_p tail vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ sets gain with 1/gm
 xrs2 src_n tail vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ sets gain with 1/gm
 
 * loads
-xrl1 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=145.5 $ 0.5 V drop at 15 uA
-xrl2 vdd out_p vss sky130_fd_pr__res_high_po_1p41 l=145.5 $ 0.5 V drop at 15 uA
+* Each load is two series units, interleaved with the other load's in the layout.
+xrl1a vdd load_n vss sky130_fd_pr__res_high_po_1p41 l=72.75 $ half of 145.5, 0.5 V drop at 15 uA
+xrl1b load_n out_n vss sky130_fd_pr__res_high_po_1p41 l=72.75 $ other half
+xrl2a vdd load_p vss sky130_fd_pr__res_high_po_1p41 l=72.75 $ half of 145.5, 0.5 V drop at 15 uA
+xrl2b load_p out_p vss sky130_fd_pr__res_high_po_1p41 l=72.75 $ other half
 
 * bandwidth
-xc1 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ half of 24 pF
-xc2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ other half, plates swapped
+* Each half is eight 27.4 um units, 6006 um2 against 77.5 um square, because the generator stops at 30 um.
+xc1_0 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit of one 12 pF half
+xc1_1 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_2 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_3 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_4 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_5 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_6 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc1_7 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_0 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit of the other half, plates swapped
+xc2_1 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_3 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_4 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_5 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_6 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
+xc2_7 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ unit
 
 * tail mirror
 xmd ipre ipre vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, low overdrive for tail headroom

@@ -1,0 +1,359 @@
+set here [file dirname [file normalize [info script]]]
+source $here/draw.tcl
+
+load preamp -silent
+
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set mim sky130_fd_pr__cap_mim_m3_1
+
+# each load is two series units of this length
+set load_length 145.5
+
+# a kit device placed by its centre
+# Each device is drawn away from the block first, because Magic refuses a second
+# instance drawn exactly over the first.
+proc centred {name type cx cy settings} {
+    lassign [device $name $type -1000 -1000 $settings] x1 y1 x2 y2
+    select cell $name
+    move [expr {$cx - ($x1 + $x2) / 2.0}]um [expr {$cy - ($y1 + $y2) / 2.0}]um
+    return [outline $name]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# p-tap strip to vss, centred on y
+proc tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect psc [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+}
+
+# tail mirror, diode unit in the middle
+# Units left of the diode have their source on the left, those right of it on the right.
+set tail_y 4.285
+set tail_pitch 5.4
+set tail_units {d t t t t t t m t t t t t t d}
+set count 1
+for {set t 0} {$t < 15} {incr t} {
+    set cx [expr {2.29 + $tail_pitch * $t}]
+    set kind [lindex $tail_units $t]
+    switch $kind {
+        d {set name xtaildummy_$t}
+        m {set name xmd}
+        t {set name xmt$count; incr count}
+    }
+    centred $name $nfet $cx $tail_y {w 8 l 4 guard 0 topc 1 botc 0}
+    set tail_x($t) $cx
+    if {$kind eq "d"} {
+        rect m1 [expr {$cx - 2.26}] -3.0 [expr {$cx + 2.26}] [expr {$tail_y + 4.235}]
+        continue
+    }
+    set source [expr {$t <= 7 ? $cx - 2.145 : $cx + 2.145}]
+    set drain [expr {$t <= 7 ? $cx + 2.145 : $cx - 2.145}]
+    rect m1 [expr {$source - 0.115}] -3.0 [expr {$source + 0.115}] 0.5
+    if {$kind eq "m"} {
+        rect m1 [expr {$drain - 0.115}] [expr {$tail_y + 3.7}] [expr {$drain + 0.115}] [expr {$tail_y + 4.235}]
+    } else {
+        via1 $drain $tail_y
+    }
+}
+rect m2 [expr {$tail_x(1) + 1.8}] [expr {$tail_y - 0.3}] [expr {$tail_x(13) - 1.8}] [expr {$tail_y + 0.3}]
+set gate_y [expr {$tail_y + 4.12}]
+rect m1 [expr {$tail_x(1) - 1.98}] [expr {$gate_y - 0.115}] [expr {$tail_x(13) + 1.98}] [expr {$gate_y + 0.115}]
+
+# ipre from the shared gate down to its pin
+set ipre_x $tail_x(7)
+rect m1 [expr {$ipre_x - 0.4}] [expr {$gate_y - 0.3}] [expr {$ipre_x + 0.4}] [expr {$gate_y + 0.4}]
+via1 $ipre_x [expr {$gate_y + 0.1}]
+via2 $ipre_x [expr {$gate_y + 0.1}]
+
+# degeneration resistors side by side under the pair's centre
+set pair_center 29.23
+set degen_y 15.5
+foreach {name net offset} {xrs1 src_p -3.6 xrs2 src_n 3.6} {
+    set cx [expr {$pair_center + $offset}]
+    centred $name sky130_fd_pr__res_high_po_5p73 $cx $degen_y {l 5.5 guard 0}
+    set degen_x($net) $cx
+    via1 $cx [expr {$degen_y - 3.75}]
+    rect m2 [expr {$cx - 0.3}] [expr {$tail_y - 0.3}] [expr {$cx + 0.3}] [expr {$degen_y - 3.45}]
+    via1 $cx [expr {$degen_y + 3.75}]
+    via2 $cx [expr {$degen_y + 3.75}]
+}
+
+# input pair, a b b a over b a a b between dummies, each unit with its gate, drain and source
+# Even strips are sources and odd strips drains. Row 0 has its gates on top, row 1 below,
+# and the gate tracks run between them.
+set row_y(0) 27.785
+set row_y(1) 39.355
+set rows {
+    0 {dummy {xm1_0 in_p out_n src_p} {xm2_0 in_n out_p src_n} {xm2_1 in_n out_p src_n} {xm1_1 in_p out_n src_p} dummy}
+    1 {dummy {xm2_2 in_n out_p src_n} {xm1_2 in_p out_n src_p} {xm1_3 in_p out_n src_p} {xm2_3 in_n out_p src_n} dummy}
+}
+set track_offsets {src_p -2.7 src_n -0.9 out_n 0.9 out_p 2.7}
+set gate_track(in_p) 33.0
+set gate_track(in_n) 34.2
+set pair_right 0
+foreach {row units} $rows {
+    set cy $row_y($row)
+    set sign [expr {$row == 0 ? 1 : -1}]
+    set contacts [expr {$row == 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set x 0.0
+    set index 0
+    foreach unit $units {
+        if {$unit eq "dummy"} {
+            set cx [expr {$x + 0.935}]
+            centred xpairdummy_$row$index $lvt $cx $cy [concat {w 8 l 0.5 nf 2 guard 0} $contacts]
+            if {$row == 0} {
+                rect m1 [expr {$cx - 0.935}] 22.5 [expr {$cx + 0.935}] [expr {$cy + 4.235}]
+            } else {
+                rect m1 [expr {$cx - 0.935}] [expr {$cy - 4.235}] [expr {$cx + 0.935}] 44.6
+            }
+            set x [expr {$x + 1.87 + 0.6}]
+        } else {
+            lassign $unit name gate drain source
+            set cx [expr {$x + 6.465}]
+            centred $name $lvt $cx $cy [concat {w 8 l 0.5 nf 16 guard 0} $contacts]
+            for {set k 0} {$k <= 16} {incr k} {
+                set strip [expr {$cx - 6.32 + 0.79 * $k}]
+                set net [expr {$k % 2 ? $drain : $source}]
+                via1 $strip [expr {$cy + $sign * [dict get $track_offsets $net]}]
+            }
+            set pad [expr {$cy + $sign * 4.12}]
+            rect m1 [expr {$cx - 6.155}] [expr {$pad - 0.115}] [expr {$cx + 6.155}] [expr {$pad + 0.115}]
+            set stub [expr {$cx + ($row == 0 ? -2.0 : 2.0)}]
+            set end $gate_track($gate)
+            rect m1 [expr {$stub - 0.16}] [expr {min($pad, $end) - 0.1}] [expr {$stub + 0.16}] [expr {max($pad, $end) + 0.1}]
+            via1 $stub $end
+            set x [expr {$x + 12.93 + 0.6}]
+        }
+        incr index
+    }
+    set pair_right [expr {$x - 0.6}]
+}
+set out_n_x 60.5
+set out_p_x 62.5
+foreach row {0 1} {
+    set cy $row_y($row)
+    set sign [expr {$row == 0 ? 1 : -1}]
+    dict for {net offset} $track_offsets {
+        set y [expr {$cy + $sign * $offset}]
+        set right [dict get {src_p 57.0 src_n 57.0 out_n 60.8 out_p 62.8} $net]
+        rect m2 1.87 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    }
+    via2 $out_n_x [expr {$cy + $sign * 0.9}]
+    via2 $out_p_x [expr {$cy + $sign * 2.7}]
+    via2 $degen_x(src_p) [expr {$cy + $sign * -2.7}]
+    via2 $degen_x(src_n) [expr {$cy + $sign * -0.9}]
+}
+
+# sources down to the degeneration resistors
+rect m3 [expr {$degen_x(src_p) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_p) + 0.3}] [expr {$row_y(1) + 3.0}]
+rect m3 [expr {$degen_x(src_n) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_n) + 0.3}] [expr {$row_y(1) + 1.2}]
+
+# taps below and above the pair
+set ring_left -4.0
+tap $ring_left $pair_right 22.5
+tap $ring_left $pair_right 44.6
+
+# loads, d a b a b d, with vdd and the outputs at the bottom and the series links at the top
+set unit_length [expr {$load_length / 2.0}]
+set load_x 52.07
+set load_y [expr {46.2 + $unit_length / 2 + 2.28}]
+centred xrload sky130_fd_pr__res_high_po_1p41 $load_x $load_y [list l $unit_length nx 6 guard 0]
+for {set k 0} {$k < 6} {incr k} {
+    set stripe($k) [expr {$load_x - 4.725 + 1.89 * $k}]
+}
+set bottom [expr {$load_y - $unit_length / 2}]
+set top [expr {$load_y + $unit_length / 2}]
+foreach k {0 5} {
+    rect m1 [expr {$stripe($k) - 0.5}] 44.6 [expr {$stripe($k) + 0.5}] [expr {$bottom - 0.5}]
+}
+rect m1 [expr {$stripe(1) - 0.655}] [expr {$bottom - 2.05}] [expr {$stripe(2) + 0.655}] [expr {$bottom + 0.055}]
+via1 $stripe(1) [expr {$bottom - 1.0}]
+rect m2 -6.0 [expr {$bottom - 1.3}] [expr {$stripe(1) + 0.2}] [expr {$bottom - 0.7}]
+via1 $stripe(3) [expr {$bottom - 1.6}]
+rect m2 [expr {$stripe(3) - 0.2}] [expr {$bottom - 1.9}] [expr {$out_n_x + 0.3}] [expr {$bottom - 1.3}]
+via2 $out_n_x [expr {$bottom - 1.6}]
+via1 $stripe(4) [expr {$bottom - 0.4}]
+rect m2 [expr {$stripe(4) - 0.2}] [expr {$bottom - 0.7}] [expr {$out_p_x + 0.3}] [expr {$bottom - 0.1}]
+via2 $out_p_x [expr {$bottom - 0.4}]
+foreach {first last level} {1 3 1.55 2 4 0.45} {
+    via1 $stripe($first) [expr {$top + $level}]
+    via1 $stripe($last) [expr {$top + $level}]
+    rect m2 [expr {$stripe($first) - 0.2}] [expr {$top + $level - 0.25}] [expr {$stripe($last) + 0.2}] [expr {$top + $level + 0.25}]
+}
+set load_top [expr {$top + 2.28}]
+
+# out_n riser beside the capacitor
+set mim_x 59.9
+set mim_y 10.0
+rect m3 [expr {$out_n_x - 0.3}] [expr {$mim_y + 0.5}] [expr {$out_n_x + 0.3}] [expr {$bottom - 1.3}]
+
+# capacitor halves as a checkerboard of units
+# Unit a has out_p on its top plate and unit b has out_n. In every gap between rows, the lower
+# metal4 track is out_p and the upper one out_n; in every gap between columns, the left metal3
+# track is out_n and the right one out_p. Each unit reaches its own track without a crossing.
+# Metal3 keeps 1.34 um from the MIM layer of every unit that it does not belong to (capm.11),
+# so the column gaps and the outer row gaps are wider than the inner row gaps.
+set unit_width 29.26
+set unit_height 27.8
+set column_gap 4.4
+set row_gap 3.6
+set outer_gap 4.4
+for {set c 0} {$c <= 4} {incr c} {
+    set gap_x($c) [expr {$mim_x + $c * ($unit_width + $column_gap)}]
+}
+set gap_y(0) $mim_y
+for {set r 1} {$r <= 4} {incr r} {
+    set gap_y($r) [expr {$mim_y + $outer_gap + $r * $unit_height + ($r - 1) * $row_gap}]
+}
+set edge_right $gap_x(4)
+set edge_top $gap_y(4)
+set mim_right [expr {$edge_right + $column_gap}]
+set mim_top [expr {$edge_top + $outer_gap}]
+
+# track edges in each row gap, out_p below and out_n above
+set lower(4) [list [expr {$edge_top + 1.3}] [expr {$edge_top + 2.3}]]
+for {set r 0} {$r < 4} {incr r} {
+    set upper($r) [list [expr {$gap_y($r) + 2.1}] [expr {$gap_y($r) + 3.1}]]
+    if {$r > 0} {
+        set lower($r) [list [expr {$gap_y($r) + 0.5}] [expr {$gap_y($r) + 1.5}]]
+    }
+}
+
+set placed(a) 0
+set placed(b) 0
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        set cx [expr {$gap_x($c) + $column_gap + $unit_width / 2}]
+        set cy [expr {$mim_y + $outer_gap + $unit_height / 2 + $r * ($unit_height + $row_gap)}]
+        set half [expr {($r + $c) % 2 ? "b" : "a"}]
+        set name [expr {$half eq "a" ? "xc1" : "xc2"}]_$placed($half)
+        incr placed($half)
+        centred $name $mim $cx $cy {w 27.4 l 27.4}
+        set plate [expr {$cx - 0.73}]
+        if {$half eq "a"} {
+            rect m4 [expr {$plate - 1.0}] [expr {$cy + 13.3}] [expr {$plate + 1.0}] [lindex $lower([expr {$r + 1}]) 1]
+            rect m3 [expr {$cx + 14.63}] [expr {$cy - 1.0}] [expr {$gap_x([expr {$c + 1}]) + 1.5}] [expr {$cy + 1.0}]
+        } else {
+            rect m4 [expr {$plate - 1.0}] [lindex $upper($r) 0] [expr {$plate + 1.0}] [expr {$cy - 13.3}]
+            rect m3 [expr {$gap_x($c) + 2.1}] [expr {$cy - 1.0}] [expr {$cx - 14.63}] [expr {$cy + 1.0}]
+        }
+        set row_center($r) $cy
+        set column_center($c) $cx
+    }
+}
+
+# metal4 tracks between rows, out_p to the left spine and out_n to the right one
+for {set r 0} {$r <= 4} {incr r} {
+    if {$r > 0} {
+        lassign $lower($r) y1 y2
+        rect m4 [expr {$mim_x + 0.5}] $y1 $edge_right $y2
+    }
+    if {$r < 4} {
+        lassign $upper($r) y1 y2
+        rect m4 [expr {$mim_x + $column_gap}] $y1 [expr {$edge_right + 3.1}] $y2
+    }
+}
+rect m4 [expr {$mim_x + 0.5}] [expr {$mim_y + $outer_gap}] [expr {$mim_x + 3.1}] [lindex $lower(4) 1]
+rect m4 [expr {$edge_right + 0.5}] [lindex $upper(0) 0] [expr {$edge_right + 3.1}] $edge_top
+
+# metal3 tracks between columns, out_n down to the bottom spine and out_p up to the top one
+set bottom_spine [list [expr {$mim_y + 0.5}] [expr {$mim_y + 3.1}]]
+set top_spine [list [expr {$edge_top + 1.3}] [expr {$edge_top + 3.9}]]
+for {set c 0} {$c <= 4} {incr c} {
+    set x $gap_x($c)
+    if {$c > 0} {
+        rect m3 [expr {$x + 0.5}] [lindex $bottom_spine 0] [expr {$x + 1.5}] $edge_top
+    }
+    if {$c < 4} {
+        rect m3 [expr {$x + 2.1}] [expr {[lindex $bottom_spine 1] + 0.5}] [expr {$x + 3.1}] [lindex $top_spine 1]
+    }
+}
+set pin_right [expr {$mim_right + 6.0}]
+rect m3 [expr {$out_n_x - 0.3}] [lindex $bottom_spine 0] $pin_right [lindex $bottom_spine 1]
+rect m3 [expr {$mim_x + 2.1}] [lindex $top_spine 0] $pin_right [lindex $top_spine 1]
+
+# each side's two layers joined
+for {set i 0} {$i < 4} {incr i} {
+    via3 $column_center($i) [expr {[lindex $upper(0) 0] + 0.5}]
+    via3 $column_center($i) [expr {[lindex $lower(4) 0] + 0.5}]
+    via3 [expr {$mim_x + 2.6}] $row_center($i)
+    via3 [expr {$edge_right + 1.0}] $row_center($i)
+}
+
+# guard ring around the block
+set ring_bottom -4.0
+set ring_right [expr {$mim_right + 2.0}]
+set ring_top [expr {max($mim_top, $load_top) + 2.0}]
+set x1 $ring_left
+set y1 $ring_bottom
+set x2 $ring_right
+set y2 $ring_top
+set c1 [expr {$x1 + 1.25}]
+set d1 [expr {$y1 + 1.25}]
+set c2 [expr {$x2 - 1.25}]
+set d2 [expr {$y2 - 1.25}]
+foreach {outer layers} {0 {li m1} 0.125 psd} {
+    set a1 [expr {$x1 + $outer}]
+    set b1 [expr {$y1 + $outer}]
+    set a2 [expr {$x2 - $outer}]
+    set b2 [expr {$y2 - $outer}]
+    foreach layer $layers {
+        rect $layer $a1 $b1 $a2 $d1
+        rect $layer $a1 $d2 $a2 $b2
+        rect $layer $a1 $b1 $c1 $b2
+        rect $layer $c2 $b1 $a2 $b2
+    }
+}
+set a1 [expr {$x1 + 0.54}]
+set b1 [expr {$y1 + 0.54}]
+set a2 [expr {$x2 - 0.54}]
+set b2 [expr {$y2 - 0.54}]
+foreach layer {psc mcon} {
+    rect $layer [expr {$a1 + 0.6}] $b1 [expr {$a2 - 0.6}] [expr {$b1 + 0.17}]
+    rect $layer [expr {$a1 + 0.6}] [expr {$b2 - 0.17}] [expr {$a2 - 0.6}] $b2
+    rect $layer $a1 [expr {$b1 + 0.6}] [expr {$a1 + 0.17}] [expr {$b2 - 0.6}]
+    rect $layer [expr {$a2 - 0.17}] [expr {$b1 + 0.6}] $a2 [expr {$b2 - 0.6}]
+}
+
+# load dummies up to the ring
+foreach k {0 5} {
+    rect m1 [expr {$stripe($k) - 0.5}] [expr {$top + 0.5}] [expr {$stripe($k) + 0.5}] [expr {$y2 - 0.5}]
+}
+
+# pins
+set pin_left -6.0
+pin vss metal1 $x1 [expr {$y1 + 2.0}] [expr {$x1 + 1.25}] [expr {$y1 + 4.0}]
+pin vdd metal2 $pin_left [expr {$bottom - 1.3}] [expr {$pin_left + 1.0}] [expr {$bottom - 0.7}]
+foreach net {in_p in_n} {
+    set y $gate_track($net)
+    rect m2 $pin_left [expr {$y - 0.25}] 52.0 [expr {$y + 0.25}]
+    pin $net metal2 $pin_left [expr {$y - 0.25}] [expr {$pin_left + 1.0}] [expr {$y + 0.25}]
+}
+rect m3 [expr {$ipre_x - 0.3}] [expr {$ring_bottom - 2.0}] [expr {$ipre_x + 0.3}] [expr {$gate_y + 0.4}]
+pin ipre metal3 [expr {$ipre_x - 0.5}] [expr {$ring_bottom - 2.0}] [expr {$ipre_x + 0.5}] [expr {$ring_bottom - 1.0}]
+pin out_n metal3 [expr {$pin_right - 1.0}] [lindex $bottom_spine 0] $pin_right [lindex $bottom_spine 1]
+pin out_p metal3 [expr {$pin_right - 1.0}] [lindex $top_spine 0] $pin_right [lindex $top_spine 1]
+
+gds write build/layout/preamp.gds
+quit -noprompt
