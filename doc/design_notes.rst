@@ -538,3 +538,116 @@ measured no figure": a goal bounds only figures of rows. Each figure now has
 a stretch row of the project's own (agreement_fraction and agreement_even,
 max 0.25 LSB), and the goals bound ``spec.agreement_fraction`` and
 ``spec.agreement_even``.
+
+Preamp tail units missing from the layout
+-----------------------------------------
+
+The first LVS of the drawn preamp found no nfet_01v8 at all, and Magic had
+logged "Can't place a cell on an exact copy of itself". The placement helper
+drew each device at the origin and then moved it, and the first tail unit's
+final place was that same origin, so Magic refused every later unit drawn
+there. The preamp script now draws each device far from the block
+(−1000, −1000) before it moves it into place.
+
+Spacing of the preamp's capacitor tracks
+----------------------------------------
+
+The first drawing of the preamp's 4 × 4 checkerboard of MIM units had 196
+capm.11 errors. The metal3 tracks between the columns and the spines above and
+below the array lay 0.5 um from the unit outlines, which left 0.7 um to the
+MIM of units on the other output against 1.34 um. The column gaps and the
+outer row gaps are now 4.4 um, with the tracks 1.3 um from the outlines.
+
+Rule errors of the first bias layout
+------------------------------------
+
+The first drawing of the bias failed DRC in four places, each mended in
+``layout/bias.tcl``:
+
+- licon.2 (455 errors): the tap row under the top vdd track lay 0.055 um from
+  the contacts of the n-well's tap ring. The well's top edge now sits 1.2 um
+  above the track.
+- met1.4 (about 840 errors): the tap rows under the vss and vdd tracks carried
+  contacts along their whole length, but the tracks' metal1 covered only the
+  span of their drops, and one vss track had none. The tap rows now carry
+  metal1 along their full length.
+- capm.2b and capm.11: the metal3 island that takes the top plate of the
+  V-to-I compensation capacitor down to metal2 sat 1.1 um from the bottom
+  plate. It now sits 2.0 um above the MIM.
+- met1.3a: via pads on the 4.5 um wide dummy plates of the sink mirror stood
+  0.035 um past the plate's edge, a jog beside wide metal1. The plates were
+  widened to cover them.
+
+Resistor lengths in the drawn bias
+----------------------------------
+
+With fingers of l/nx, the V-to-I string units, the cascode resistor and the
+β-multiplier resistor extracted 238.45, 169.73 and 62.57 um against 238.7, 170
+and 62, and the last was 0.9% long against the 1% of LVS. An 8-finger snake of
+res_high_po_0p69 extracts 0.27 um shorter than its fingers add up to, and a
+4-finger one 0.57 um longer. The fingers are now 29.87, 21.28 and 15.36 um, and
+each resistor extracts within 0.02%.
+
+Via enclosure on the mux's switch stripes
+-----------------------------------------
+
+The first drawing of the input mux had 320 via.5a and 16 met2.5 errors in
+Magic and 4 m2.5 errors in KLayout. The generator's source and drain stripes
+are 0.23 um wide, narrower than a 0.26 um via1, and some 0.3 um metal2 wires
+ended flush with a via. Every via1 now gets metal1 and metal2 patches 0.03 um
+past it along the stripe.
+
+Figures of the drawn blocks
+---------------------------
+
+Each load of the preamp is drawn as two interleaved series units of 72.75 um,
+which adds one kit end resistance (about 255 Ω, +0.76%) to each load, and each
+12 pF half is eight 27.4 um MIM units, 0.003% under the former 77.5 um square.
+The schematic was split in the same way, and the gain of
+``benches/preamp_block.spice`` went from 9.991 to 10.060 at tt (``signoff
+sim``, schematic). The extraction adds 1.23 pF between the outputs and about
+0.15 pF from each to vss, so the preamp's bandwidth is about 5% lower than the
+schematic's (103.6 against 109.2 kHz at tt).
+
+The drawn mux reads 1631 Ω at ss in bench mux_resistance, against 1578 Ω on
+the schematic. The layout's five fingers of 12.8 um are the cause, not the
+wiring: the kit's model gives a narrower finger more resistance per width, and
+a hand run of the schematic written as five such fingers also reads 1631 Ω.
+
+The start-up bench and the bias block bench printed the current of one
+start-up pull-up device, probed inside the bias. The extracted bias renumbers
+its devices, so that figure is no longer printed.
+
+Third noise stretch attempt
+---------------------------
+
+The third attempt at the stretch limit of 10 uV started from the per-device
+contributions of ``.noise``. A hand run of the noise deck at ff (schematic,
+zero low, ``.noise`` from 1 Hz to 100 MHz with every device's contribution
+written out) was weighted by the two-step difference as the post script
+weights the total, which gave 8.62 uV for the weighted part. The comparator's
+four tail units (xbotap, xbotan, xbotbp, xbotbr) gave 3.3 uV each, 60% of the
+power, nearly all of it thermal. The mirror loads gave 2.9 uV each (22%) and
+the preamp's input devices 2.1 uV each (12%).
+
+The pairs are degenerated between split tails, so a tail's noise current
+reaches the comparator's input as i·R, where R is the degeneration between
+the two sources. The tail units run at about 3.3 uA with a gm/I of 15 at ff,
+close to weak inversion. Narrower units raise their overdrive and lower gm,
+but only into the headroom of their cascodes: units of half the width gave
+8.45 uV and a quarter 8.15 uV, the latter with only 19 mV of cascode margin
+at ff (same hand runs). The attempt therefore shortened the degeneration
+resistors from l = 158 to l = 105 (100 kΩ between the sources instead of
+150 kΩ), which lowers the tails' and the loads' share together. gm·R stays
+3.2, 3.5 and 3.4 at ff, ss and tt, at or above the 3 that the design review's
+fix of R3 asks for. The comparator's level against its input, from DC runs of
+the same deck at 17 points over ±48 mV, kept the same largest deviation from
+its endpoint line as before (51.8 uV at ss and 35.3 uV against 35.5 uV at ff),
+so the change does not move the INL. The layout's degeneration resistors keep
+their 13 fingers, now 8.17 um long, and extract at 104.89 um.
+
+The noise bench at ff read 10.02 uV with the other blocks as schematic and
+9.95 uV with the drawn preamp, mux and bias (``signoff sim`` of bench noise,
+comparator as schematic in both, since the bench holds the ramp node): the
+weighted part fell from 8.91 to 7.14 uV, with the ramp current at 6.00 uV and
+kT/C at 3.47 uV.

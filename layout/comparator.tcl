@@ -154,7 +154,7 @@ proc draw_comparator {} {
     for {set k 0} {$k < 6} {incr k} {
         set x [expr {$cx - 108.38 + 15.73 * $k}]
         set name [lindex $names $k]
-        set box [device [expr {$name eq "d" ? "xresdummy_$k" : $name}] $res $x $yband {l 12.25 nx 13 snake 1 guard 0}]
+        set box [device [expr {$name eq "d" ? "xresdummy_$k" : $name}] $res $x $yband {l 8.17 nx 13 snake 1 guard 0}]
         apply $pads {*}$box
         set top [lindex $box 3]
         set back($k) [expr {$x + 14.385}]

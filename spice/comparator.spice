@@ -22,14 +22,14 @@ xbotbp mid_bp bias_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13
 * pair a on the preamp outputs
 xpap x in_p src_ap vss sky130_fd_pr__nfet_01v8_lvt w=16 l=14 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ overdrive near 0.12 v keeps pair b's source above the tail at ff, area for offset
 xpan y in_n src_an vss sky130_fd_pr__nfet_01v8_lvt w=16 l=14 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ same as pair b
-xrdega0 src_ap dega vss sky130_fd_pr__res_high_po_0p69 l=158 $ half of 150 kohm, gm r near 5
-xrdega1 dega src_an vss sky130_fd_pr__res_high_po_0p69 l=158 $ half of 150 kohm
+xrdega0 src_ap dega vss sky130_fd_pr__res_high_po_0p69 l=105 $ half of 100 kohm, gm r at least 3; the tails' current noise reaches the input as i r
+xrdega1 dega src_an vss sky130_fd_pr__res_high_po_0p69 l=105 $ half of 100 kohm
 
 * pair b on ramp and pedestal
 xpbr y ramp src_br vss sky130_fd_pr__nfet_01v8_lvt w=16 l=14 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ identical to pair a
 xpbp x pedestal src_bp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=14 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ identical to pair a
-xrdegb0 src_br degb vss sky130_fd_pr__res_high_po_0p69 l=158 $ half of 150 kohm
-xrdegb1 degb src_bp vss sky130_fd_pr__res_high_po_0p69 l=158 $ half of 150 kohm
+xrdegb0 src_br degb vss sky130_fd_pr__res_high_po_0p69 l=105 $ half of 100 kohm
+xrdegb1 degb src_bp vss sky130_fd_pr__res_high_po_0p69 l=105 $ half of 100 kohm
 
 * mirror load
 xloadx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ low overdrive for headroom, area for offset
