@@ -47,6 +47,13 @@ proc tap {x1 x2 y} {
     rect mcon [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
 }
 
+# p-tap column in local interconnect, centred on x
+proc column_tap {x y1 y2} {
+    rect psd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect li [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect psc [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
+}
+
 # tail mirror, diode unit in the middle
 # Units left of the diode have their source on the left, those right of it on the right.
 set tail_y 4.285
@@ -87,7 +94,7 @@ via1 $ipre_x [expr {$gate_y + 0.1}]
 via2 $ipre_x [expr {$gate_y + 0.1}]
 
 # degeneration resistors side by side under the pair's centre
-set pair_center 29.23
+set pair_center 20.62
 set degen_y 15.5
 foreach {name net offset} {xrs1 src_p -3.6 xrs2 src_n 3.6} {
     set cx [expr {$pair_center + $offset}]
@@ -99,85 +106,80 @@ foreach {name net offset} {xrs1 src_p -3.6 xrs2 src_n 3.6} {
     via2 $cx [expr {$degen_y + 3.75}]
 }
 
-# input pair, a b b a over b a a b between dummies, each unit with its gate, drain and source
-# Even strips are sources and odd strips drains. Row 0 has its gates on top, row 1 below,
-# and the gate tracks run between them.
-set row_y(0) 27.785
-set row_y(1) 39.355
-set rows {
-    0 {dummy {xm1_0 in_p out_n src_p} {xm2_0 in_n out_p src_n} {xm2_1 in_n out_p src_n} {xm1_1 in_p out_n src_p} dummy}
-    1 {dummy {xm2_2 in_n out_p src_n} {xm1_2 in_p out_n src_p} {xm1_3 in_p out_n src_p} {xm2_3 in_n out_p src_n} dummy}
+# input pair, one row a b b a b a a b between dummies
+# Even strips are sources and odd strips drains. Gates are contacted on top, and the
+# gate tracks run above the row.
+# A tap column stands in every gap of the row, because taps above and below alone leave the
+# middle of the 32 um fingers more than 15 um from the nearest one (LU.2).
+set pair_y 39.785
+set lower_tap 22.5
+set upper_tap 59.5
+set gap 1.1
+set units {
+    dummy
+    {xm1_0 in_p out_n src_p} {xm2_0 in_n out_p src_n} {xm2_1 in_n out_p src_n} {xm1_1 in_p out_n src_p}
+    {xm2_2 in_n out_p src_n} {xm1_2 in_p out_n src_p} {xm1_3 in_p out_n src_p} {xm2_3 in_n out_p src_n}
+    dummy
 }
 set track_offsets {src_p -2.7 src_n -0.9 out_n 0.9 out_p 2.7}
-set gate_track(in_p) 33.0
-set gate_track(in_n) 34.2
-set pair_right 0
-foreach {row units} $rows {
-    set cy $row_y($row)
-    set sign [expr {$row == 0 ? 1 : -1}]
-    set contacts [expr {$row == 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    set x 0.0
-    set index 0
-    foreach unit $units {
-        if {$unit eq "dummy"} {
-            set cx [expr {$x + 0.935}]
-            centred xpairdummy_$row$index $lvt $cx $cy [concat {w 8 l 0.5 nf 2 guard 0} $contacts]
-            if {$row == 0} {
-                rect m1 [expr {$cx - 0.935}] 22.5 [expr {$cx + 0.935}] [expr {$cy + 4.235}]
-            } else {
-                rect m1 [expr {$cx - 0.935}] [expr {$cy - 4.235}] [expr {$cx + 0.935}] 44.6
-            }
-            set x [expr {$x + 1.87 + 0.6}]
-        } else {
-            lassign $unit name gate drain source
-            set cx [expr {$x + 6.465}]
-            centred $name $lvt $cx $cy [concat {w 8 l 0.5 nf 16 guard 0} $contacts]
-            for {set k 0} {$k <= 16} {incr k} {
-                set strip [expr {$cx - 6.32 + 0.79 * $k}]
-                set net [expr {$k % 2 ? $drain : $source}]
-                via1 $strip [expr {$cy + $sign * [dict get $track_offsets $net]}]
-            }
-            set pad [expr {$cy + $sign * 4.12}]
-            rect m1 [expr {$cx - 6.155}] [expr {$pad - 0.115}] [expr {$cx + 6.155}] [expr {$pad + 0.115}]
-            set stub [expr {$cx + ($row == 0 ? -2.0 : 2.0)}]
-            set end $gate_track($gate)
-            rect m1 [expr {$stub - 0.16}] [expr {min($pad, $end) - 0.1}] [expr {$stub + 0.16}] [expr {max($pad, $end) + 0.1}]
-            via1 $stub $end
-            set x [expr {$x + 12.93 + 0.6}]
-        }
-        incr index
+set gate_track(in_p) 57.0
+set gate_track(in_n) 58.2
+set pad [expr {$pair_y + 16.12}]
+set x 0.0
+set index 0
+foreach unit $units {
+    if {$index > 0} {
+        column_tap [expr {$x - $gap / 2}] $lower_tap $upper_tap
     }
-    set pair_right [expr {$x - 0.6}]
+    if {$unit eq "dummy"} {
+        set cx [expr {$x + 0.935}]
+        centred xpairdummy_$index $lvt $cx $pair_y {w 32 l 0.5 nf 2 guard 0 topc 1 botc 0}
+        rect m1 [expr {$cx - 0.935}] $lower_tap [expr {$cx + 0.935}] [expr {$pad + 0.115}]
+        set x [expr {$x + 1.87 + $gap}]
+    } else {
+        lassign $unit name gate drain source
+        set cx [expr {$x + 1.725}]
+        centred $name $lvt $cx $pair_y {w 32 l 0.5 nf 4 guard 0 topc 1 botc 0}
+        for {set k 0} {$k <= 4} {incr k} {
+            set strip [expr {$cx - 1.58 + 0.79 * $k}]
+            set net [expr {$k % 2 ? $drain : $source}]
+            via1 $strip [expr {$pair_y + [dict get $track_offsets $net]}]
+        }
+        rect m1 [expr {$cx - 1.415}] [expr {$pad - 0.115}] [expr {$cx + 1.415}] [expr {$pad + 0.115}]
+        set end $gate_track($gate)
+        rect m1 [expr {$cx - 0.16}] [expr {$pad - 0.1}] [expr {$cx + 0.16}] [expr {$end + 0.1}]
+        via1 $cx $end
+        set gate_right [expr {$cx + 0.5}]
+        set x [expr {$x + 3.45 + $gap}]
+    }
+    incr index
 }
+set pair_right [expr {$x - $gap}]
 set out_n_x 60.5
 set out_p_x 62.5
-foreach row {0 1} {
-    set cy $row_y($row)
-    set sign [expr {$row == 0 ? 1 : -1}]
-    dict for {net offset} $track_offsets {
-        set y [expr {$cy + $sign * $offset}]
-        set right [dict get {src_p 57.0 src_n 57.0 out_n 60.8 out_p 62.8} $net]
-        rect m2 1.87 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-    }
-    via2 $out_n_x [expr {$cy + $sign * 0.9}]
-    via2 $out_p_x [expr {$cy + $sign * 2.7}]
-    via2 $degen_x(src_p) [expr {$cy + $sign * -2.7}]
-    via2 $degen_x(src_n) [expr {$cy + $sign * -0.9}]
+dict for {net offset} $track_offsets {
+    set y [expr {$pair_y + $offset}]
+    set right [dict get [list src_p $pair_right src_n $pair_right out_n 60.8 out_p 62.8] $net]
+    rect m2 1.87 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
 }
+via2 $out_n_x [expr {$pair_y + 0.9}]
+via2 $out_p_x [expr {$pair_y + 2.7}]
+via2 $degen_x(src_p) [expr {$pair_y - 2.7}]
+via2 $degen_x(src_n) [expr {$pair_y - 0.9}]
 
 # sources down to the degeneration resistors
-rect m3 [expr {$degen_x(src_p) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_p) + 0.3}] [expr {$row_y(1) + 3.0}]
-rect m3 [expr {$degen_x(src_n) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_n) + 0.3}] [expr {$row_y(1) + 1.2}]
+rect m3 [expr {$degen_x(src_p) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_p) + 0.3}] [expr {$pair_y - 2.4}]
+rect m3 [expr {$degen_x(src_n) - 0.3}] [expr {$degen_y + 3.45}] [expr {$degen_x(src_n) + 0.3}] [expr {$pair_y - 0.6}]
 
-# taps below and above the pair
+# taps below and above the pair, the upper one long enough for the load dummies
 set ring_left -4.0
-tap $ring_left $pair_right 22.5
-tap $ring_left $pair_right 44.6
+tap $ring_left $pair_right $lower_tap
+tap $ring_left 58.5 $upper_tap
 
 # loads, d a b a b d, with vdd and the outputs at the bottom and the series links at the top
 set unit_length [expr {$load_length / 2.0}]
 set load_x 52.07
-set load_y [expr {46.2 + $unit_length / 2 + 2.28}]
+set load_y [expr {$upper_tap + 1.6 + $unit_length / 2 + 2.28}]
 centred xrload sky130_fd_pr__res_high_po_1p41 $load_x $load_y [list l $unit_length nx 6 guard 0]
 for {set k 0} {$k < 6} {incr k} {
     set stripe($k) [expr {$load_x - 4.725 + 1.89 * $k}]
@@ -185,7 +187,7 @@ for {set k 0} {$k < 6} {incr k} {
 set bottom [expr {$load_y - $unit_length / 2}]
 set top [expr {$load_y + $unit_length / 2}]
 foreach k {0 5} {
-    rect m1 [expr {$stripe($k) - 0.5}] 44.6 [expr {$stripe($k) + 0.5}] [expr {$bottom - 0.5}]
+    rect m1 [expr {$stripe($k) - 0.5}] $upper_tap [expr {$stripe($k) + 0.5}] [expr {$bottom - 0.5}]
 }
 rect m1 [expr {$stripe(1) - 0.655}] [expr {$bottom - 2.05}] [expr {$stripe(2) + 0.655}] [expr {$bottom + 0.055}]
 via1 $stripe(1) [expr {$bottom - 1.0}]
@@ -347,7 +349,7 @@ pin vss metal1 $x1 [expr {$y1 + 2.0}] [expr {$x1 + 1.25}] [expr {$y1 + 4.0}]
 pin vdd metal2 $pin_left [expr {$bottom - 1.3}] [expr {$pin_left + 1.0}] [expr {$bottom - 0.7}]
 foreach net {in_p in_n} {
     set y $gate_track($net)
-    rect m2 $pin_left [expr {$y - 0.25}] 52.0 [expr {$y + 0.25}]
+    rect m2 $pin_left [expr {$y - 0.25}] $gate_right [expr {$y + 0.25}]
     pin $net metal2 $pin_left [expr {$y - 0.25}] [expr {$pin_left + 1.0}] [expr {$y + 0.25}]
 }
 rect m3 [expr {$ipre_x - 0.3}] [expr {$ring_bottom - 2.0}] [expr {$ipre_x + 0.3}] [expr {$gate_y + 0.4}]
