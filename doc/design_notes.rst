@@ -549,6 +549,25 @@ final place was that same origin, so Magic refused every later unit drawn
 there. The preamp script now draws each device far from the block
 (−1000, −1000) before it moves it into place.
 
+Run time of the drawn preamp
+----------------------------
+
+The preamp's input pair was first drawn as four units a side of w = 8 with 16
+fingers. Magic extracts every finger as a device of its own, so the extracted
+preamp held 128 pair devices where the schematic has two, and a 60 us
+transient of the model's core deck took 77 s of CPU against 25 s with the
+pair merged back into two devices (hand runs of the same deck at ss, with the
+other blocks extracted). The pair is now drawn in units of w = 32 with four
+fingers, 32 devices in all, and the same transient takes 29 s. A 60 us
+transient of the convert deck at tt, with every block extracted, takes 1.8
+times as long as with the mux, preamp and bias as schematic (hand runs, five
+at once on the machine).
+
+With fingers of 32 um, taps above and below the row leave the middle of each
+diffusion more than 15 um from a tap, and the first single-row drawing had 32
+LU.2 errors in Magic. A p-tap column now stands in every gap of the row, so
+every unit has the same tap on either side.
+
 Spacing of the preamp's capacitor tracks
 ----------------------------------------
 
