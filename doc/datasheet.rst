@@ -18,11 +18,12 @@ comparator synchroniser, and the subtractor. The logic drives ``zero`` and
 
 Figures in this datasheet come from the runs named beside them. The plots
 are made by ``doc/plots.py`` (``make plots``) from the output of the CI run
-and of ``make linearity``; the layout picture by ``layout/picture.py`` from
+and of ``make linearity``; the layout pictures by ``layout/picture.py`` from
 the GDS built in CI. "CI run" is
 ``signoff run`` of ``signoff/bidstep.toml`` in the project's CI, whose
-whole-circuit benches simulate the slope core as extracted from its layout
-(capacitance only) and the other blocks as schematic. "Model" is the
+whole-circuit benches simulate every analog block (input mux, preamp, bias
+and slope core) as extracted from its layout (capacitance only), with
+estimated wire loads on the nets between the blocks. "Model" is the
 project's Python model with parameters from transistor benches at the same
 corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff
 (1.98 V, 85 °C). Runs at a corner have no mismatch, and the raw offset

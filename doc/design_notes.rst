@@ -628,10 +628,14 @@ sim``, schematic). The extraction adds 1.23 pF between the outputs and about
 0.15 pF from each to vss, so the preamp's bandwidth is about 5% lower than the
 schematic's (103.6 against 109.2 kHz at tt).
 
-The drawn mux reads 1631 Ω at ss in bench mux_resistance, against 1578 Ω on
-the schematic. The layout's five fingers of 12.8 um are the cause, not the
-wiring: the kit's model gives a narrower finger more resistance per width, and
-a hand run of the schematic written as five such fingers also reads 1631 Ω.
+The mux's switches were first drawn with five fingers each, 58 extracted
+transistors in all, and are now drawn with three (21.33 um for the NMOS and
+10.67 um for the PMOS), 38 in all, to shorten the converter's transients. The
+drawn mux reads 1604 Ω at ss in bench mux_resistance (``signoff run`` of
+input_mux, extracted), against 1578 Ω on the schematic and 1631 Ω with five
+fingers of 12.8 um. The narrower fingers are the cause, not the wiring: the
+kit's model gives a narrower finger more resistance per width, and a hand run
+of the schematic written as five fingers of 12.8 um also read 1631 Ω.
 
 The start-up bench and the bias block bench printed the current of one
 start-up pull-up device, probed inside the bias. The extracted bias renumbers

@@ -4,8 +4,8 @@ source $here/draw.tcl
 load input_mux -silent
 
 # x is measured from the centre line, which the bridge_p side mirrors onto the bridge_n side
-set half 10.85
-set height 37.125
+set half 8.45
+set height 49.925
 set cx $half
 set pitch 0.48
 
@@ -97,19 +97,20 @@ proc tap_ring {diff contact x1 y1 x2 y2} {
 }
 
 # row centres and finger widths
-set nrow 9.0
-set prow 21.8
-set nwidth 12.8
-set pwidth 6.4
-set side 6.53
+# Three fingers of 21.33 and 10.67 um keep each switch within 0.03% of its schematic width.
+set nrow 13.265
+set prow 32.465
+set nwidth 21.33
+set pwidth 10.67
+set side 4.61
 
 # switch rows, the pmos fingers straight above the nmos fingers
 # Odd finger counts give both terminals of a switch the same junctions, and the cross
 # and short switches share one row of diffusions, bridge_p in_n bridge_p ... in_n in_p ... bridge_n.
 set devices [list \
-    straight_p -$side 5 {in_p bridge_p in_p bridge_p in_p bridge_p} \
-    cross 0 15 {bridge_p in_n bridge_p in_n bridge_p in_n in_p in_n in_p in_n in_p bridge_n in_p bridge_n in_p bridge_n} \
-    straight_n $side 5 {bridge_n in_n bridge_n in_n bridge_n in_n}]
+    straight_p -$side 3 {in_p bridge_p in_p bridge_p} \
+    cross 0 9 {bridge_p in_n bridge_p in_n in_p in_n in_p bridge_n in_p bridge_n} \
+    straight_n $side 3 {bridge_n in_n bridge_n in_n}]
 set columns {}
 foreach {name x nf nets} $devices {
     place ${name}_nmos sky130_fd_pr__nfet_01v8 $x $nrow [list w $nwidth l 0.15 nf $nf guard 0]
@@ -123,9 +124,9 @@ foreach {name x nf nets} $devices {
 
 # straps over both rows, one a net, in an order that the mirror maps onto itself
 set order {bridge_p in_n in_p bridge_n}
-array set nstrap {bridge_p 4.5 in_n 7.5 in_p 10.5 bridge_n 13.5}
-array set pstrap {bridge_p 19.55 in_n 21.05 in_p 22.55 bridge_n 24.05}
-set strap_end [expr {$side + 2.5 * $pitch + 0.17}]
+array set nstrap {bridge_p 5.25 in_n 10.6 in_p 15.95 bridge_n 21.3}
+array set pstrap {bridge_p 28.47 in_n 31.14 in_p 33.81 bridge_n 36.48}
+set strap_end [expr {$side + 1.5 * $pitch + 0.17}]
 foreach net $order {
     at m2 -$strap_end [expr {$nstrap($net) - 0.5}] $strap_end [expr {$nstrap($net) + 0.5}]
     at m2 -$strap_end [expr {$pstrap($net) - 0.4}] $strap_end [expr {$pstrap($net) + 0.4}]
@@ -137,7 +138,7 @@ foreach {x net} $columns {
 
 # risers from the top pmos strap down through the nmos straps
 # Every riser spans all straps, so each net crosses the same others.
-array set riser {bridge_p -6.0 in_p -2.0 in_n 2.0 bridge_n 6.0}
+array set riser {bridge_p -4.13 in_p -1.92 in_n 1.92 bridge_n 4.13}
 set riser_top [expr {$pstrap(bridge_n) + 0.4}]
 foreach net $order {
     set x $riser($net)
@@ -156,9 +157,9 @@ pin in_p metal3 [expr {$cx + $riser(in_p) - 0.3}] 0 [expr {$cx + $riser(in_p) + 
 pin in_n metal3 [expr {$cx + $riser(in_n) - 0.3}] 0 [expr {$cx + $riser(in_n) + 0.3}] 1.0
 
 # n-tap ring and well around the pmos switches and drivers
-set well_bottom 16.4
-set well_top 32.325
-set tap_half 9.425
+set well_bottom 24.93
+set well_top 45.125
+set tap_half 7.025
 at nwell [expr {-$tap_half - 0.2}] $well_bottom [expr {$tap_half + 0.2}] $well_top
 tap_ring nsd nsc -$tap_half [expr {$well_bottom + 0.2}] $tap_half [expr {$well_top - 0.2}]
 set tap_low [expr {$well_bottom + 0.2}]
@@ -179,10 +180,10 @@ at m2 [expr {-$half + 0.1}] [expr {$jumper - 0.15}] [expr {-$x2 + 0.3}] [expr {$
 # gate drivers on the centre line, the zero_b inverter astride the n-tap ring's top side
 # Two fingers put each driver's drain on the centre line and its sources either side of it.
 set drivers {
-    driver2_pmos sky130_fd_pr__pfet_01v8 27.3 2 pfet
-    driver1_pmos sky130_fd_pr__pfet_01v8 30.1 1 pfet
-    driver1_nmos sky130_fd_pr__nfet_01v8 33.2 0.5 nfet
-    driver2_nmos sky130_fd_pr__nfet_01v8 35.2 1 nfet
+    driver2_pmos sky130_fd_pr__pfet_01v8 40.1 2 pfet
+    driver1_pmos sky130_fd_pr__pfet_01v8 42.9 1 pfet
+    driver1_nmos sky130_fd_pr__nfet_01v8 46.0 0.5 nfet
+    driver2_nmos sky130_fd_pr__nfet_01v8 48.0 1 nfet
 }
 foreach {name type y w kind} $drivers {
     place $name $type 0 $y [list w $w l 0.15 nf 2 guard 0]

@@ -108,28 +108,44 @@ no CI corner holds.
 
 ## Blocks
 
-| cell | file | ports |
-|---|---|---|
-| input_mux | spice/input_mux.spice | vdd vss bridge_p bridge_n in_p in_n zero |
-| preamp | spice/preamp.spice | vdd vss in_p in_n out_p out_n ipre |
-| bias | spice/bias.spice | vdd vss vset ipre icmp iramp |
-| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice; drawn by layout/slope_core.tcl | vdd vss vref out_p out_n iramp icmp reset vset comp |
-| bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | vdd vss vref bridge_p bridge_n zero reset comp |
-| bidstep_logic | rtl/bidstep_logic.sv | clk rst_n enable comp zero reset code[11:0] ready overrange |
+Every analog block is hand-written SPICE, drawn by a Magic script of its own
+and signed off as a drawn block by a configuration of its own. The
+converter's benches simulate each one as extracted from its layout.
 
-## Layout of slope_core
+| cell | schematic | layout script | configuration | ports |
+|---|---|---|---|---|
+| input_mux | spice/input_mux.spice | layout/input_mux.tcl | signoff/input_mux.toml | vdd vss bridge_p bridge_n in_p in_n zero |
+| preamp | spice/preamp.spice | layout/preamp.tcl | signoff/preamp.toml | vdd vss in_p in_n out_p out_n ipre |
+| bias | spice/bias.spice | layout/bias.tcl | signoff/bias.toml | vdd vss vset ipre icmp iramp |
+| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | layout/slope_core.tcl with comparator.tcl, ramp.tcl, pedestal.tcl | signoff/slope_core.toml | vdd vss vref out_p out_n iramp icmp reset vset comp |
+| bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | | signoff/bidstep.toml | vdd vss vref bridge_p bridge_n zero reset comp |
+| bidstep_logic | rtl/bidstep_logic.sv | OpenROAD flow, flow/ | signoff/bidstep.toml | clk rst_n enable comp zero reset code[11:0] ready overrange |
+
+``bidstep_analog`` is not drawn as one cell. Its estimated wire loads in
+``spice/bidstep_top.spice`` sit only on the nets between the blocks, where
+an integrator's routing will be, and they are estimates.
+
+## Layout
+
+Each block is drawn by a Tcl script run in Magic (``make layout``), which
+places the kit's device generators, draws the wires between them with the
+placement helpers of ``layout/draw.tcl`` and writes
+``build/layout/BLOCK.gds``. Every block lies inside one p-tap guard ring,
+and every port is a metal pin in the block's top cell. The pictures in
+``doc/`` are made from the built GDS by ``make picture``
+(``layout/picture.py``).
+
+AREA_TABLE
+
+### slope_core
 
 ![slope_core layout](doc/slope_core_layout.png)
 
-The core is drawn by ``layout/slope_core.tcl``, run in Magic by ``make
-layout``. It places the kit's device generators, draws the wires between them
-and writes ``build/layout/slope_core.gds``. The three parts are subcells drawn
-by ``layout/comparator.tcl``, ``layout/ramp.tcl`` and ``layout/pedestal.tcl``,
-with the few placement helpers in ``layout/draw.tcl``. The pedestal divider
-lies below a routing channel that carries one metal1 track a net, and the
-comparator and the ramp, turned by 180°, lie above it. One p-tap guard ring
-encloses the core, and every port is a metal1 pin at the channel's left or
-right end.
+The core's three parts are subcells drawn by ``layout/comparator.tcl``,
+``layout/ramp.tcl`` and ``layout/pedestal.tcl``. The pedestal divider lies
+below a routing channel that carries one metal1 track a net, and the
+comparator and the ramp, turned by 180°, lie above it. Every port is a
+metal1 pin at the channel's left or right end.
 
 | part | size | matching |
 |---|---|---|
@@ -137,8 +153,53 @@ right end.
 | ramp | 175 × 217 um | 16 ramp MIM units as a 4 × 4 array inside a ring of 20 dummies; mirror input and output units interleaved, each output unit in its own well; gate filter resistors and capacitors away from the comparator |
 | pedestal | 336 × 109 um | ten divider units side by side with a dummy at each end, under the first of twelve columns of 25 um MIM units (48 units) |
 
-``doc/slope_core_layout.png`` is made from the built GDS by ``make picture``
-(``layout/picture.py``).
+### preamp
+
+![preamp layout](doc/preamp_layout.png)
+
+| part | matching |
+|---|---|
+| input pair | one row A B B A B A A B of units of w = 32 with four fingers (A in_p, B in_n), a dummy at each end and a p-tap column in every gap; four metal2 tracks (src_p, src_n, out_n, out_p) cross every unit |
+| degeneration | xrs1 and xrs2 side by side, symmetric about the pair's centre |
+| loads | each load as two series units of 72.75 um, stripes D A B A B D |
+| tail mirror | one row, dummy, six units, the diode, six units, dummy |
+| 24 pF | 4 × 4 checkerboard of 27.4 um MIM units, the two halves with their plates swapped; out_p on the top plates of one half and out_n of the other |
+
+Fingers of 32 um keep the extracted pair at 32 devices, because Magic
+extracts every finger as a device of its own (design notes, section Run time
+of the drawn preamp).
+
+### bias
+
+![bias layout](doc/bias_layout.png)
+
+| part | matching |
+|---|---|
+| β-multiplier | the eight K-side units xn2a to xn2h four each side of xn1, between dummies, in one row with the start-up pull-down, the kick device and the sink mirror |
+| PMOS mirror | the units of xpa, xpb, xppre and xpcmp in one row between dummies, their cascodes in the row below in the same order, in one n-well with an n-tap ring |
+| V-to-I | the resistor string xrv0 to xrv3 as four equal units side by side with a dummy at each end; the OTA's pair in its own well on its tail, its mirrors between dummies; the 20 × 20 um compensation MIM beside the string |
+
+Rows are stacked with routing channels between them. Each terminal drops on
+metal2 to a metal1 track in the channel above or below it, and nets that
+reach several channels join on metal2 risers in the side margins. The
+script stops before it writes any GDS when metal2 of two nets comes within
+0.3 um.
+
+### input_mux
+
+![input_mux layout](doc/input_mux_layout.png)
+
+The mux is drawn mirror-symmetric about its centre line, so that bridge_p,
+in_p and their switches are the mirror image of bridge_n, in_n and theirs.
+Every switch device has three fingers, so both of its terminals see the same
+junctions. The cross and short switches share one row of diffusions on the
+centre line (bridge_p in_n bridge_p in_n in_p in_n in_p bridge_n in_p
+bridge_n), with the straight switches on either side and each PMOS finger
+straight above its NMOS finger. Metal2 straps over each row carry the four
+signal nets and metal3 risers link the rows, each riser spanning all straps,
+so that in_p and in_n cross the same nets over the same lengths. The gate
+drivers sit on the centre line in the PMOS's n-well. The extraction gives
+in_p and in_n 69.004 fF each, with 3.524 and 3.525 fF to the driver's zero_on.
 
 ## Timing
 
@@ -173,10 +234,10 @@ under ``$PDK_ROOT``, the OpenROAD flow scripts in ``$FLOW_HOME`` (with Yosys
 and OpenROAD) and ``signoff``. ``make plots`` alone also needs matplotlib.
 
 ```
-make            # builds the logic and the core's layout, runs one conversion at +4 mV, typical corner, and prints the code
-make test       # pytest, then the whole sign-off of signoff/slope_core.toml and signoff/bidstep.toml
-make layout     # the core's GDS alone
-make picture    # the layout picture in doc/
+make            # builds the logic and every block's layout, runs one conversion at +4 mV, typical corner, and prints the code
+make test       # pytest, then the whole sign-off of each block's configuration and of signoff/bidstep.toml
+make layout     # every block's GDS alone
+make picture    # the layout pictures in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
 make crossings  # outside CI: the block benches at the four crossings
 make linearity  # outside CI: the model's transfer and INL at tt, ss and ff, in build/linearity
@@ -188,19 +249,28 @@ make plots      # outside CI, needs matplotlib: the datasheet's plots from the l
 
 ## Sign-off
 
-``signoff`` is a tool that the project needs. ``signoff/slope_core.toml``
-checks the drawn core: DRC, LVS, its extraction and the core bench at the
-typical, slow and fast corners, against ``signoff/slope_core.limits.toml``.
+``signoff`` is a tool that the project needs. Each drawn block has a
+configuration of kind analog that checks its DRC, LVS and extraction and
+simulates one row on the extracted block alone at the typical, slow and
+fast corners:
+
+| configuration | row | limit | bench |
+|---|---|---|---|
+| signoff/slope_core.toml | core_count: clocks from release to flip with equal preamp outputs | 314 to 1222 (the specification's, locked in ``signoff/slope_core.limits.toml``) | core |
+| signoff/preamp.toml | preamp_gain: differential DC gain from the bridge around 0 mV, the project's own | 8 to 12 | preamp_gain |
+| signoff/bias.toml | iramp: the V-to-I output current into the ramp mirror's input, the project's own | 875 to 1375 nA | bias_current |
+| signoff/input_mux.toml | mux_ron: on-resistance of the straight switches with zero low, the project's own | ≤ 2000 Ω | mux_resistance |
+
 ``signoff/bidstep.toml`` simulates every bench of the converter at the same
-corners, with 30 fixed mismatch samples where a row asks for them, and holds
-every figure to the specification's limits in ``signoff/bidstep.limits.toml``.
-Both limits files are equal copies of the locked ones. Beside them,
-``signoff/bidstep.toml`` holds the project's own stretch rows
-agreement_fraction and agreement_even, each gated by a ``[[goal]]`` at
-0.25 LSB (a goal bounds only figures of rows), and the planted faults. Only the last line
-``SIGNOFF PASS`` of a run is a sign-off. Until then
-every row that is not met or not built stands in ``signoff/pending`` with its
-reason, and the verdict is ``SIGNOFF OPEN``.
+corners, with every block extracted and 30 fixed mismatch samples where a
+row asks for them, and holds every figure to the specification's limits in
+``signoff/bidstep.limits.toml``. Both limits files are equal copies of the
+locked ones. Beside them, ``signoff/bidstep.toml`` holds the project's own
+stretch rows agreement_fraction and agreement_even, each gated by a
+``[[goal]]`` at 0.25 LSB (a goal bounds only figures of rows), and the
+planted faults. Only the last line ``SIGNOFF PASS`` of a run is a sign-off.
+Until then every row that is not met or not built stands in
+``signoff/pending`` with its reason, and the verdict is ``SIGNOFF OPEN``.
 
 ## Benches
 
@@ -215,6 +285,9 @@ reason, and the verdict is ``SIGNOFF OPEN``.
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
+| preamp_gain (preamp.toml) | gain and out_cm, from ±1 mV at the bridge through the mux | preamp_gain |
+| bias_current (bias.toml) | iramp_na, ipre_ua and icmp_ua after a 1 us supply ramp | iramp |
+| mux_resistance (input_mux.toml) | ron_ohm, the worse path, with each path's value and their difference | mux_ron |
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
 | model | inl_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch |
@@ -225,7 +298,13 @@ with the logic as ``d_cosim``, through kit buffer cells
 (sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``reset`` and ``comp``.
 The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
 behind 50 Ω, and vref comes through 200 Ω. Their operating point has ``reset``
-asserted, as the logic holds it while ``rst_n`` is low. The core bench feeds
+asserted, as the logic holds it while ``rst_n`` is low. The raw offset and
+noise benches hold the comparator's ramp input, so they place the core's
+three parts as schematic, with the extracted mux, preamp and bias. The V-to-I
+loop bench must open the loop inside the bias, so it places the bias's two
+halves as schematic, with the extracted preamp and core as its loads; the
+start-up bench runs the extracted bias. Each block's own bench feeds it from
+the other blocks as schematic. The core bench feeds
 the core from the preamp with a balanced bridge, the bias as schematic, vref
 through 200 Ω and reset from a kit buffer. Block benches that are not part of
 the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
@@ -335,21 +414,19 @@ in the results table.
 
 | fault | patch | caught by |
 |---|---|---|
-| the bias start-up kick device left out | tests/faults/bias_no_kick.patch | row bias_startup |
+| the bias start-up kick device left out of the schematic and the layout script | tests/faults/bias_no_kick.patch | row bias_startup |
 | one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
+| one unit of the preamp's in_p side wired with its drains to the out_p track in the layout script | tests/faults/preamp_finger_swapped.patch | LVS of preamp |
 | the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
-| both preamp load resistors 310 um long in place of 145.5 um, so the preamp's outputs sit near 0.70 to 0.81 V | tests/faults/preamp_load_long.patch | row inl, bench model |
+| both preamp loads 310 um long in place of 145.5 um, in the schematic and the layout script | tests/faults/preamp_load_long.patch | row inl, bench model |
 
 Each patch is applied by ``signoff run`` to a copy of the project, whose
-named check must then fail. The preamp fault is in a block that stays
-schematic, so the model's characterisation sees it. With it, bench model
-read inl_lsb = 0.75, 3.39 and 0.90 at tt, ss and ff (``signoff sim`` of bench
-model on a patched copy, extracted core), against 0.13, 0.21 and 0.11
-without it. At ss the comparator's level table sets nearly all of it: made
-straight in the model, it leaves 0.13 LSB. A longer load (360 um) was tried
-first; it starved the preamp at ff and pushed the ±6 mV steps of the
-model's core deck past the end of the count at ss, so the bench stopped
-instead of failing the row.
+named check must then fail. A circuit fault in a drawn block must be made in
+its layout script too, because the converter's benches simulate the
+extraction, and LVS of the patched copy must still match. The layout faults
+are rebuilt by their entry's ``make`` target.
+
+FAULT_FIGURES
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
