@@ -385,32 +385,44 @@ itself, four 5 kΩ arms, takes 648 uW at 1.8 V.
 Area
 ----
 
+Every analog block is drawn. Each area is the block's outline as its own
+sign-off reports it (``BLOCK.area_um2`` of ``signoff run`` of
+``signoff/BLOCK.toml`` in the CI run).
+
 .. list-table::
    :header-rows: 1
 
    * - block
+     - size
      - area
-     - source
    * - slope_core
-     - 157,690 um²
-     - drawn, ``slope_core.area_um2`` of the CI run of
-       ``signoff/slope_core.toml``
+     - 431.8 × 365.2 um
+     - 157,693 um²
+   * - preamp
+     - 210.9 × 148.8 um
+     - 31,388 um²
+   * - bias
+     - 121.9 × 130.9 um
+     - 15,954 um²
+   * - input_mux
+     - 16.9 × 49.9 um
+     - 844 um²
+   * - analog blocks together
+     -
+     - 205,879 um²
    * - bidstep_logic
+     - routed, OpenROAD flow on sky130hd, bench flow of the CI run
      - 3,717 um² of cells (489, taps included) in a core of 9,955 um²,
        die 12,066 um²
-     - routed, OpenROAD flow on sky130hd, bench flow of the CI run
-   * - preamp
-     - 13,400 um² of devices (12,000 um² of it MIM)
-     - estimate from the device area in the schematic
-   * - bias
-     - 2,100 um² of devices
-     - estimate from the device area in the schematic
-   * - input_mux
-     - 70 um² of devices
-     - estimate from the device area in the schematic
 
-The core's devices take 54,700 um² of its drawn 157,690 um², so the undrawn
-blocks can be expected to need up to three times their device area once
-drawn.
+The blocks are placed by the integrator, so the analog part's own area is
+the sum above plus the wiring between the blocks, whose loads the benches
+estimate.
 
 .. image:: slope_core_layout.png
+
+.. image:: preamp_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: input_mux_layout.png

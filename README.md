@@ -135,7 +135,13 @@ and every port is a metal pin in the block's top cell. The pictures in
 ``doc/`` are made from the built GDS by ``make picture``
 (``layout/picture.py``).
 
-AREA_TABLE
+| block | size | area (``BLOCK.area_um2`` of its sign-off) |
+|---|---|---|
+| slope_core | 431.8 × 365.2 um | 157,693 um² |
+| preamp | 210.9 × 148.8 um | 31,388 um² |
+| bias | 121.9 × 130.9 um | 15,954 um² |
+| input_mux | 16.9 × 49.9 um | 844 um² |
+| all four | | 205,879 um² |
 
 ### slope_core
 
