@@ -674,3 +674,57 @@ The noise bench at ff read 10.02 uV with the other blocks as schematic and
 comparator as schematic in both, since the bench holds the ramp node): the
 weighted part fell from 8.91 to 7.14 uV, with the ramp current at 6.00 uV and
 kT/C at 3.47 uV.
+
+Crossings run with every block drawn
+------------------------------------
+
+``make crossings`` was run again after the preamp, bias and mux were drawn
+and the comparator's degeneration was shortened, with every block extracted
+wherever a bench places it (``signoff sim`` of ``benches/extra_runs.toml``).
+Every block worked and no row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 85 °C, 1.62 V, low R and C
+     - ss, −40 °C, 1.98 V
+     - ss, 85 °C, 1.62 V, low R and C
+     - ff, −40 °C, 1.98 V, high R and C
+   * - code at +4 mV (limit 76.8 to 179.2)
+     - 99
+     - 130
+     - 99
+     - 165
+   * - core count at zero input (limit 314 to 1222)
+     - 654.7
+     - 801.5
+     - 659.3
+     - 998.5
+   * - bias start-up, 1 us ramp (limit 20 us)
+     - 4.6 us
+     - 5.7 us
+     - 4.6 us
+     - 7.4 us
+   * - V-to-I phase margin (limit 45°)
+     - 68.1°
+     - 71.2°
+     - 66.6°
+     - 72.9°
+   * - preamp output common mode
+     - 1.017 V
+     - 1.590 V
+     - 1.019 V
+     - 1.587 V
+   * - preamp gain
+     - 9.81
+     - 10.02
+     - 9.81
+     - 10.14
+   * - least comparator tail or cascode margin (schematic comparator)
+     - 60.9 mV
+     - 48.3 mV
+     - 40.2 mV
+     - 53.8 mV
+
+The run took 25.5 minutes of wall time and 92 minutes of CPU on 8 cores.
