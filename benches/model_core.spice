@@ -40,9 +40,11 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) v(reset_ip) v(zero_ip) v(comp_ip) v(comp_buf) v(xdut.out_p) v(xdut.out_n) v($RAMP_NODE) v($PEDESTAL_NODE) v($FIRST_STAGE_X) v($FIRST_STAGE_Y)
-* The comp edge wanders by 15 ns from step to step with the default 20 ns step, and stays within
-* 1 ns with 5 ns.
-tran 20n $STOP_TIME 0 5n
+* The comp edge wanders by 15 ns from step to step with the default truncation tolerance and a
+* 20 ns step. A tolerance of 1 in place of 7 keeps it within 1.5 ns and tracks a 2 ns step's INL to
+* 0.002 LSB, at a third of the CPU time of a fixed 5 ns step.
+option trtol=1
+tran 20n $STOP_TIME 0 20n
 
 meas tran supply avg v(vdd_ip) from=1u to=2u
 let half = supply/2

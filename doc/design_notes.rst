@@ -439,6 +439,45 @@ with 5 ns, at about three times the CPU time. The whole-circuit benches keep
 the default, so their flip times, and with them the fractional counts of
 bench agreement, can move by about 0.1 count.
 
+With every block extracted, the three core transients of a characterisation
+took 648 s of CPU at tt with the 5 ns step (``signoff sim`` of bench model),
+and the CI run took 65 minutes, most of it in the nine characterisations of
+benches model and agreement and of the planted preamp fault. The core deck
+now keeps ngspice's 20 ns step and tightens the truncation-error tolerance
+``trtol`` from 7 to 1, so the step shrinks only where a node moves fast, such
+as the second stage around the decision. Bench model at tt read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - core deck
+     - inl_lsb
+     - comp delay spread over 13 steps
+     - first-step lag
+     - characterisation CPU
+   * - 5 ns maximum step, trtol 7
+     - 0.161
+     - 1.6 ns
+     - 0.203 counts
+     - 648 s
+   * - 2 ns maximum step, trtol 1 (reference)
+     - 0.148
+     - 
+     - 0.210 counts
+     - 1574 s
+   * - 20 ns step, trtol 1
+     - 0.149
+     - 1.5 ns
+     - 0.199 counts
+     - 190 s
+   * - 10 ns maximum step, trtol 7 (not kept)
+     - 0.168
+     - 6.0 ns
+     - 0.211 counts
+     - 351 s
+
+At ss the kept setting read 0.202 LSB against 0.199 with the 5 ns step.
+
 The comparator kicks the ramp
 -----------------------------
 
