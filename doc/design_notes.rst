@@ -462,7 +462,7 @@ as the second stage around the decision. Bench model at tt read:
      - 648 s
    * - 2 ns maximum step, trtol 1 (reference)
      - 0.148
-     - 
+     - 1.3 ns
      - 0.210 counts
      - 1574 s
    * - 20 ns step, trtol 1
