@@ -70,12 +70,13 @@ foreach state 0 1
   end
   save v(vdd) v(pedestal) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2) i(vramp_meter)
 
-  * balance of the comparator
+  * balance of the comparator, in three sweeps of 2 mV, 50 uV and 2 uV steps
+  * Each point of a sweep costs a full operating point, so the window narrows before the step does.
   * A failed meas keeps the value it had, so each one starts from a sentinel that stops the run.
   op
   let low = v(pedestal) - 0.1
   let top = v(pedestal) + 0.1
-  dc vhold $&low $&top 0.5m
+  dc vhold $&low $&top 2m
   let half = v(vdd)[0]/2
   let level = v(vdd)[0]
   set vdd_level = $&level
@@ -85,8 +86,18 @@ foreach state 0 1
     echo "error: comparator does not balance within 100 mV of the pedestal tap, $label"
     quit 1
   end
-  let low = coarse - 1m
-  let top = coarse + 1m
+  let low = coarse - 3m
+  let top = coarse + 3m
+  dc vhold $&low $&top 50u
+  let half = v(vdd)[0]/2
+  let middle = -1
+  meas dc middle when v(xcomp.stage2)=$&half cross=1
+  if middle < 0
+    echo "error: balance search at 50 uV failed, $label"
+    quit 1
+  end
+  let low = middle - 100u
+  let top = middle + 100u
   dc vhold $&low $&top 2u
   let half = v(vdd)[0]/2
   let balance = -1

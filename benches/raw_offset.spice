@@ -69,17 +69,23 @@ meas dc coarse when v(comp)=$&half cross=1
 let low = coarse - 0.6m
 let top = coarse + 0.6m
 
-* fine sweep
-dc vin $&low $&top 10u
-let half = v(vdd)[0]/2
-let points = length(v(comp))
-let high = v(comp) gt half
-let flips = mean(abs(high[1,points-1] - high[0,points-2]))*(points-1)
-if flips <> 1
-  echo "error: comparator flipped $&flips times in the fine sweep, expected once"
-  quit 1
+* middle and fine sweeps
+* Each point costs a full operating point, so the window narrows before the step does.
+foreach step 50u 2u
+  dc vin $&low $&top $step
+  let half = v(vdd)[0]/2
+  let points = length(v(comp))
+  let high = v(comp) gt half
+  let flips = mean(abs(high[1,points-1] - high[0,points-2]))*(points-1)
+  if flips <> 1
+    echo "error: comparator flipped $&flips times in the sweep of $step steps, expected once"
+    quit 1
+  end
+  meas dc crossing when v(comp)=$&half cross=1
+  let low = crossing - 60u
+  let top = crossing + 60u
 end
-meas dc fine when v(comp)=$&half cross=1
+let fine = crossing
 let offset_mv = fine*1e3
 print offset_mv
 .endc
