@@ -60,7 +60,8 @@ convert: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	@echo "open items, signoff/pending:"
-	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
+	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
+	@grep -v '^#' signoff/pending | sed '/^ *$$/d' | grep . || echo "  none"
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 

@@ -767,3 +767,27 @@ Every block worked and no row was missed.
      - 53.8 mV
 
 The run took 25.5 minutes of wall time and 92 minutes of CPU on 8 cores.
+
+Run time of the sign-off with every block drawn
+-----------------------------------------------
+
+The first CI run with every block extracted ended in ``SIGNOFF PASS`` but
+took 3920 s of wall time on 8 cores, too long for CI. Three benches were
+made cheaper without coarser figures:
+
+- the model's core deck runs on a tighter truncation tolerance in place of a
+  5 ns step (section Comparator delay with the default time step);
+- the noise bench finds the comparator's balance in three sweeps of 2 mV,
+  50 uV (±3 mV) and 2 uV (±100 uV) steps in place of 0.5 mV and 2 uV steps,
+  because every point of a DC sweep costs a whole operating point of the
+  converter; a hand run at tt gave the same figures in 101 s of CPU in place
+  of about 500 s;
+- the raw offset bench's fine search became two sweeps, 50 uV steps over
+  ±0.6 mV and 2 uV steps over ±60 uV, in place of 10 uV steps over ±0.6 mV,
+  each sweep checked for a single flip, so the offset is now found to 2 uV.
+
+The CI run of the README's results took 1279 s, with the spec of
+``signoff/bidstep.toml`` at 1113 s. Its rows noise and noise_stretch read
+8.54, 7.76 and 9.95 uV at tt, ss and ff, so the stretch row noise_stretch is
+met at every corner after the third attempt, and its row left
+``signoff/pending``.
