@@ -17,13 +17,18 @@ comparator synchroniser, and the subtractor. The logic drives ``zero`` and
 ``reset`` of the analog part, and takes ``comp`` back.
 
 Figures in this datasheet come from the runs named beside them. The plots
-are made by ``doc/plots.py`` (``make plots``) from the output of the CI run
-and of ``make linearity``; the layout pictures by ``layout/picture.py`` from
+are made by ``doc/plots.py`` (``make plots``) from the output of the CI run;
+the layout pictures by ``layout/picture.py`` from
 the GDS built in CI. "CI run" is
 ``signoff run`` of ``signoff/bidstep.toml`` in the project's CI, whose
 whole-circuit benches simulate every analog block (input mux, preamp, bias
 and slope core) as extracted from its layout (capacitance only), with
-estimated wire loads on the nets between the blocks. "Model" is the
+estimated wire loads on the nets between the blocks and kit buffer cells on
+``zero``, ``reset`` and ``comp``. The raw offset and noise benches hold the
+comparator's ramp input, so they run the extracted mux, preamp and bias with
+the slope core as schematic ("drawn front end"); the V-to-I loop bench runs
+the bias's two halves as schematic, with the extracted preamp and core as
+their loads. "Model" is the
 project's Python model with parameters from transistor benches at the same
 corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff
 (1.98 V, 85 °C). Runs at a corner have no mismatch, and the raw offset
@@ -152,7 +157,8 @@ Timing
      - conversions that end less than 1.7 ms after the supply ramp starts
        must be discarded
    * - count at zero input, release to flip
-     - 827.5 (tt), 1063.2 (ss), 636.7 (ff) counts of 1536
+     - 823.7 (tt), 1057.4 (ss), 635.4 (ff) counts of 1536 (row core_count
+       of ``signoff/slope_core.toml``, CI run, extracted core)
 
 ``zero`` is high for every clock of step 1 and low for every clock of step 2,
 and changes only on the clock edge that asserts ``reset``. Every step runs all
@@ -160,10 +166,10 @@ and changes only on the clock edge that asserts ``reset``. Every step runs all
 every step. The discarded step after ``enable`` or ``rst_n`` makes the first
 conversion start from the same state as every later one.
 
-The power-up time comes from ``make powerup`` at ss with the extracted core: a
-10 us supply ramp, then conversions at 0 mV. The ramp mirror's gate filter
-(120 us) starts with the mirror off, and the analog residual falls below
-0.5 LSB from the conversion that ends 1.69 ms after the ramp starts. The
+The power-up time comes from ``make powerup`` at ss with every block
+extracted: a 10 us supply ramp, then conversions at 0 mV. The ramp mirror's
+gate filter (120 us) starts with the mirror off, and the analog residual falls
+below 0.5 LSB from the conversion that ends 1.69 ms after the ramp starts. The
 system must ignore codes before then, or hold ``enable`` low until then.
 
 Electrical characteristics
@@ -182,96 +188,97 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - source
    * - code at +4 mV
      - 76.8 to 179.2 LSB
-     - 100
-     - 127
-     - 160
-     - CI run, bench convert, extracted core
+     - 101
+     - 129
+     - 161
+     - CI run, bench convert, extracted
    * - gain, code(+3 mV) − code(−3 mV)
      - 115.2 to 268.8 LSB
-     - 151
-     - 192
-     - 240
-     - CI run, bench gain, extracted core
+     - 153
+     - 194
+     - 242
+     - CI run, bench gain, extracted
    * - residual offset, largest \|code\| at 0 mV over the first two
        conversions
      - ≤ 1 LSB
      - 0
-     - 1
-     - 1
-     - CI run, bench zero, extracted core
+     - 0
+     - 0
+     - CI run, bench zero, extracted
    * - analog residual at 0 mV, first conversion
      -
-     - −0.14 LSB
      - −0.13 LSB
+     - −0.12 LSB
      - −0.11 LSB
-     - CI run, bench zero, extracted core
+     - CI run, bench zero, extracted
    * - code shift under 20 mVpp supply ripple, 1 MHz and 1.00446 MHz
      - ≤ 1 LSB
      - 0
+     - 0
      - 1
-     - 1
-     - CI run, bench zero, extracted core
+     - CI run, bench zero, extracted
    * - raw offset before subtraction, input-referred, 30 samples a corner
      - ±3 mV
-     - −1.03 mV
+     - −0.95 mV
      -
-     - 0.78 mV
-     - CI run, bench raw_offset, schematic
+     - 1.26 mV
+     - CI run, bench raw_offset, drawn front end
    * - noise after the difference, input-referred, estimate from ``.noise``
      - ≤ 16 uV
-     - 8.6 uV
-     - 9.5 uV
-     - 11.3 uV
-     - CI run, bench noise, schematic
+     - 7.8 uV
+     - 8.5 uV
+     - 10.0 uV
+     - CI run, bench noise, drawn front end
    * - INL over ±4 mV
      - ≤ 1 LSB
-     - 0.111 LSB
-     - 0.130 LSB
-     - 0.212 LSB
-     - CI run, bench model, model with parameters from the extracted core
+     - 0.104 LSB
+     - 0.149 LSB
+     - 0.202 LSB
+     - CI run, bench model, model with parameters from the extracted blocks
    * - model against transistors at −3, 0 and +3 mV
      - ≤ 1 LSB
      - 0
-     - 0
-     - 0
-     - CI run, bench agreement, model against the extracted core
+     - 1
+     - 1
+     - CI run, bench agreement, model against the extracted blocks
    * - model against transistors, unquantised counts, largest difference
      - the project's goal, ≤ 0.25 LSB
-     - 0.070 LSB
-     - 0.115 LSB
-     - 0.143 LSB
-     - CI run, bench agreement, model against the extracted core
+     - 0.059 LSB
+     - 0.103 LSB
+     - 0.146 LSB
+     - CI run, bench agreement, model against the extracted blocks
    * - analog power from vdd
      - ≤ 200 uW
      -
      - 98.7 uW
      -
-     - CI run, bench power, extracted core, tt only
+     - CI run, bench power, extracted, tt only
    * - bias start-up after a 1 us supply ramp
      - ≤ 20 us
      - 4.6 us
      - 5.9 us
-     - 8.6 us
-     - CI run, bench startup, extracted core
+     - 7.3 us
+     - CI run, bench startup, extracted bias, preamp and core
    * - V-to-I loop phase margin
      - ≥ 45°
      - 67.8°
      - 70.2°
      - 74.2°
-     - CI run, bench vtoi_loop, extracted core
+     - CI run, bench vtoi_loop, bias halves as schematic, extracted
+       preamp and core
 
 Error budget
 ------------
 
 The code is ``count2 − count1``. Its errors, part by part, at tt, ss and ff.
 
-**Offset.** The raw offset of the preamp and comparator, up to ±1.03 mV at the
-input over the mismatch samples (about 33 LSB), is in both steps and cancels
+**Offset.** The raw offset of the preamp and comparator, up to 1.26 mV at the
+input over the mismatch samples (about 40 LSB), is in both steps and cancels
 in the difference. What is left is the analog residual, step 2's count from
 the ramp's release to the flip less step 1's, in counts with fractions:
-−0.13, −0.14 and −0.11 LSB for the first conversion after enable and −0.03,
-−0.04 and −0.02 LSB for the second (CI run, bench zero, extracted core, no
-mismatch). The two counts are each rounded up to a clock edge, so the code
+−0.12, −0.13 and −0.11 LSB at tt, ss and ff for the first conversion after
+enable and −0.03, −0.04 and −0.02 LSB for the second (CI run, bench zero,
+extracted, no mismatch). The two counts are each rounded up to a clock edge, so the code
 at 0 mV is the residual plus a quantisation error between −1 and +1 LSB, and
 reads −1, 0 or +1 with the flips' phase against the clock.
 
@@ -279,7 +286,7 @@ reads −1, 0 or +1 with the flips' phase against the clock.
 is the preamp's gain times the comparator's level slope, divided by the
 ramp's slope times the 62.5 ns clock:
 
-.. list-table:: gain parts (model, ``make linearity``, extracted core)
+.. list-table:: gain parts (model, CI run, bench model, extracted)
    :header-rows: 1
 
    * - part
@@ -287,36 +294,37 @@ ramp's slope times the 62.5 ns clock:
      - ss
      - ff
    * - preamp gain at 0 mV
-     - 9.970
-     - 9.761
-     - 10.055
-   * - comparator level slope, ramp − pedestal per preamp output
-     - 1.011
-     - 1.009
-     - 1.012
+     - 10.037
+     - 9.829
+     - 10.121
+   * - comparator level slope, ramp − pedestal per preamp output, as the
+       endpoint gain gives it with the other two parts
+     - 1.008
+     - 1.006
+     - 1.010
    * - ramp slope, mV/us
-     - 5.043
-     - 3.944
-     - 6.472
-   * - gain, codes per mV
-     - 31.99
-     - 39.94
-     - 25.16
+     - 5.010
+     - 3.918
+     - 6.428
+   * - gain, codes per mV, of the endpoint line
+     - 32.33
+     - 40.38
+     - 25.43
    * - gain error against 32 codes per mV
-     - −0.04%
-     - +24.8%
-     - −21.4%
+     - +1.0%
+     - +26.2%
+     - −20.5%
 
 The preamp's gain is set mostly by its load and degeneration resistors and
-holds within 2.4%. The ramp's current is vset, 0.4 of the reference, over a
+holds within 1.8% of 10 over the corners. The ramp's current is vset, 0.4 of the reference, over a
 poly resistor of 449 kΩ, scaled down by mirrors to 43 nA into the ramp's MIM capacitors, so its slope
 follows the resistor and capacitor over process and temperature; it sets the
 gain's spread, which the specification allows (76.8 to 179.2 codes at
 +4 mV). The gain is not trimmed.
 
 **INL.** From the model with its noise off, the largest deviation of a code's
-transition from the endpoint line over ±4 mV is 0.13, 0.21 and 0.11 LSB at
-tt, ss and ff (``make linearity``, extracted core). Most of it comes from the
+transition from the endpoint line over ±4 mV is 0.15, 0.20 and 0.10 LSB at
+tt, ss and ff (CI run, bench model, extracted). Most of it comes from the
 comparator's level table: with that table made straight the INL falls to
 0.05 LSB at ss. The ramp's curvature adds about 0.03 LSB and the preamp
 almost nothing (design notes, section INL stretch).
@@ -324,7 +332,8 @@ almost nothing (design notes, section INL stretch).
 .. image:: plots/linearity.png
 
 **Noise.** Input-referred, after the difference of the two steps, an
-estimate from ``.noise`` (CI run, bench noise, schematic):
+estimate from ``.noise`` (CI run, bench noise, extracted mux, preamp and
+bias with the slope core as schematic):
 
 .. list-table::
    :header-rows: 1
@@ -335,28 +344,31 @@ estimate from ``.noise`` (CI run, bench noise, schematic):
      - ff
    * - input mux, preamp and comparator from ``.noise``, weighted by the
        two-step difference
-     - 7.16 uV
-     - 6.41 uV
-     - 8.91 uV
+     - 5.83 uV
+     - 5.30 uV
+     - 7.14 uV
    * - ramp current
-     - 5.39 uV
-     - 4.92 uV
-     - 6.04 uV
+     - 5.35 uV
+     - 4.89 uV
+     - 6.00 uV
    * - kT/C of the ramp's reset
-     - 3.23 uV
-     - 2.91 uV
-     - 3.50 uV
-   * - total (row noise, ≤ 16 uV)
-     - 9.52 uV
-     - 8.59 uV
-     - 11.32 uV
+     - 3.21 uV
+     - 2.89 uV
+     - 3.47 uV
+   * - total (row noise, ≤ 16 uV; stretch row noise_stretch ≤ 10 uV)
+     - 8.54 uV
+     - 7.76 uV
+     - 9.95 uV
 
 .. image:: plots/noise.png
 
-The total is the sum of the three parts in power. The first part limits the
-noise at every corner; it also keeps the stretch limit of 10 uV out of reach
-at ff (design notes, sections Noise stretch attempt and Second noise stretch
-attempt).
+The total is the sum of the three parts in power. The first part is the
+largest at every corner. Its main source was the comparator's tail units,
+whose noise reaches the input through the degeneration between the split
+tails; the shorter degeneration of the third attempt at the stretch limit
+took ff from 11.3 to 9.95 uV, which meets the stretch limit of 10 uV at every
+corner, with 0.05 uV to spare at ff (design notes, sections Noise stretch
+attempt, Second noise stretch attempt and Third noise stretch attempt).
 
 Offset before and after subtraction
 -----------------------------------
@@ -364,14 +376,15 @@ Offset before and after subtraction
 .. image:: plots/raw_offset.png
 
 The raw offset is the input-referred offset of the preamp and comparator
-together, before the subtraction, from the DC bench raw_offset (schematic,
-30 mismatch samples a corner). It spans −0.99 to 0.76 mV at tt, −1.03 to
-0.78 mV at ss and −0.95 to 0.75 mV at ff, about 33 LSB at its largest. After
-the subtraction the largest \|code\| at 0 mV over the first two conversions
-after enable is 1, 0 and 0 at tt, ss and ff (CI run, bench zero, extracted
-core, without mismatch). The analog residual, step 2's count from the ramp's release
-to the flip less step 1's, is −0.13, −0.14 and −0.11 LSB for the first
-conversion and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
+together, before the subtraction, from the DC bench raw_offset (CI run,
+extracted mux, preamp and bias with the slope core as schematic, 30 mismatch
+samples a corner). It spans −0.93 to 1.23 mV at tt, −0.95 to 1.19 mV at ss
+and −0.93 to 1.26 mV at ff, about 40 LSB at its largest. After the
+subtraction the largest \|code\| at 0 mV over the first two conversions after
+enable is 0 at tt, ss and ff (CI run, bench zero, extracted, without
+mismatch). The analog residual, step 2's count from the ramp's release to the
+flip less step 1's, is −0.12, −0.13 and −0.11 LSB for the first conversion
+and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
 0 mV therefore comes from where the two flips fall between clock edges, not
 from the analog part.
 
@@ -379,7 +392,7 @@ Power
 -----
 
 The analog part draws 98.7 uW from vdd at tt over one conversion (bench
-power, CI run, extracted core), without the bridge and the logic. The bridge
+power, CI run, extracted), without the bridge and the logic. The bridge
 itself, four 5 kΩ arms, takes 648 uW at 1.8 V.
 
 Area

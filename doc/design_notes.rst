@@ -387,6 +387,15 @@ and the README states that conversions ending less than 1.7 ms after power-up
 must be discarded. A faster power-up would need the filter resistor bypassed
 while the supply comes up, which was not tried.
 
+The run was made again after the preamp, bias and mux were drawn, with every
+block extracted (``make powerup``, ``signoff sim`` of bench powerup at ss).
+The conversions ending at 347 and 571 us again set overrange; those ending at
+795, 1019, 1243, 1467, 1691 and 1915 us read −83, −20, −6, −2, −1 and 0, with
+analog residuals of −83.1, −20.3, −5.2, −1.4, −0.35 and −0.11 LSB. The
+residual falls below 0.5 LSB from the same conversion, 1.69 ms after the
+supply ramp starts, so the 1.7 ms of the README stands; the code is within ±1
+from 1.69 ms, one conversion later than with only the core drawn.
+
 Codes read from the bridge outputs
 ----------------------------------
 

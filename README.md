@@ -34,36 +34,51 @@ converter*, section 2.3.
 
 ## Results
 
-Every figure below was made by one CI run, ``.ci/run`` on a clean clone, whose
-``make test`` runs ``signoff run signoff/slope_core.toml`` and then ``signoff
-run signoff/bidstep.toml`` (tables in ``build/signoff/*/spec/table.md``). The
-netlist column says what was simulated. "Extracted core" means slope_core as
-Magic extracts it from its layout (capacitance only), with the other blocks as
-schematic: hand-written SPICE with junction areas, and estimated wire loads
-between blocks. The raw offset and noise benches hold the ramp node from the
-bench, so they run the core's three blocks as schematic. The sign-off's own
-table calls a row "on the schematic" whenever any block in it is schematic.
+Every figure below was made by one CI run, ``.ci/run`` on a clean clone with
+an empty HOME, on 8 cores. Its ``make test`` runs ``signoff run`` on the
+configuration of each drawn block and then on ``signoff/bidstep.toml``
+(tables in ``build/signoff/*/spec/table.md``). The netlist column says what
+was simulated. "Extracted" means input_mux, preamp, bias and slope_core each
+as Magic extracts it from its layout (capacitance only), with estimated wire
+loads on the nets between the blocks and kit buffer cells
+(sky130_fd_sc_hd__buf_2, from the kit's SPICE netlist) on ``zero``,
+``reset`` and ``comp``. The sign-off's own table calls these rows "met on
+the schematic", because the kit buffers have no extracted layout. The raw
+offset and noise benches hold the comparator's ramp input, so they run the
+extracted mux, preamp and bias with the core's three parts as schematic
+("extracted, core schematic"). The V-to-I loop bench opens the loop inside
+the bias, so it runs the bias's two halves as schematic with the extracted
+preamp and core as their loads ("bias schematic").
 
 | row | limit | netlist | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | extracted core | 127 | 160 | 100 |
-| residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | extracted core | 1 | 0 | 0 |
-| analog residual of the first and second conversion, not a row | | extracted core | −0.13, −0.03 | −0.14, −0.04 | −0.11, −0.02 |
-| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted core | 192 | 240 | 151 |
-| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted core | 1 | 1 | 0 |
-| power: analog power from VDD | ≤ 200 uW | extracted core | 98.7 | | |
-| raw_offset: 30 samples, least to greatest | ±3 mV | schematic | −0.99 to 0.76 | −1.03 to 0.78 | −0.95 to 0.75 |
-| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | schematic | 9.5 | 8.6 | 11.3 |
-| noise_stretch | ≤ 10 uV (stretch) | schematic | 9.5 | 8.6 | 11.3 (missed) |
-| vtoi_stability: phase margin | ≥ 45° | extracted core | 70.2 | 74.2 | 67.8 |
-| bias_startup: 1 us supply ramp | ≤ 20 us | extracted core | 5.9 | 8.6 | 4.6 |
-| bias_startup: 1 ms supply ramp | ≤ 20 us | extracted core | 0 | 0 | 0 |
-| core_count: clocks from release to flip at zero input | 314 to 1222 | extracted core | 827.5 | 1063.2 | 636.7 |
-| inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted core | 0.130 | 0.212 | 0.111 |
-| inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted core | 0.130 | 0.212 | 0.111 |
-| model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted core | 0 | 0 | 0 |
-| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted core | 0.115 | 0.143 | 0.070 |
-| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted core | 0.008 | 0.008 | 0.023 |
+| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | extracted | 129 | 161 | 101 |
+| residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | extracted | 0 | 0 | 0 |
+| analog residual of the first and second conversion, not a row | | extracted | −0.12, −0.03 | −0.13, −0.04 | −0.11, −0.02 |
+| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted | 194 | 242 | 153 |
+| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 1 | 0 |
+| power: analog power from VDD | ≤ 200 uW | extracted | 98.7 | | |
+| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.93 to 1.23 | −0.95 to 1.19 | −0.93 to 1.26 |
+| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.54 | 7.76 | 9.95 |
+| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.54 | 7.76 | 9.95 |
+| vtoi_stability: phase margin | ≥ 45° | bias schematic | 70.2 | 74.2 | 67.8 |
+| bias_startup: 1 us supply ramp | ≤ 20 us | extracted bias, preamp and core | 5.9 | 7.3 | 4.6 |
+| bias_startup: 1 ms supply ramp | ≤ 20 us | extracted bias, preamp and core | 0 | 0 | 0 |
+| inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted | 0.149 | 0.202 | 0.104 |
+| inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted | 0.149 | 0.202 | 0.104 |
+| model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted | 1 | 0 | 0 |
+| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted | 0.103 | 0.146 | 0.059 |
+| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted | 0.007 | 0.003 | 0.007 |
+
+Each drawn block's own configuration simulates one row on the block alone,
+extracted, fed by the other blocks as schematic:
+
+| configuration | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| signoff/slope_core.toml | core_count: clocks from release to flip at zero input | 314 to 1222 | 823.7 | 1057.4 | 635.4 |
+| signoff/preamp.toml | preamp_gain, the project's own | 8 to 12 | 10.04 | 9.83 | 10.12 |
+| signoff/bias.toml | iramp, the project's own | 875 to 1375 nA | 1094.0 | 960.2 | 1258.8 |
+| signoff/input_mux.toml | mux_ron, the project's own | ≤ 2000 Ω | 112.7 | 1604.4 | 44.1 |
 
 The logic's rows have no simulation corner: the testbench runs the RTL, and
 the flow times the routed logic itself at the kit's slow (ss, 100 °C, 1.60 V)
@@ -82,29 +97,31 @@ bench's own metrics.
 
 The analog residual is step 2's count from the ramp's release to the
 comparator's flip less step 1's, in counts with fractions, from the flip
-times. It stays below 0.15 LSB at every corner, so a code of ±1 at 0 mV comes
-only from where the two flips fall between clock edges. Ripple of 20 mVpp at
-1.00446 MHz, whose phases at the two crossings are opposite, moves the analog
-residual by 0.27, 0.39 and 0.25 LSB at tt, ss and ff.
+times. It stays within 0.14 LSB at every corner, so a code of ±1 at 0 mV
+comes only from where the two flips fall between clock edges. Ripple of
+20 mVpp at 1.00446 MHz, whose phases at the two crossings are opposite,
+moves the analog residual by 0.16, 0.05 and 0.24 LSB at tt, ss and ff. At
+1 MHz, with the same phase at both crossings, the residual at ss moves from
+−0.13 to −0.34 LSB and the code to −1. The model agreement of 1 at tt is
+a rounding: at −3 mV the transistors give −97.22 counts and the model
+−97.26, which fall on either side of a code's edge.
 
-slope_core takes 157,690 um² (``slope_core.area_um2`` of the sign-off), with
-zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match.
-The model's rows use parameters that bench model (and, for agreement, bench
-agreement) characterises at each corner from transistor decks that run the
-extracted core and the schematic preamp, so the sign-off calls them "on the
-schematic". The CI run took 1295 s of wall time on 8 cores (the spec of
-bidstep 1058 s, its planted faults 186 s), and both configurations ended in
-``SIGNOFF PASS``; the one stretch row missed, noise_stretch at ff, stands in
-``signoff/pending``.
+Every configuration ended in ``SIGNOFF PASS``, and ``signoff/pending`` holds
+no row. The CI run took 1279 s of wall time on 8 cores. From the times at
+which its reports were written, the tools, the build and pytest took about
+30 s, the four block configurations about 60 s together (slope_core 36 s,
+preamp 14 s, bias 4 s, input_mux 5 s), and ``signoff/bidstep.toml`` 1191 s,
+of which its spec took 1113 s and its planted faults 78 s. Its model
+characterisation took 184, 190 and 185 s of CPU at tt, ss and ff.
 
-Two runs are kept outside CI (``make powerup`` and ``make crossings``, results
-in ``doc/design_notes.rst``). After a 10 us supply ramp at ss, the analog
-residual at 0 mV falls below 0.5 LSB from the conversion that ends 1.69 ms
-after the ramp starts, and the code stays within ±1 from 1.47 ms, so
-conversions before 1.7 ms after power-up must be discarded. Each block's
-shortest bench, the core bench and a conversion at +4 mV work and meet their
-rows at the four crossings of process, supply, temperature and passives that
-no CI corner holds.
+Two runs are kept outside CI, each with every block extracted (its
+cells.spice lists input_mux, preamp, bias and slope_core as extracted by
+Magic). ``make powerup`` at ss converts 0 mV after a 10 us supply ramp: the
+conversions ending 0.80 to 1.92 ms after the ramp starts read −83, −20, −6,
+−2, −1 and 0, and the analog residual is below 0.5 LSB from the one ending at
+1.69 ms (section Timing). ``make crossings`` runs each block's shortest bench
+at the crossings of the ranges; every row was met, in 25.5 minutes of wall
+time (design notes, section Crossings run with every block drawn).
 
 ## Blocks
 
@@ -229,8 +246,8 @@ counts or sees ``comp`` high at its first count.
 The ramp mirror's gate is filtered with a 120 us time constant. At power-up
 the filter capacitor, which returns to vdd, holds the mirror off, so the ramp
 current settles over many steps. Conversions that end less than 1.7 ms after
-the supply ramp starts read off (−82, −20, −5 and −1 LSB at 0 mV at ss), and
-must be discarded.
+the supply ramp starts read off (−83, −20, −6 and −2 LSB at 0 mV at ss, every
+block extracted), and must be discarded.
 
 ## Use
 
@@ -331,8 +348,10 @@ comparator delay into the next reset.
 | slow | 40.0 | 1063.2 | −1 mV | 2 |
 | fast | 25.0 | 636.7 | −1 mV | 3 |
 
-The gains are the codes at +4 mV of row function, and the counts are those of
-row core_count. Each model runs 52 conversions, which include −4 mV to +4 mV in 0.5 mV steps,
+The gains are the codes at +4 mV of row function divided by 4, and the counts
+those of row core_count, from a CI run before the preamp, bias and mux were
+drawn; the drawn blocks moved them by less than 2%, and the logic bench needs
+only figures of the right size. Each model runs 52 conversions, which include −4 mV to +4 mV in 0.5 mV steps,
 ±6 mV, 16 seeded inputs within ±30 mV, flips at both ends of the count window,
 and step 1 outside it at either end. The testbench checks on every clock that
 ``zero`` is low in the discarded step after ``rst_n`` or ``enable`` and high
@@ -400,21 +419,22 @@ INL comes from the transition level of every code within ±4 mV, found by
 bisection on the model with its noise off, against the line through the first
 and last transition, in LSB of that line. Bench model writes the parameter
 file (``model/parameters.json`` in its run folder, every figure with its unit
-and deck), ``transfer.csv`` and ``inl.csv``. The figures below come from
-``make linearity``, which runs bench model with ``signoff sim`` at tt, ss and
-ff in turn, on the extracted core; the CI run's rows inl and inl_stretch are
-in the results table.
+and deck), ``transfer.csv`` and ``inl.csv``. The figures below are those
+that bench model printed in the CI run of the results table, at tt, ss and
+ff, with every block extracted. ``make linearity`` runs the same bench with
+``signoff sim`` at the three corners in turn, outside CI.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.130 | 0.212 | 0.111 |
-| gain, counts/mV of the endpoint line | 31.99 | 39.94 | 25.16 |
-| preamp gain at 0 mV | 9.970 | 9.761 | 10.055 |
-| ramp slope, linear term of the fit to the decision points, mV/us | 5.043 | 3.944 | 6.472 |
-| code at +4 mV | 127 | 160 | 100 |
-| count at zero input, release to buffered comp | 826.9 | 1061.6 | 636.3 |
-| first-step lag, counts | 0.21 | 0.24 | 0.18 |
-| characterisation CPU time, 4 ngspice runs | 229 s | 230 s | 237 s |
+| inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.149 | 0.202 | 0.104 |
+| gain, counts/mV of the endpoint line | 32.33 | 40.38 | 25.43 |
+| preamp gain at 0 mV | 10.037 | 9.829 | 10.121 |
+| ramp slope, linear term of the fit to the decision points, mV/us | 5.010 | 3.918 | 6.428 |
+| code at +4 mV | 129 | 161 | 101 |
+| count at zero input, release to buffered comp | 823.0 | 1055.5 | 635.0 |
+| first-step lag, counts | 0.20 | 0.24 | 0.17 |
+| characterisation CPU time, 4 ngspice runs | 184 s | 190 s | 185 s |
+| characterisation wall time | 141 s | 148 s | 143 s |
 
 ## Planted faults
 
@@ -432,7 +452,15 @@ its layout script too, because the converter's benches simulate the
 extraction, and LVS of the patched copy must still match. The layout faults
 are rebuilt by their entry's ``make`` target.
 
-FAULT_FIGURES
+In the CI run of the results table, LVS of slope_core on the patched copy
+found seven MIM capacitors in the layout against six in the schematic and the
+floating top plate, and LVS of preamp found the swapped unit's drain on
+out_p. With the kick device gone, row bias_startup read 9999 us (no start)
+at ss after both the 1 us and the 1 ms supply ramp, while tt and ff still
+started (9.3 and 4.6 us after the 1 us ramp), and row logic_bench read 244
+failed checks with the operands swapped. With the long loads on the extracted preamp, row inl read 1.003,
+4.42 and 0.899 LSB at tt, ss and ff, so the fault is caught at tt and ss but
+not at ff.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
