@@ -61,42 +61,12 @@ proc draw_comparator {} {
         }
     }}
 
-    # tap diffusion stays 0.125 um inside the metal, so its implant ends on the outline
-    set ring {{diff contact x1 y1 x2 y2} {
-        set c1 [expr {$x1 + 0.625}]
-        set d1 [expr {$y1 + 0.625}]
-        set c2 [expr {$x2 - 0.625}]
-        set d2 [expr {$y2 - 0.625}]
-        foreach {outer layers} [list 0 {li m1} 0.125 $diff] {
-            set a1 [expr {$x1 + $outer}]
-            set b1 [expr {$y1 + $outer}]
-            set a2 [expr {$x2 - $outer}]
-            set b2 [expr {$y2 - $outer}]
-            foreach layer $layers {
-                rect $layer $a1 $b1 $a2 $d1
-                rect $layer $a1 $d2 $a2 $b2
-                rect $layer $a1 $b1 $c1 $b2
-                rect $layer $c2 $b1 $a2 $b2
-            }
-        }
-        set a1 [expr {$x1 + 0.29}]
-        set b1 [expr {$y1 + 0.29}]
-        set a2 [expr {$x2 - 0.29}]
-        set b2 [expr {$y2 - 0.29}]
-        foreach layer [list $contact mcon] {
-            rect $layer [expr {$a1 + 0.6}] $b1 [expr {$a2 - 0.6}] [expr {$b1 + 0.17}]
-            rect $layer [expr {$a1 + 0.6}] [expr {$b2 - 0.17}] [expr {$a2 - 0.6}] $b2
-            rect $layer $a1 [expr {$b1 + 0.6}] [expr {$a1 + 0.17}] [expr {$b2 - 0.6}]
-            rect $layer [expr {$a2 - 0.17}] [expr {$b1 + 0.6}] $a2 [expr {$b2 - 0.6}]
-        }
-    }}
-
     # guard rings
-    apply $ring psd psc 0 0 $width $height
+    tap_ring psd psc 0 0 $width $height
     set ringleft [expr {$cx - 112.23}]
     set ringright [expr {$cx + 112.23}]
     rect nwell [expr {$ringleft - 0.2}] 1.1 [expr {$ringright + 0.2}] 12.4
-    apply $ring nsd nsc $ringleft 1.3 $ringright 12.2
+    tap_ring nsd nsc $ringleft 1.3 $ringright 12.2
 
     # mirror loads and stage2
     set drains {- x y x y x y x y stage2 y x y x y x y x -}

@@ -36,3 +36,35 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
 }
+
+# tap ring on the outline x1 y1 x2 y2: li and metal1 sides of the given width, the tap
+# diffusion 0.125 um inside the metal so that its implant ends on the outline, and rows of
+# contacts cut um in from the outline that stop 0.6 um short of each corner
+proc tap_ring {diff contact x1 y1 x2 y2 {width 0.625} {cut 0.29}} {
+    set c1 [expr {$x1 + $width}]
+    set d1 [expr {$y1 + $width}]
+    set c2 [expr {$x2 - $width}]
+    set d2 [expr {$y2 - $width}]
+    foreach {inset layers} [list 0 {li m1} 0.125 $diff] {
+        set a1 [expr {$x1 + $inset}]
+        set b1 [expr {$y1 + $inset}]
+        set a2 [expr {$x2 - $inset}]
+        set b2 [expr {$y2 - $inset}]
+        foreach layer $layers {
+            rect $layer $a1 $b1 $a2 $d1
+            rect $layer $a1 $d2 $a2 $b2
+            rect $layer $a1 $b1 $c1 $b2
+            rect $layer $c2 $b1 $a2 $b2
+        }
+    }
+    set a1 [expr {$x1 + $cut}]
+    set b1 [expr {$y1 + $cut}]
+    set a2 [expr {$x2 - $cut}]
+    set b2 [expr {$y2 - $cut}]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$a1 + 0.6}] $b1 [expr {$a2 - 0.6}] [expr {$b1 + 0.17}]
+        rect $layer [expr {$a1 + 0.6}] [expr {$b2 - 0.17}] [expr {$a2 - 0.6}] $b2
+        rect $layer $a1 [expr {$b1 + 0.6}] [expr {$a1 + 0.17}] [expr {$b2 - 0.6}]
+        rect $layer [expr {$a2 - 0.17}] [expr {$b1 + 0.6}] $a2 [expr {$b2 - 0.6}]
+    }
+}

@@ -66,36 +66,6 @@ proc via2 {x y {size 0.4}} {
     at via2 [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
 }
 
-# tap ring, diffusion 0.125 um inside the metal so that its implant ends on the outline
-proc tap_ring {diff contact x1 y1 x2 y2} {
-    set c1 [expr {$x1 + 0.625}]
-    set d1 [expr {$y1 + 0.625}]
-    set c2 [expr {$x2 - 0.625}]
-    set d2 [expr {$y2 - 0.625}]
-    foreach {inset layers} [list 0 {li m1} 0.125 $diff] {
-        set a1 [expr {$x1 + $inset}]
-        set b1 [expr {$y1 + $inset}]
-        set a2 [expr {$x2 - $inset}]
-        set b2 [expr {$y2 - $inset}]
-        foreach layer $layers {
-            at $layer $a1 $b1 $a2 $d1
-            at $layer $a1 $d2 $a2 $b2
-            at $layer $a1 $b1 $c1 $b2
-            at $layer $c2 $b1 $a2 $b2
-        }
-    }
-    set a1 [expr {$x1 + 0.29}]
-    set b1 [expr {$y1 + 0.29}]
-    set a2 [expr {$x2 - 0.29}]
-    set b2 [expr {$y2 - 0.29}]
-    foreach layer [list $contact mcon] {
-        at $layer [expr {$a1 + 0.6}] $b1 [expr {$a2 - 0.6}] [expr {$b1 + 0.17}]
-        at $layer [expr {$a1 + 0.6}] [expr {$b2 - 0.17}] [expr {$a2 - 0.6}] $b2
-        at $layer $a1 [expr {$b1 + 0.6}] [expr {$a1 + 0.17}] [expr {$b2 - 0.6}]
-        at $layer [expr {$a2 - 0.17}] [expr {$b1 + 0.6}] $a2 [expr {$b2 - 0.6}]
-    }
-}
-
 # row centres and finger widths
 # Three fingers of 21.33 and 10.67 um keep each switch within 0.03% of its schematic width.
 set nrow 13.265
@@ -161,7 +131,7 @@ set well_bottom 24.93
 set well_top 45.125
 set tap_half 7.025
 at nwell [expr {-$tap_half - 0.2}] $well_bottom [expr {$tap_half + 0.2}] $well_top
-tap_ring nsd nsc -$tap_half [expr {$well_bottom + 0.2}] $tap_half [expr {$well_top - 0.2}]
+tap_ring nsd nsc [expr {$cx - $tap_half}] [expr {$well_bottom + 0.2}] [expr {$cx + $tap_half}] [expr {$well_top - 0.2}]
 set tap_low [expr {$well_bottom + 0.2}]
 set tap_high [expr {$well_top - 0.2}]
 
@@ -245,7 +215,7 @@ pin zero metal2 [expr {$cx + $line - 0.15}] [expr {$height - 1.0}] [expr {$cx + 
 pin vdd metal2 [expr {$cx - $line - 0.15}] [expr {$height - 1.0}] [expr {$cx - $line + 0.15}] $height
 
 # guard ring around the block
-tap_ring psd psc -$half 0 $half $height
+tap_ring psd psc [expr {$cx - $half}] 0 [expr {$cx + $half}] $height
 pin vss metal1 [expr {$cx + 3.0}] [expr {$height - 0.625}] [expr {$cx + 5.0}] $height
 
 gds write build/layout/input_mux.gds

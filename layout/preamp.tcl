@@ -311,32 +311,7 @@ set x1 $ring_left
 set y1 $ring_bottom
 set x2 $ring_right
 set y2 $ring_top
-set c1 [expr {$x1 + 1.25}]
-set d1 [expr {$y1 + 1.25}]
-set c2 [expr {$x2 - 1.25}]
-set d2 [expr {$y2 - 1.25}]
-foreach {outer layers} {0 {li m1} 0.125 psd} {
-    set a1 [expr {$x1 + $outer}]
-    set b1 [expr {$y1 + $outer}]
-    set a2 [expr {$x2 - $outer}]
-    set b2 [expr {$y2 - $outer}]
-    foreach layer $layers {
-        rect $layer $a1 $b1 $a2 $d1
-        rect $layer $a1 $d2 $a2 $b2
-        rect $layer $a1 $b1 $c1 $b2
-        rect $layer $c2 $b1 $a2 $b2
-    }
-}
-set a1 [expr {$x1 + 0.54}]
-set b1 [expr {$y1 + 0.54}]
-set a2 [expr {$x2 - 0.54}]
-set b2 [expr {$y2 - 0.54}]
-foreach layer {psc mcon} {
-    rect $layer [expr {$a1 + 0.6}] $b1 [expr {$a2 - 0.6}] [expr {$b1 + 0.17}]
-    rect $layer [expr {$a1 + 0.6}] [expr {$b2 - 0.17}] [expr {$a2 - 0.6}] $b2
-    rect $layer $a1 [expr {$b1 + 0.6}] [expr {$a1 + 0.17}] [expr {$b2 - 0.6}]
-    rect $layer [expr {$a2 - 0.17}] [expr {$b1 + 0.6}] $a2 [expr {$b2 - 0.6}]
-}
+tap_ring psd psc $x1 $y1 $x2 $y2 1.25 0.54
 
 # load dummies up to the ring
 foreach k {0 5} {
