@@ -145,6 +145,24 @@ proc join_gates {first second} {
         [expr {[lindex [dict get $second bar] 0] + 0.1}] [expr {$gate + $half}]
 }
 
+# a row of units left to right from x, one gap apart; x ends one gap past the last
+proc row {names type y w l top} {
+    global unit x gap
+    foreach name $names {
+        set unit($name) [mos $name $type $x $y $w $l $top]
+        set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
+    }
+}
+
+# dummies with gate, source and drain on one plate, tied on the channels
+proc dummies {names upper lower tie} {
+    global unit
+    foreach name $names {
+        plate $unit($name)
+        terminals $unit($name) $upper $lower $tie
+    }
+}
+
 # tap ring, diffusion 0.125 um inside the li so that its implant stays inside the outline
 proc ring {diff contact metal x1 y1 x2 y2} {
     set c1 [expr {$x1 + 0.625}]
@@ -275,14 +293,8 @@ drop c1 gv $cap_center $cap_top m2
 
 # ota mirrors between dummies, and the input pair in its own well on tail
 set x 0
-foreach name {xnmirrordummy0 xnx xna xnb xno xnmirrordummy1} {
-    set unit($name) [mos $name $nfet $x $y 2 8 1]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-}
-foreach name {xnmirrordummy0 xnmirrordummy1} {
-    plate $unit($name)
-    terminals $unit($name) c2 c1 {s:dn vss}
-}
+row {xnmirrordummy0 xnx xna xnb xno xnmirrordummy1} $nfet $y 2 8 1
+dummies {xnmirrordummy0 xnmirrordummy1} c2 c1 {s:dn vss}
 diode $unit(xna)
 diode $unit(xnb)
 terminals $unit(xnx) c2 c1 {s:dn vss d:up x g na}
@@ -293,18 +305,12 @@ terminals $unit(xno) c2 c1 {s:dn vss d:up gv g nb}
 set well_x1 [expr {$x + 1.0}]
 set x [expr {$well_x1 + 1.5}]
 set y_well [expr {$y + 1.5}]
-foreach name {xpairdummy0 xpset xpsense xpairdummy1} {
-    set unit($name) [mos $name $plvt $x $y_well 10 2 1]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-}
+row {xpairdummy0 xpset xpsense xpairdummy1} $plvt $y_well 10 2 1
 set well_x2 [expr {$x - $gap + 1.5}]
 set well_y2 [expr {$y_well + 10.81 + 1.5}]
 rect nwell [expr {$well_x1 - 0.2}] [expr {$y - 0.2}] [expr {$well_x2 + 0.2}] [expr {$well_y2 + 0.2}]
 ring nsd nsc 1 $well_x1 $y $well_x2 $well_y2
-foreach name {xpairdummy0 xpairdummy1} {
-    plate $unit($name)
-    terminals $unit($name) c2 c1 {d:up tail}
-}
+dummies {xpairdummy0 xpairdummy1} c2 c1 {d:up tail}
 terminals $unit(xpset) c2 c1 {s:up tail d:up nb g vset}
 terminals $unit(xpsense) c2 c1 {s:up tail d:up na g vr}
 drop c2 tail [expr {$well_x2 - 0.3}] [expr {$well_y2 - 0.3}]
@@ -318,29 +324,18 @@ set x 0
 set unit(xsi) [mos xsi $nfet $x [expr {$y + 20.57 - 1.57}] 1 1 1]
 terminals $unit(xsi) c3 c2 {s:up ng d:up pg g st}
 set x [expr {$x + 1.58 + $gap}]
-foreach name {xsd xndummy0 xn2a xn2b xn2c xn2d xn1 xn2e xn2f xn2g xn2h xndummy1} {
-    set unit($name) [mos $name $nfet $x $y 20 2 1]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-    if {[string match xndummy* $name]} {
-        plate $unit($name)
-        terminals $unit($name) c3 c2 {s:dn vss}
-    } elseif {[string match xn2* $name]} {
-        terminals $unit($name) c3 c2 {s:dn src d:up pc g ng}
-    }
+row {xsd xndummy0 xn2a xn2b xn2c xn2d xn1 xn2e xn2f xn2g xn2h xndummy1} $nfet $y 20 2 1
+dummies {xndummy0 xndummy1} c3 c2 {s:dn vss}
+foreach name {xn2a xn2b xn2c xn2d xn2e xn2f xn2g xn2h} {
+    terminals $unit($name) c3 c2 {s:dn src d:up pc g ng}
 }
 terminals $unit(xsd) c3 c2 {s:dn vss d:up st g ng}
 diode $unit(xn1)
 terminals $unit(xn1) c3 c2 {s:dn vss d:up ng}
 
 set x [expr {$x + 1.0}]
-foreach name {xsinkdummy0 xnsinkd xnsink xsinkdummy1} {
-    set unit($name) [mos $name $nfet $x $y 8 4 1]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-}
-foreach name {xsinkdummy0 xsinkdummy1} {
-    plate $unit($name)
-    terminals $unit($name) c3 c2 {s:dn vss}
-}
+row {xsinkdummy0 xnsinkd xnsink xsinkdummy1} $nfet $y 8 4 1
+dummies {xsinkdummy0 xsinkdummy1} c3 c2 {s:dn vss}
 diode $unit(xnsinkd)
 terminals $unit(xnsinkd) c3 c2 {s:dn vss d:up nd}
 terminals $unit(xnsink) c3 c2 {s:dn vss d:up iramp g nd}
@@ -353,10 +348,7 @@ set y [channel c3 [expr {$y + 20.57}]]
 
 # start-up pull-ups in series
 set x 0
-foreach name {xsu0 xsu1 xsu2} {
-    set unit($name) [mos $name $pfet $x $y 0.5 15 1]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-}
+row {xsu0 xsu1 xsu2} $pfet $y 0.5 15 1
 foreach {first second} {xsu0 xsu1 xsu1 xsu2} {
     join_gates $unit($first) $unit($second)
     rect m1 [expr {[dict get $unit($first) d] - 0.115}] [dict get $unit($first) low] \
@@ -386,14 +378,8 @@ for {set k 0} {$k < 6} {incr k} {
     }
 }
 set x [expr {6 * $unit_pitch + 1.0}]
-foreach name {xpmirrordummy0 xpx xpo xpmirrordummy1} {
-    set unit($name) [mos $name $plvt $x $y 2 8 0]
-    set x [expr {[lindex [dict get $unit($name) box] 2] + $gap}]
-}
-foreach name {xpmirrordummy0 xpmirrordummy1} {
-    plate $unit($name)
-    terminals $unit($name) c5 c4 {s:dn vdd}
-}
+row {xpmirrordummy0 xpx xpo xpmirrordummy1} $plvt $y 2 8 0
+dummies {xpmirrordummy0 xpmirrordummy1} c5 c4 {s:dn vdd}
 diode $unit(xpx)
 terminals $unit(xpx) c5 c4 {s:dn vdd d:dn x}
 terminals $unit(xpo) c5 c4 {s:dn vdd d:dn gv g x}
