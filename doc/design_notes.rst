@@ -800,3 +800,10 @@ The CI run of the README's results took 1279 s, with the spec of
 8.54, 7.76 and 9.95 uV at tt, ss and ff, so the stretch row noise_stretch is
 met at every corner after the third attempt, and its row left
 ``signoff/pending``.
+
+A later CI run, after the layout scripts gained their shared tap ring and
+row procedures (GDS geometry unchanged on every layer), gave the same
+figures in 1125 s, with the spec at 971 s and each model characterisation
+at about 140 s of CPU; the README's results name that run. Every row's
+figure at every corner was compared between the README's table and that
+run's values.csv: they are equal, and only the times differ.

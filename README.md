@@ -107,12 +107,12 @@ a rounding: at −3 mV the transistors give −97.22 counts and the model
 −97.26, which fall on either side of a code's edge.
 
 Every configuration ended in ``SIGNOFF PASS``, and ``signoff/pending`` holds
-no row. The CI run took 1279 s of wall time on 8 cores. From the times at
+no row. The CI run took 1125 s of wall time on 8 cores. From the times at
 which its reports were written, the tools, the build and pytest took about
-30 s, the four block configurations about 60 s together (slope_core 36 s,
-preamp 14 s, bias 4 s, input_mux 5 s), and ``signoff/bidstep.toml`` 1191 s,
-of which its spec took 1113 s and its planted faults 78 s. Its model
-characterisation took 184, 190 and 185 s of CPU at tt, ss and ff.
+30 s, the four block configurations about 48 s together (slope_core 30 s,
+preamp 11 s, bias 4 s, input_mux 3 s), and ``signoff/bidstep.toml`` 1048 s,
+of which its spec took 971 s and its planted faults 77 s. Its model
+characterisation took 139, 139 and 141 s of CPU at tt, ss and ff.
 
 Two runs are kept outside CI, each with every block extracted (its
 cells.spice lists input_mux, preamp, bias and slope_core as extracted by
