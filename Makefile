@@ -87,9 +87,10 @@ linearity: $(LAYOUTS)
 		cp build/linearity/$$corner/spec/model/$$corner/inl.csv build/linearity/inl_$$corner.csv || exit 1; \
 	done
 
-# outside CI, with matplotlib: the datasheet's plots from the last make test and make linearity
+# outside CI, with matplotlib: the datasheet's plots from the last make test (its bench model
+# gives the INL curves; --linearity build/linearity takes those of make linearity instead)
 plots:
-	$(PYTHON) doc/plots.py --run build/signoff/bidstep --linearity build/linearity --out doc/plots
+	$(PYTHON) doc/plots.py --run build/signoff/bidstep --linearity build/signoff/bidstep/spec/model --out doc/plots
 
 clean:
 	rm -rf build

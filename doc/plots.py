@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run of bidstep and from ``make linearity``."""
+"""Datasheet plots from a sign-off run of bidstep: its raw offset, noise and model benches."""
 
 import argparse
 import csv
@@ -62,7 +62,7 @@ def read_csv(path, columns):
 
 
 def linearity(folder):
-    """Transition levels and INL of the model for each corner, from make linearity."""
+    """Transition levels and INL of the model for each corner, from bench model or make linearity."""
     curves = {}
     for corner in CORNERS:
         found = sorted((folder / corner).rglob("inl.csv"))
@@ -139,7 +139,7 @@ def plot_linearity(curves, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/bidstep"))
-    parser.add_argument("--linearity", type=Path, default=Path("build/linearity"))
+    parser.add_argument("--linearity", type=Path, default=Path("build/signoff/bidstep/spec/model"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args(argv)
     try:

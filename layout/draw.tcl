@@ -39,7 +39,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # tap ring on the outline x1 y1 x2 y2: li and metal1 sides of the given width, the tap
 # diffusion 0.125 um inside the metal so that its implant ends on the outline, and rows of
-# contacts cut um in from the outline that stop 0.6 um short of each corner
+# contacts whose outer edge lies the distance cut inside the outline, stopping 0.6 um short
+# of each corner
 proc tap_ring {diff contact x1 y1 x2 y2 {width 0.625} {cut 0.29}} {
     set c1 [expr {$x1 + $width}]
     set d1 [expr {$y1 + $width}]

@@ -433,8 +433,8 @@ ff, with every block extracted. ``make linearity`` runs the same bench with
 | code at +4 mV | 129 | 161 | 101 |
 | count at zero input, release to buffered comp | 823.0 | 1055.5 | 635.0 |
 | first-step lag, counts | 0.20 | 0.24 | 0.17 |
-| characterisation CPU time, 4 ngspice runs | 184 s | 190 s | 185 s |
-| characterisation wall time | 141 s | 148 s | 143 s |
+| characterisation CPU time, 4 ngspice runs | 139 s | 139 s | 141 s |
+| characterisation wall time | 108 s | 108 s | 109 s |
 
 ## Planted faults
 
