@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/bidstep.toml
@@ -10,18 +11,17 @@ LINEARITY_CORNERS := tt ss ff
 
 RTL := rtl/bidstep_logic.sv
 ICARUS_IMAGE := build/rtl/bidstep_logic.vvp
-VERILATOR_LIBRARY := build/rtl/bidstep_cosim.so
 BLOCKS := slope_core preamp bias input_mux
 BLOCK_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 PICTURES := $(BLOCKS:%=build/layout/%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout picture convert test powerup crossings flow linearity plots clean
+.PHONY: all build layout picture convert test cpu-table powerup crossings flow linearity plots clean
 
 all: convert
 
-build: $(ICARUS_IMAGE) $(VERILATOR_LIBRARY) $(LAYOUTS) $(PICTURES)
+build: $(ICARUS_IMAGE) $(LAYOUTS) $(PICTURES)
 
 layout: $(LAYOUTS)
 
@@ -45,16 +45,8 @@ $(ICARUS_IMAGE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# vlnggen names its output after the first .v file and works in the current folder
-$(VERILATOR_LIBRARY): benches/bidstep_cosim.v $(RTL)
-	rm -rf build/verilator
-	mkdir -p build/verilator $(dir $@)
-	cd build/verilator && ngspice vlnggen $(CURDIR)/benches/bidstep_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
-	test -f build/verilator/bidstep_cosim.so || (tail -30 build/verilator/vlnggen.log; exit 1)
-	cp build/verilator/bidstep_cosim.so $@
-
 convert: build
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/convert | tee build/convert.log
+	$(SIGNOFF) sim $(EXTRA) convert --corner tt --out build/convert | tee build/convert.log
 	@grep -E "^convert tt:" build/convert.log | sed -E 's/.*code_fs=([-0-9]+).*/code at +4 mV: \1/'
 
 test: build
@@ -62,8 +54,13 @@ test: build
 	@echo "open items, signoff/pending:"
 	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@grep -v '^#' signoff/pending | sed '/^ *$$/d' | grep . || echo "  none"
-	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-	$(SIGNOFF) run $(CONFIG)
+	# bash's time gives each configuration's CPU for the README's table
+	export TIMEFORMAT="CPU of the run: %U s user, %S s system, %R s wall"; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do echo "signoff run $$config"; time $(SIGNOFF) run $$config || exit 1; done
+
+# after make test: each bench's CPU minutes at each corner, for the README's table
+cpu-table:
+	$(PYTHON) doc/cpu_table.py build/signoff
 
 # outside CI: conversions after a 10 us supply ramp at ss
 powerup: build

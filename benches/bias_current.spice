@@ -68,5 +68,7 @@ let ipre_ua = ipre_avg*1e6
 let icmp_ua = icmp_avg*1e6
 let vset_v = vset_avg
 print iramp_na ipre_ua icmp_ua vset_v
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

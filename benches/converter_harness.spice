@@ -1,13 +1,17 @@
 * whole-circuit harness shared by the conversion benches
 * The including deck supplies the bidstep_analog top level and its cells.
 
-.param vin_mv=0 ripple_mv=0 ripple_hz=1meg powerup_us=0
+.param vin_mv=0 powerup_us=0
+.param ripple1_mv=0 ripple1_hz=1meg ripple1_start=1 ripple1_cycles=1
+.param ripple2_mv=0 ripple2_hz=1meg ripple2_start=1 ripple2_cycles=1
 .param imbalance={vin_mv*1m/vdd}
 
-* supply with square ripple
+* supply with up to two windows of square ripple, each gated on for a whole number of cycles
 * A positive powerup_us ramps supply and reference from zero and holds rst_n low through the ramp.
+* A window's default start of 1 s lies after every run, so it sets no breakpoints in it.
 vsupply supply_dc 0 pwl(0 {powerup_us > 0 ? 0 : vdd} {max(powerup_us, 1m)*1u} {vdd})
-vripple supply_rip supply_dc pulse({-ripple_mv*0.5m} {ripple_mv*0.5m} 0.5u 2n 2n {0.5/ripple_hz-2n} {1/ripple_hz})
+xripple1 supply_mid supply_dc gated_ripple mv={ripple1_mv} hz={ripple1_hz} start={ripple1_start} cycles={ripple1_cycles}
+xripple2 supply_rip supply_mid gated_ripple mv={ripple2_mv} hz={ripple2_hz} start={ripple2_start} cycles={ripple2_cycles}
 rsupply supply_rip vdd_node 0.5
 vanalog vdd_node vdd_ip 0
 vlogic vdd_node vdd_logic 0
@@ -56,3 +60,11 @@ aout [zero reset] [zero_drv reset_drv] from_logic
 aread [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ready over] [b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 ready_v over_v] to_probe
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model to_probe dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+* mv peak to peak of square ripple with 2 ns edges, from start for a whole number of cycles
+* The square runs from 0 to mv, and a step of -mv/2 for the same window centres it on zero,
+* so that the supply sits at its DC value outside the window.
+.subckt gated_ripple plus minus mv=0 hz=1meg start=1 cycles=1
+vsquare plus mid pulse(0 {mv*1m} {start} 2n 2n {0.5/hz-2n} {1/hz} {cycles})
+vcentre mid minus pwl(0 0 {start} 0 {start+2n} {-mv*0.5m} {start+cycles/hz} {-mv*0.5m} {start+cycles/hz+2n} 0)
+.ends

@@ -54,5 +54,7 @@ meas tran flip when v(comp_buffered)=$&half rise=1 td=$&release
 let clock = 62.5e-9
 let count_zero = (flip - release) / clock
 print count_zero
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_cpu import print_cpu_seconds  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches/logic_tb.sv"
 RTL = ROOT / "rtl/bidstep_logic.sv"
@@ -85,6 +88,7 @@ def main(argv=None):
             if line.startswith("FAIL"):
                 print(f"  {line}", file=sys.stderr)
     print(f"failures = {failures}")
+    print_cpu_seconds()
     return 0
 
 

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import bidstep_model as model
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_cpu import print_cpu_seconds  # noqa: E402
 
 JOBS = 3
 FULL_SCALE = 4e-3
@@ -73,6 +75,7 @@ def main():
     print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
+    print_cpu_seconds()
     return 0
 
 

@@ -97,5 +97,7 @@ if ron_n_ohm > ron_p_ohm
 end
 let ron_difference_ohm = abs(ron_p_ohm - ron_n_ohm)
 print ron_ohm ron_p_ohm ron_n_ohm ron_difference_ohm
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

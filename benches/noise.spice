@@ -6,6 +6,7 @@ noise of mux, preamp, comparator first stage and ramp mirror
 .include ../spice/ramp.spice
 .include ../spice/pedestal.spice
 .include ../spice/comparator.spice
+.include ../spice/slope_core.spice
 .param vdd=1.8 vref=1.2
 
 * supplies
@@ -55,10 +56,38 @@ cw_vset vset 0 20f
 cw_bridge_p bridge_p 0 30f
 cw_bridge_n bridge_n 0 30f
 
+* the extracted core's ramp, for the window and capacitance of the noise estimate
+* A copy of the core with its own bias, preamp, bridge and reference, so that nothing of the
+* held circuit above moves; its ramp is released from reset by a kit buffer at 16 us, as in a step.
+vreference_w vref_w_source 0 {vref}
+rreference_w vref_w_source vref_w 200
+rtop_p_w vdd bridge_p_w 5k
+rbot_p_w bridge_p_w 0 5k
+rtop_n_w vdd bridge_n_w 5k
+rbot_n_w bridge_n_w 0 5k
+xbias_w vdd 0 vset_w ipre_w icmp_w iramp_w bias
+xpre_w vdd 0 bridge_p_w bridge_n_w out_p_w out_n_w ipre_w preamp
+vreset_w reset_w_source 0 pulse({vdd} 0 16u 2n 2n 1 2)
+rreset_w reset_w_source reset_w_drive 50
+xbuf_reset_w reset_w_drive 0 0 vdd vdd reset_w sky130_fd_sc_hd__buf_2
+xcore vdd 0 vref_w out_p_w out_n_w iramp_w icmp_w reset_w vset_w comp_w slope_core
+cw_out_p_w out_p_w 0 15f
+cw_out_n_w out_n_w 0 15f
+cw_ipre_w ipre_w 0 20f
+cw_icmp_w icmp_w 0 20f
+cw_iramp_w iramp_w 0 20f
+cw_vset_w vset_w 0 20f
+cw_reset_w reset_w 0 10f
+cw_comp_w comp_w 0 10f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the pedestal tap's level, where each balance search starts
+op
+let level = v(pedestal)
+set pedestal_level = $&level
 foreach state 0 1
   if $state = 0
     set label = zero_low
@@ -70,44 +99,49 @@ foreach state 0 1
   end
   save v(vdd) v(pedestal) v(out_p) v(out_n) v(xcomp.y) v(xcomp.stage2) i(vramp_meter)
 
-  * balance of the comparator, in three sweeps of 2 mV, 50 uV and 2 uV steps
-  * Each point of a sweep costs a full operating point, so the window narrows before the step does.
-  * A failed meas keeps the value it had, so each one starts from a sentinel that stops the run.
+  * balance of the comparator, by bisection on the held ramp level
+  * Each operating point after an alter starts from the one before, so a step costs a fraction
+  * of a sweep point. Seventeen halvings of the 200 mV bracket leave 1.5 uV.
+  alter vhold dc = $pedestal_level
+  alter vload dc = $pedestal_level
   op
+  let half = v(vdd)/2
+  set half = $&half
+  let level = v(vdd)
+  set vdd_level = $&level
   let low = v(pedestal) - 0.1
   let top = v(pedestal) + 0.1
-  dc vhold $&low $&top 2m
-  let half = v(vdd)[0]/2
-  let level = v(vdd)[0]
-  set vdd_level = $&level
-  let coarse = -1
-  meas dc coarse when v(xcomp.stage2)=$&half cross=1
-  if coarse < 0
+  set low = $&low
+  set top = $&top
+  alter vhold dc = $low
+  op
+  let low_high = v(xcomp.stage2) gt $half
+  set low_high = $&low_high
+  alter vhold dc = $top
+  op
+  let top_high = v(xcomp.stage2) gt $half
+  if top_high = $low_high
     echo "error: comparator does not balance within 100 mV of the pedestal tap, $label"
     quit 1
   end
-  let low = coarse - 3m
-  let top = coarse + 3m
-  dc vhold $&low $&top 50u
-  let half = v(vdd)[0]/2
-  let middle = -1
-  meas dc middle when v(xcomp.stage2)=$&half cross=1
-  if middle < 0
-    echo "error: balance search at 50 uV failed, $label"
-    quit 1
+  repeat 17
+    let middle = ($low + $top)/2
+    set middle = $&middle
+    alter vhold dc = $middle
+    op
+    let middle_high = v(xcomp.stage2) gt $half
+    if middle_high = $low_high
+      set low = $middle
+    else
+      set top = $middle
+    end
   end
-  let low = middle - 100u
-  let top = middle + 100u
-  dc vhold $&low $&top 2u
-  let half = v(vdd)[0]/2
-  let balance = -1
-  meas dc balance when v(xcomp.stage2)=$&half cross=1
-  if balance < 0
-    echo "error: fine balance search failed, $label"
-    quit 1
-  end
+  let balance = ($low + $top)/2
+  let bracket = ($top - $low)*1e6
+  echo "bracket_uv_$label = $&bracket"
   set balance = $&balance
   echo "balance_$label = $balance"
+  set balance_$label = $balance
   alter vhold dc = $balance
   alter vload dc = $balance
 
@@ -137,11 +171,34 @@ foreach state 0 1
     op
     let mirror_na = i(vramp_meter)*1e9
     print mirror_na
+    set mirror = $&mirror_na
     noise v(sense) vsig dec 40 1 100meg
     setplot previous
     let density = onoise_spectrum
     wrdata ramp_current.dat density
   end
 end
+
+* integration window and capacitance of the ramp, from the extracted core at this corner
+* The window runs from the ramp's release to its crossing of the comparator's balance at zero
+* input (found above with zero low), which is the count at zero input less the comparator's
+* delay. The capacitance is the mirror current at the balance over the ramp's slope in the
+* middle half of the window, so it holds the capacitor, the comparator's gate and the wiring.
+save v(vdd) v(reset_w) v(xcore.ramp)
+tran 20n 113u
+meas tran supply_w avg v(vdd) from=1u to=2u
+let half = supply_w / 2
+meas tran release_w when v(reset_w)=$&half fall=1
+meas tran crossing_w when v(xcore.ramp)=$balance_zero_low rise=1 td=$&release_w
+let window = crossing_w - release_w
+let early = release_w + window/4
+let late = release_w + 3*window/4
+meas tran ramp_early find v(xcore.ramp) at=$&early
+meas tran ramp_late find v(xcore.ramp) at=$&late
+let window_us = window*1e6
+let ramp_capacitance_pf = $mirror*1e-9 * (late - early) / (ramp_late - ramp_early) * 1e12
+print window_us ramp_capacitance_pf
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 STEP_PERIOD = 112e-6
-CROSSING_TIME = 48e-6
-RAMP_CAPACITANCE = 8e-12
 BOLTZMANN = 1.380649e-23
 
 # linear grid steps per period of the difference weighting
@@ -69,18 +68,39 @@ def difference_variance(high, low):
     return np.trapezoid(difference_weight(grid) * power, grid)
 
 
-def ramp_variance(current):
-    # Each step integrates the mirror current on the ramp capacitor until the crossing, and the two
-    # windows lie one step apart, so slow current noise cancels in the difference like any other.
+def ramp_variance(current, window, capacitance):
+    # Each step integrates the mirror current on the ramp capacitor from the release to the
+    # crossing, a window of length W, and the two windows lie one step apart, so slow current
+    # noise cancels in the difference like any other.
     frequency, power = current
     grid = integration_grid(frequency[0], frequency[-1])
-    window = (np.sin(math.pi * grid * CROSSING_TIME) / (math.pi * grid)) ** 2
-    weight = window * difference_weight(grid) / RAMP_CAPACITANCE**2
+    transfer = (np.sin(math.pi * grid * window) / (math.pi * grid)) ** 2
+    weight = transfer * difference_weight(grid) / capacitance**2
     return np.trapezoid(weight * resample(frequency, power, grid), grid)
 
 
-def ktc_variance(temperature):
-    return 2 * BOLTZMANN * (temperature + 273.15) / RAMP_CAPACITANCE
+def ktc_variance(temperature, capacitance):
+    return 2 * BOLTZMANN * (temperature + 273.15) / capacitance
+
+
+def read_ramp(path):
+    # the deck's transient on the extracted core prints the ramp's window and capacitance
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name, low, high in (("window_us", 1.0, STEP_PERIOD * 1e6), ("ramp_capacitance_pf", 0.1, 100.0)):
+        lines = re.findall(rf"(?m)^{name}\s*=\s*(.*?)\s*$", text)
+        if len(lines) != 1:
+            raise BenchError(f"{path}: expected one line {name} = value, found {len(lines)}")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise BenchError(f"{path}: {name} is not a number: {lines[0]!r}") from None
+        if not low < value < high:
+            raise BenchError(f"{path}: {name} = {value} is outside {low} to {high}")
+        found[name] = value
+    return found["window_us"] * 1e-6, found["ramp_capacitance_pf"] * 1e-12
 
 
 def preamp_gain(path):
@@ -109,15 +129,18 @@ def main():
     high = read_spectrum(folder / "noise_zero_high.dat")
     low = read_spectrum(folder / "noise_zero_low.dat")
     current = read_spectrum(folder / "ramp_current.dat")
+    window, capacitance = read_ramp(folder / "run.log")
 
     parts = {
         "difference_uv": math.sqrt(difference_variance(high, low)) * 1e6,
-        "ramp_current_uv": math.sqrt(ramp_variance(current)) / gain * 1e6,
-        "ktc_uv": math.sqrt(ktc_variance(temperature)) / gain * 1e6,
+        "ramp_current_uv": math.sqrt(ramp_variance(current, window, capacitance)) / gain * 1e6,
+        "ktc_uv": math.sqrt(ktc_variance(temperature, capacitance)) / gain * 1e6,
     }
     parts["noise_uv"] = math.sqrt(sum(value**2 for value in parts.values()))
 
     print("input-referred noise after the two-step difference, an estimate from .noise")
+    print(f"window_us = {window * 1e6:.4g}")
+    print(f"capacitance_pf = {capacitance * 1e12:.4g}")
     for name, value in parts.items():
         print(f"{name} = {value:.4g}")
 

@@ -98,5 +98,7 @@ end
 let gain = ($high_out - low_out)/span_in
 let out_cm = $out_cm
 print gain out_cm
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

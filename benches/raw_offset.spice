@@ -43,16 +43,17 @@ xcomp vdd 0 out_p out_n pedestal pedestal icmp comp comparator
 set num_threads=1
 save v(comp) v(vdd) i(vipre) i(vicmp)
 
-* coarse sweep
-dc vin -20m 20m 0.5m
-let half = v(vdd)[0]/2
-let points = length(v(comp))
-let high = v(comp) gt half
-let flips = mean(abs(high[1,points-1] - high[0,points-2]))*(points-1)
-let ipre_ua = vecmin(i(vipre))*1e6
-let icmp_ua = vecmin(i(vicmp))*1e6
-print flips ipre_ua icmp_ua
-* A stale or missing crossing must not reach offset_mv, so the run stops before any figure is printed.
+* ends of the search
+* The comparator's output is high below its balance and low above it. Each operating point
+* after an alter starts from the one before, so a step costs a fraction of a sweep point.
+alter vin dc=-20m
+op
+let half = v(vdd)/2
+set half = $&half
+let ipre_ua = i(vipre)*1e6
+let icmp_ua = i(vicmp)*1e6
+print ipre_ua icmp_ua
+* A stale or missing balance must not reach offset_mv, so the run stops before any figure is printed.
 if ipre_ua < 1
   echo "error: preamp bias below 1 uA, bias did not start"
   quit 1
@@ -61,32 +62,50 @@ if icmp_ua < 1
   echo "error: comparator bias below 1 uA, bias did not start"
   quit 1
 end
-if flips <> 1
-  echo "error: comparator flipped $&flips times over +-20 mV, expected once"
+if v(comp) < $half
+  echo "error: comparator output low at -20 mV, expected high"
   quit 1
 end
-meas dc coarse when v(comp)=$&half cross=1
-let low = coarse - 0.6m
-let top = coarse + 0.6m
-
-* middle and fine sweeps
-* Each point costs a full operating point, so the window narrows before the step does.
-foreach step 50u 2u
-  dc vin $&low $&top $step
-  let half = v(vdd)[0]/2
-  let points = length(v(comp))
-  let high = v(comp) gt half
-  let flips = mean(abs(high[1,points-1] - high[0,points-2]))*(points-1)
-  if flips <> 1
-    echo "error: comparator flipped $&flips times in the sweep of $step steps, expected once"
-    quit 1
-  end
-  meas dc crossing when v(comp)=$&half cross=1
-  let low = crossing - 60u
-  let top = crossing + 60u
+alter vin dc=20m
+op
+if v(comp) > $half
+  echo "error: comparator output high at +20 mV, expected low"
+  quit 1
 end
-let fine = crossing
-let offset_mv = fine*1e3
-print offset_mv
+
+* bisection on the bridge input
+* Sixteen halvings of the 40 mV bracket leave 0.61 uV.
+set low = -0.02
+set top = 0.02
+repeat 16
+  let middle = ($low + $top)/2
+  set middle = $&middle
+  alter vin dc = $middle
+  op
+  if v(comp) > $half
+    set low = $middle
+  else
+    set top = $middle
+  end
+end
+
+* balance within the last bracket
+alter vin dc = $low
+op
+if v(comp) < $half
+  echo "error: comparator output low at the bracket's lower end"
+  quit 1
+end
+alter vin dc = $top
+op
+if v(comp) > $half
+  echo "error: comparator output high at the bracket's upper end"
+  quit 1
+end
+let offset_mv = ($low + $top)/2*1e3
+let bracket_uv = ($top - $low)*1e6
+print offset_mv bracket_uv
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -85,5 +85,7 @@ end
 
 let supply_rise_us = rise_us
 print supply_rise_us ipre_ua iramp_ua start_us
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -99,5 +99,7 @@ end
 
 let dc_gain_db = gain_db[0]
 print dc_gain_db crossings unity_gain_hz phase_margin_deg
+* CPU seconds of this run, for the README's table
+shell $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -10,7 +10,20 @@ Findings D1 to D3 came from a review of the first circuit, which read it
 block by block and ran one transient of the zero bench's circuit at tt with
 its inner nodes saved. Findings E1 to E5 came from a review of revision 3 of
 the plan (the drawn core, the model and the flow), with one-second checks
-only.
+only. Findings F1 to F4 came from a review of revision 4 of the plan (the
+modes and the CPU of CI), by hand calculation only, and G1 from a review of
+the landed project with every block drawn, which ran it from a clean clone
+and read one conversion as waveforms.
+
+Before its review, the draft of revision 4 put the chop's swap at both the
+preamp's input and its output. That keeps the signal's sign, so the pair
+average (S(n) + S(n−1))/2 would have cancelled the signal and kept the
+residual. Revision 4 swaps the bridge ahead of the preamp, in the input mux,
+and demodulates in the logic.
+
+F1 to F3 belong to the modes (power-down, fine mode, chop), which are not
+built yet: the tests and runs named for them in the table below do not
+exist yet, and come with their modes.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +44,10 @@ only.
      - The logic testbench (``benches/logic_tb.sv``, bench logic and
        pytest) checks ``zero`` on every clock of every step against a step
        count taken from the ``reset`` edges, and a copy of the logic with the
-       old sequencing must fail it. The convert bench prints the lowest level
-       of ``zero`` over the count of step 1 (``zero_min_v``). Rows
-       function_tt, function and logic_bench.
+       old sequencing must fail it. The convert bench (``make convert``,
+       outside CI) prints the lowest level of ``zero`` over the count of
+       step 1 (``zero_min_v``). Rows function_tt, function and logic_bench
+       (bench transfer for the first two).
    * - R2
      - The ramp integrates the mirror's current noise up to the crossing, and
        its reset leaves kT/C on 8 pF. A ``.noise`` run with the ramp held at
@@ -57,7 +71,7 @@ only.
        ramp − pedestal against out_p − out_n. The model takes its comparator
        level and delay tables from benches/model_core.spice, run on the
        extracted core at each corner, and row model_agreement compares it
-       with whole-circuit conversions (bench agreement).
+       with whole-circuit conversions (bench transfer).
    * - R4
      - With W·L = 100 um² a device the preamp pair alone has σ = 0.77 mV,
        and a 30-sample run misses ±3 mV with about 2.6% chance a corner.
@@ -179,10 +193,10 @@ only.
      - medium
      - The agreement bench also compares unquantised counts from the flip
        times, and their even part.
-     - Bench agreement prints ``fraction_error_lsb`` and ``even_error_lsb``,
-       each bounded at 0.25 LSB by a ``[[goal]]`` of the project's own in
-       signoff/bidstep.toml; its post code is tested in
-       tests/test_agreement_bench.py.
+     - Bench transfer (bench agreement before revision 4) prints
+       ``fraction_error_lsb`` and ``even_error_lsb``, each bounded at 0.25 LSB
+       by a ``[[goal]]`` of the project's own in signoff/bidstep.toml; its
+       post code is tested in tests/test_transfer_bench.py.
    * - E4
      - 0.6 ms after power-up the ramp current is still 0.67% low, about
        4 LSB at 0 mV at ss, and 0.5 LSB needs about 0.85 ms.
@@ -194,6 +208,74 @@ only.
        whole by the model fault at every corner.
      - medium
      - Model (INL) and agreement are separate benches; the locked row
-       model_agreement reads ``agreement.agree_lsb``.
-     - Benches model and agreement are separate in signoff/bidstep.toml, and
+       model_agreement reads ``transfer.agree_lsb`` (``agreement.agree_lsb``
+       before revision 4).
+     - Benches model and transfer are separate in signoff/bidstep.toml, and
        the model fault reruns bench model alone. CI wall time in the README.
+   * - F1
+     - The draft's 256-clock settle window (16 us) after power-up or wake. At
+       ss the 20 pF filter must slew about 0.5 V at the sink's 1.0 uA (10 to
+       11 us) after a 7.3 us bias start-up and then settle to 0.36 mV (12 us
+       more), about 30 us in all. Each volt left when the filter reopens is
+       about 1400 LSB on the first conversion, so the first code after wake
+       would be tens to over a hundred LSB off with ``ready`` high.
+     - high
+     - A hold gate keeps the filter's charge through power-down; after
+       ``rst_n`` or wake the logic waits 128 clocks for the bias, then closes
+       the filter bypass for 1024 clocks (64 us), then runs one discarded
+       step.
+     - Not built yet: rows wake_residual and powerup_residual at ss and the
+       20 ms power-down make target come with the power-down mode.
+   * - F2
+     - The draft divided the ramp current by switching more units into the
+       mirror's diode, which moves the filtered gate by 50 to 100 mV. A change
+       of ``fine`` raised no settle, so the gate relaxed with 120 us and the
+       first conversions after the change were off by about 140, 21 and
+       3 LSB, each with ``ready``.
+     - high
+     - Divide at the output: four equal cascode branches, three steered to
+       vss in fine mode, so the mirror and its gate carry the same current in
+       both modes. A change of ``fine`` still restarts with one discarded
+       step.
+     - Not built yet: the make target of the first conversions after each
+       change of ``fine`` at ss and the logic bench's restart cases come with
+       the fine mode.
+   * - F3
+     - Fine mode at ss with +15 mV: the steps cross near 3133 and 5548, both
+       inside 6144, so no overrange, and the difference 2415 wraps in 12 bits
+       to −1681. With chop and a bit below the binary point the wrap starts
+       near 6.4 mV.
+     - medium
+     - ``code`` saturates at +2047 and −2048 and ``overrange`` rises whenever
+       the difference or the chopped result does not fit.
+     - Not built yet: the logic bench's cases of a 2415 difference and of a
+       chopped sum out of range come with the chop and the fine mode.
+   * - F4
+     - The draft's mode rows cost 115 to 127 CPU minutes at ss alone, which
+       would take CI to 33 to 45 minutes on 8 cores; on 2 cores the default
+       mode's 212 CPU minutes already took about 110 of CI's 120.
+     - medium, high on 2 cores
+     - A CPU budget for the whole run, and the default mode cut without
+       easing anything: one bench ``transfer`` for the whole-conversion rows
+       (four conversions in parallel and the model), bench zero in one
+       transient with gated ripple, and the raw offset and the noise
+       balance found by bisection (design notes, section CPU of the sign-off
+       for two cores).
+     - The README's CPU table, from the CI run it names, and the total of
+       ``time .ci/run`` in it.
+   * - G1
+     - ``benches/noise_post.py`` integrated the ramp's current noise over a
+       fixed 48 us with a fixed 8 pF at every corner, while the ramp's
+       crossing comes near 48, 62 and 36 us at tt, ss and ff and the extracted
+       ramp node holds about 8.8 pF, so the ramp part read about 12% low at ss
+       and 20% high at ff, and kT/C about 5% high. Fine mode's window is four
+       times longer.
+     - medium
+     - The noise bench runs the extracted core from its release to its
+       crossing of the comparator's balance at zero input, at the bench's
+       corner, and prints the window and the ramp's capacitance (the mirror
+       current over the ramp's slope); the post reads both.
+     - Rows noise and noise_stretch at every corner, with ``window_us`` and
+       ``capacitance_pf`` printed beside them; tests/test_noise_post.py:
+       ``test_doubled_window`` (the white current's part grows by √2),
+       ``test_doubled_capacitance`` and ``test_garbled_ramp_fails``.

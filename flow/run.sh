@@ -24,3 +24,6 @@ fi
 echo "flow run time: $(( $(date +%s) - start )) s"
 
 python3 "$root/flow/flow_report.py" "$work"
+
+# CPU seconds of this script and the flow it waited for, for the README's table
+"$root/benches/cpu_seconds.sh" $$

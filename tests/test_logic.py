@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -31,7 +32,9 @@ def typical_failures(rtl, work):
 def test_logic_passes_every_model(tmp_path, capsys):
     assert logic_bench.main(["--work", str(tmp_path)]) == 0
     printed = capsys.readouterr()
-    assert printed.out.splitlines() == ["failures = 0"], printed.err
+    lines = printed.out.splitlines()
+    assert lines[0] == "failures = 0", printed.err
+    assert len(lines) == 2 and re.fullmatch(r"cpu_s = \d+\.\d", lines[1])
     for name in logic_bench.MODELS:
         assert (tmp_path / name / "logic_tb.log").is_file()
 

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
 STEP_PERIOD = 112e-6
-CROSSING_TIME = 48e-6
+# the window and capacitance that tests/cases/noise_white/run.log states
+WINDOW = 48e-6
 RAMP_CAPACITANCE = 8e-12
 BOLTZMANN = 1.380649e-23
 
@@ -47,13 +48,59 @@ def test_white_spectra():
     assert found["difference_uv"] == pytest.approx(difference, rel=0.01)
 
     # white mirror current of 0.1 pA/rtHz over two windows that do not overlap, preamp gain 10
-    ramp = math.sqrt(1e-13**2 * CROSSING_TIME) / RAMP_CAPACITANCE / 10 * 1e6
+    ramp = math.sqrt(1e-13**2 * WINDOW) / RAMP_CAPACITANCE / 10 * 1e6
     assert found["ramp_current_uv"] == pytest.approx(ramp, rel=0.01)
 
     ktc = math.sqrt(2 * BOLTZMANN * 300.15 / RAMP_CAPACITANCE) / 10 * 1e6
     assert found["ktc_uv"] == pytest.approx(ktc, rel=0.01)
 
     assert found["noise_uv"] == pytest.approx(math.sqrt(difference**2 + ramp**2 + ktc**2), rel=0.01)
+    assert found["window_us"] == pytest.approx(48)
+    assert found["capacitance_pf"] == pytest.approx(8)
+
+
+def write_ramp(folder, window="4.800000e+01", capacitance="8.000000e+00"):
+    (folder / "run.log").write_text(f"window_us = {window}\nramp_capacitance_pf = {capacitance}\n")
+
+
+def test_doubled_window(tmp_path):
+    # two windows of 96 us still do not overlap within the 112 us step, so the white current's
+    # figure grows by the square root of two and nothing else moves
+    base = figures(run_post(CASES / "noise_white").stdout)
+    folder = white_case(tmp_path)
+    write_ramp(folder, window="9.600000e+01")
+    done = run_post(folder)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["ramp_current_uv"] == pytest.approx(base["ramp_current_uv"] * math.sqrt(2), rel=0.01)
+    assert found["ktc_uv"] == pytest.approx(base["ktc_uv"], rel=1e-3)
+    assert found["difference_uv"] == pytest.approx(base["difference_uv"], rel=1e-3)
+
+
+def test_doubled_capacitance(tmp_path):
+    base = figures(run_post(CASES / "noise_white").stdout)
+    folder = white_case(tmp_path)
+    write_ramp(folder, capacitance="1.600000e+01")
+    found = figures(run_post(folder).stdout)
+    assert found["ramp_current_uv"] == pytest.approx(base["ramp_current_uv"] / 2, rel=0.01)
+    assert found["ktc_uv"] == pytest.approx(base["ktc_uv"] / math.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "ramp_capacitance_pf = 8.000000e+00\n",
+    "window_us = 4.800000e+01\n",
+    "window_us = 4.800000e+01\nwindow_us = 4.800000e+01\nramp_capacitance_pf = 8.000000e+00\n",
+    "window_us = nan(ind)\nramp_capacitance_pf = 8.000000e+00\n",
+    "window_us = 4.800000e+01\nramp_capacitance_pf = -8.000000e+00\n",
+    "window_us = 2.000000e+02\nramp_capacitance_pf = 8.000000e+00\n",
+])
+def test_garbled_ramp_fails(tmp_path, text):
+    folder = white_case(tmp_path)
+    (folder / "run.log").write_text(text)
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert "run.log" in done.stderr
+    assert "noise_uv" not in done.stdout
 
 
 def test_ktc_follows_temperature():
@@ -62,7 +109,8 @@ def test_ktc_follows_temperature():
     assert hot / cold == pytest.approx(math.sqrt(358.15 / 233.15), rel=0.001)
 
 
-@pytest.mark.parametrize("name", ["noise_zero_high.dat", "noise_zero_low.dat", "ramp_current.dat", "gains.dat"])
+@pytest.mark.parametrize("name", ["noise_zero_high.dat", "noise_zero_low.dat", "ramp_current.dat", "gains.dat",
+                                  "run.log"])
 def test_missing_file_fails(tmp_path, name):
     folder = white_case(tmp_path)
     (folder / name).unlink()

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import agreement_bench as bench
+import transfer_bench as bench
 
 PRINTED = """
 Note: no compatibility mode selected!
@@ -69,6 +69,40 @@ def test_comparison_needs_the_same_three_inputs():
         bench.compare(model, transistor)
 
 
+def test_comparison_leaves_full_scale_out():
+    # the row model_agreement is held at -3, 0 and +3 mV only, so a difference at +4 mV moves nothing
+    model = side([-96, 0, 96], [-95.6, 0.1, 95.9])
+    model[4.0] = {"code": 128, "count_difference": 128.0}
+    transistor = side([-95, 0, 96], [-95.2, -0.05, 95.7])
+    transistor[4.0] = {"code": 120, "count_difference": 120.0}
+    assert bench.compare(model, transistor)["agree_lsb"] == pytest.approx(1)
+
+
+def conversions(codes, powers=(99.0, 98.7, 99.5, 100.1)):
+    return {x: {"code": c, "overrange": 0.0, "power_uw": p, "reference_uw": 11.0 + p / 100}
+            for x, c, p in zip((-3.0, 0.0, 3.0, 4.0), codes, powers)}
+
+
+def test_transfer_figures_of_known_conversions():
+    figures = bench.transfer(conversions([-97, 1, 95, 129]))
+    assert figures["code_fs"] == 129
+    assert figures["span_lsb"] == 95 - (-97)
+    assert figures["power_uw"] == pytest.approx(98.7)
+    assert figures["reference_uw"] == pytest.approx(11.987)
+
+
+def test_transfer_span_keeps_its_sign():
+    # a converter with its polarity reversed gives a negative span, which the row's minimum must see
+    assert bench.transfer(conversions([97, 0, -95, -129]))["span_lsb"] == -192
+
+
+def test_transfer_needs_every_input():
+    found = conversions([-97, 1, 95, 129])
+    del found[4.0]
+    with pytest.raises(bench.BenchError, match="transfer needs"):
+        bench.transfer(found)
+
+
 def test_deck_variables_are_substituted_and_required():
     text = ".include $SIGNOFF_HEADER\n.model x d_cosim sim_args=[\"$LOGIC_IMAGE\"]\n"
     out = bench.substitute(text, {"SIGNOFF_HEADER": "/a/header.spice", "LOGIC_IMAGE": "/b/logic.vvp"})
@@ -79,10 +113,13 @@ def test_deck_variables_are_substituted_and_required():
 
 # a stand-in for ngspice that writes what a run printed on each stream
 CONVERSION_PRINTED = """code = -9.600000000e+01
+overrange = 0.000000000e+00
 count_step1 = 8.275125e+02
 count_step2 = 7.315000e+02
 count_difference = -9.596125e+01
 release_phase = 5.04e-02
+power_uw = 9.87e+01
+reference_uw = 1.20e+01
 """
 
 
@@ -105,6 +142,7 @@ def test_conversion_notes_on_stderr_leave_the_printed_lines_whole(tmp_path, monk
     values = conversion(tmp_path, monkeypatch, CONVERSION_PRINTED, "Note: Starting dynamic gmin stepping\n")
     assert values["count_difference"] == pytest.approx(-95.96125)
     assert values["code"] == -96.0
+    assert values["power_uw"] == pytest.approx(98.7)
     assert "vin_mv=3" in (tmp_path / "conversion_p3.spice").read_text()
 
 

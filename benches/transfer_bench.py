@@ -1,4 +1,4 @@
-"""Model against transistor conversions at -3, 0 and +3 mV."""
+"""Transistor conversions at -3, 0, +3 and +4 mV, and the model against them."""
 
 import os
 import re
@@ -10,9 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-INPUTS_MV = (-3.0, 0.0, 3.0)
-CONVERSION_DECK = ROOT / "benches" / "agreement_conversion.spice"
-CONVERSION_FIGURES = ("code", "count_step1", "count_step2", "count_difference", "release_phase")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_cpu import print_cpu_seconds  # noqa: E402
+
+INPUTS_MV = (-3.0, 0.0, 3.0, 4.0)
+AGREEMENT_MV = (-3.0, 0.0, 3.0)
+FULL_SCALE_MV = 4.0
+POWER_MV = 0.0
+CONVERSION_DECK = ROOT / "benches" / "transfer_conversion.spice"
+CONVERSION_FIGURES = ("code", "overrange", "count_step1", "count_step2", "count_difference", "release_phase",
+                      "power_uw", "reference_uw")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -46,13 +53,14 @@ def largest_difference(first, second):
 
 
 def compare(model, transistor):
-    """Figures of the agreement from per-input results of both sides.
+    """Figures of the agreement at -3, 0 and +3 mV from per-input results of both sides.
 
     Each side maps an input in mV to a dict with code and count_difference.
     """
-    inputs = sorted(transistor)
-    if sorted(model) != inputs or len(inputs) != 3:
-        raise BenchError(f"inputs differ or are not three: {sorted(model)} and {inputs}")
+    if any(x not in model or x not in transistor for x in AGREEMENT_MV):
+        raise BenchError(f"agreement needs both sides at {AGREEMENT_MV} mV, "
+                         f"got {sorted(model)} and {sorted(transistor)}")
+    inputs = AGREEMENT_MV
     figures = {
         "agree_lsb": largest_difference([model[x]["code"] for x in inputs],
                                         [transistor[x]["code"] for x in inputs]),
@@ -65,6 +73,20 @@ def compare(model, transistor):
     figures["even_transistor_lsb"] = even_transistor
     figures["even_error_lsb"] = abs(even_model - even_transistor)
     return figures
+
+
+def transfer(transistor):
+    """Code at full scale, span from -3 to +3 mV and analog power at 0 mV of the transistor conversions."""
+    needed = (FULL_SCALE_MV, 3.0, -3.0, POWER_MV)
+    if any(x not in transistor for x in needed):
+        raise BenchError(f"transfer needs conversions at {sorted(set(needed))} mV, got {sorted(transistor)}")
+    return {
+        "code_fs": transistor[FULL_SCALE_MV]["code"],
+        "overrange_fs": transistor[FULL_SCALE_MV]["overrange"],
+        "span_lsb": transistor[3.0]["code"] - transistor[-3.0]["code"],
+        "power_uw": transistor[POWER_MV]["power_uw"],
+        "reference_uw": transistor[POWER_MV]["reference_uw"],
+    }
 
 
 def substitute(text, variables):
@@ -122,21 +144,22 @@ def main():
                      "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
                      "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
     except KeyError as missing:
-        print(f"agreement: environment variable {missing} is not set", file=sys.stderr)
+        print(f"transfer: environment variable {missing} is not set", file=sys.stderr)
         return 2
 
     import bidstep_model
     try:
         variables["LOGIC_IMAGE"] = str(build_logic(folder))
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=len(INPUTS_MV) + 1) as pool:
             conversions = {x: pool.submit(run_conversion, x, folder, variables) for x in INPUTS_MV}
             characterised = pool.submit(bidstep_model.characterise, folder / "model", 1)
             transistor = {x: job.result() for x, job in conversions.items()}
             parameter_file = characterised.result()
         model = model_results(parameter_file)
-        figures = compare(model, transistor)
+        figures = transfer(transistor)
+        figures.update(compare(model, transistor))
     except (BenchError, bidstep_model.ModelError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
+        print(f"transfer: {error}", file=sys.stderr)
         return 1
 
     for x in INPUTS_MV:
@@ -148,6 +171,7 @@ def main():
         print(f"release_phase_{label} = {transistor[x]['release_phase']:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print_cpu_seconds()
     return 0
 
 

@@ -1,4 +1,4 @@
-bidstep conversion for the model agreement, with each step's count from the flip times
+bidstep conversion for the transfer bench, with each step's count from the flip times
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/bidstep_top.spice
@@ -8,7 +8,8 @@ bidstep conversion for the model agreement, with each step's count from the flip
 
 .control
 set num_threads=1
-save v(ready_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
+save v(ready_v) v(over_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(vref_src) i(vanalog) i(vreference)
+save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
 tran 20n 340u
 
 * code at the first ready, after the discarded step
@@ -17,6 +18,8 @@ let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) +
 meas tran raw find bus at=$&tread
 * the bus is read from analog bridge outputs, so it is rounded to whole counts
 let code = floor(raw + 0.5) - 4096 * (raw gt 2047)
+meas tran over_at_ready find v(over_v) at=$&tread
+let overrange = over_at_ready
 
 * each step's count from the ramp's release to the comparator's flip
 * Steps 1 and 2 are released at the second and third falls of reset.
@@ -31,6 +34,14 @@ let count_step1 = (flip_1 - release_1) / clock
 let count_step2 = (flip_2 - release_2) / clock
 let count_difference = count_step2 - count_step1
 let release_phase = (release_1 - 31.25e-9) / clock - floor((release_1 - 31.25e-9) / clock)
-print code count_step1 count_step2 count_difference release_phase
+
+* analog power over the conversion, from the rise of zero to ready
+let analog = v(vdd_ip) * i(vanalog)
+meas tran analog_avg avg analog from=113.1u to=337.0u
+let reference = -v(vref_src) * i(vreference)
+meas tran reference_avg avg reference from=113.1u to=337.0u
+let power_uw = analog_avg * 1e6
+let reference_uw = reference_avg * 1e6
+print code overrange count_step1 count_step2 count_difference release_phase power_uw reference_uw
 .endc
 .end
