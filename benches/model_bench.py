@@ -48,7 +48,9 @@ def main():
 
     started = time.monotonic()
     try:
-        parameters = model.load_parameters(model.characterise(folder / "model", JOBS))
+        # shared with bench transfer at the same corner, which needs the same characterisation
+        parameter_file = model.characterise_shared(model.shared_folder(folder), JOBS)
+        parameters = model.load_parameters(parameter_file)
         wall_seconds = time.monotonic() - started
         converter = model.Converter(parameters)
         result = model.linearity(converter)
@@ -73,6 +75,7 @@ def main():
         return 1
 
     print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV")
+    print(f"characterisation in {parameter_file.parent}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     print_cpu_seconds()

@@ -152,7 +152,8 @@ def main():
         variables["LOGIC_IMAGE"] = str(build_logic(folder))
         with ThreadPoolExecutor(max_workers=len(INPUTS_MV) + 1) as pool:
             conversions = {x: pool.submit(run_conversion, x, folder, variables) for x in INPUTS_MV}
-            characterised = pool.submit(bidstep_model.characterise, folder / "model", 1)
+            # shared with bench model at the same corner: the first to ask characterises
+            characterised = pool.submit(bidstep_model.characterise_shared, bidstep_model.shared_folder(folder), 1)
             transistor = {x: job.result() for x, job in conversions.items()}
             parameter_file = characterised.result()
         model = model_results(parameter_file)

@@ -4,8 +4,8 @@
 Each deck of the sign-off ends by running benches/cpu_seconds.sh, and each command bench prints
 its own and its children's CPU, as one line "cpu_s = N" in the run's run.log or command.log.
 This reads every run under CONFIG/spec/BENCH/RUN/ and CONFIG/faults/FAULT/run/spec/BENCH/RUN/
-of the given folder (build/signoff), sums the samples of each corner, and prints a Markdown
-table in minutes. A run without exactly one readable cpu_s line stops it with an error.
+of the given folder (build/signoff), sums the samples (CORNER_sample_N) and the swept values
+(CORNER_PARAM_VALUE) of each corner of tt, ss and ff, and prints a Markdown table in minutes. A run without exactly one readable cpu_s line stops it with an error.
 """
 
 import re
@@ -20,6 +20,16 @@ LINE = re.compile(r"(?m)^\s*cpu_s\s*=\s*(.*?)\s*$")
 
 class TableError(Exception):
     pass
+
+
+def corner_of(name):
+    match = SAMPLE.match(name)
+    if match:
+        return match.group("corner")
+    for corner in CORNER_ORDER:
+        if name.startswith(corner + "_"):
+            return corner
+    return name
 
 
 def run_seconds(folder):
@@ -54,8 +64,7 @@ def collect(top):
     table = defaultdict(lambda: defaultdict(float))
     for row, bench in bench_folders(top):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            match = SAMPLE.match(run.name)
-            corner = match.group("corner") if match else run.name
+            corner = corner_of(run.name)
             table[row][corner] += run_seconds(run)
     if not table:
         raise TableError(f"{top}: no bench runs found")

@@ -14,7 +14,10 @@ failed. Icarus, loaded through ``ivlng``, cannot be started a second time in one
 ngspice process. Decks that restart (``zero`` and ``gain``) therefore run a
 Verilator build of the same RTL through ``d_cosim``, wrapped in
 ``benches/bidstep_cosim.v``. Decks with a single transient (``convert`` and
-``power``) keep Icarus.
+``power``) keep Icarus. Since the sign-off was cut for two cores no deck
+restarts (zero runs one transient, and gain is part of bench transfer), so
+the Verilator build and its wrapper were removed and every whole-circuit deck
+runs Icarus (section CPU of the sign-off for two cores).
 
 Logic outputs lost after ``reset``
 ----------------------------------
@@ -807,3 +810,30 @@ figures in 1125 s, with the spec at 971 s and each model characterisation
 at about 140 s of CPU; the README's results name that run. Every row's
 figure at every corner was compared between the README's table and that
 run's values.csv: they are equal, and only the times differ.
+
+Noise balance compared by a redirection
+---------------------------------------
+
+The first run of the noise bench with its balance found by bisection read
+61.2 uV at tt (``signoff sim`` of bench noise), with the balance of both
+states of ``zero`` at 0.85904 V, exactly the lower end of the 200 mV bracket
+around the pedestal tap. In an ngspice control block, ``let high =
+v(xcomp.stage2) > $half`` is not a comparison: ``>`` redirects the output of
+``let`` to a file named after the value of ``$half``, so ``high`` held the
+stage's voltage itself, never equal to the level at the bracket's lower end,
+and every halving moved the upper end down. The comparator was then far off
+balance, its second stage saturated, and the weighted ``.noise`` figure grew
+tenfold. The comparisons now use ``gt``; the same run then found the balance
+at 0.95913 V and read 8.201 uV. The raw offset bench compares only inside
+``if``, where ``>`` is a comparison, and reads the same offsets as the sweeps
+it replaced (section CPU of the sign-off for two cores).
+
+Overrange printed twice in the transfer conversion
+--------------------------------------------------
+
+The first ``signoff sim`` of bench transfer at tt stopped with "overrange:
+expected one printed value, found 2": the deck's ``meas`` named its result
+``overrange`` and ngspice echoes every ``meas``, so the line was printed again
+by the final ``print``. The bench reads each figure from exactly one printed
+line and refused the run, as it should. The ``meas`` is now
+``over_at_ready``, copied to ``overrange`` for the print.

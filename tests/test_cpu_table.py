@@ -16,6 +16,8 @@ RUNS = {
     "bidstep/spec/transfer/tt/command.log": "code_fs = 129\ncpu_s = 600.0\n",
     "bidstep/faults/load_long/run/spec/model/ff/command.log": "cpu_s = 6.0\n",
     "preamp/spec/preamp_gain/tt/run.log": "  cpu_s = 3.0\n",
+    "bidstep/spec/startup/ss_supply_rise_us_1/run.log": "cpu_s = 4.0\n",
+    "bidstep/spec/startup/ss_supply_rise_us_1000/run.log": "cpu_s = 8.0\n",
 }
 
 
@@ -43,8 +45,9 @@ def test_known_minutes(tmp_path):
     assert "| bidstep: transfer | 10.0 |  |  | 10.0 |" in lines
     assert "| bidstep: model, fault load_long |  |  | 0.1 | 0.1 |" in lines
     assert "| preamp: preamp_gain | 0.1 |  |  | 0.1 |" in lines
-    # 909 s in all
-    assert lines[-1] == "| all benches |  |  |  | 15.2 |"
+    assert "| bidstep: startup |  | 0.2 |  | 0.2 |" in lines
+    # 921 s in all
+    assert lines[-1] == "| all benches |  |  |  | 15.3 |"
 
 
 @pytest.mark.parametrize("text, message", [

@@ -173,3 +173,74 @@ def test_core_nodes_of_either_netlist(tmp_path):
     other.write_text(SCHEMATIC.replace("xcomparator ", "xcmp "))
     with pytest.raises(model.ModelError, match="other.spice: slope_core has neither"):
         characterise.core_nodes(other)
+
+
+# one characterisation shared by benches model and transfer
+
+def shared_setup(tmp_path, monkeypatch, netlist_text="* cells of bench model\n.subckt slope_core a b\n.ends\n"):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    calls = []
+
+    def fake(out_dir, jobs):
+        import time
+        calls.append(Path(out_dir))
+        time.sleep(0.3)
+        Path(out_dir).mkdir(parents=True, exist_ok=True)
+        path = Path(out_dir) / characterise.PARAMETER_FILE
+        path.write_text(f"made by call {len(calls)}\n")
+        return path
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    return netlist, calls
+
+
+def test_shared_characterisation_runs_once(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    _, calls = shared_setup(tmp_path, monkeypatch)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        paths = list(pool.map(lambda jobs: characterise.characterise_shared(tmp_path / "shared", jobs), [1, 3]))
+    assert len(calls) == 1
+    assert paths[0] == paths[1]
+    assert paths[0].read_text() == "made by call 1\n"
+
+
+def test_shared_characterisation_ignores_comments_only(tmp_path, monkeypatch):
+    netlist, calls = shared_setup(tmp_path, monkeypatch)
+    first = characterise.characterise_shared(tmp_path / "shared", 1)
+    netlist.write_text(netlist.read_text().replace("bench model", "bench transfer"))
+    assert characterise.characterise_shared(tmp_path / "shared", 1) == first
+    netlist.write_text(netlist.read_text() + "r1 a b 1k\n")
+    assert characterise.characterise_shared(tmp_path / "shared", 1) != first
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    characterise.characterise_shared(tmp_path / "shared", 1)
+    assert len(calls) == 3
+
+
+def test_failed_shared_characterisation_is_not_kept(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch)
+    attempts = []
+
+    def failing(out_dir, jobs):
+        attempts.append(out_dir)
+        raise model.CharacterisationError("deck failed")
+
+    monkeypatch.setattr(characterise, "characterise", failing)
+    for _ in range(2):
+        with pytest.raises(model.CharacterisationError, match="deck failed"):
+            characterise.characterise_shared(tmp_path / "shared", 1)
+    assert len(attempts) == 2
+
+
+def test_shared_folder_of_a_bench_run(tmp_path):
+    run = tmp_path / "bidstep" / "spec" / "transfer" / "tt"
+    assert characterise.shared_folder(run) == (tmp_path / "bidstep" / "model_characterisation").resolve()
+    with pytest.raises(model.CharacterisationError, match="not a bench folder"):
+        characterise.shared_folder("/a")

@@ -1,4 +1,4 @@
-from .characterisation import characterise
+from .characterisation import characterise, characterise_shared, shared_folder
 from .converter import Conversion, Converter, Step, quantise, ramp_time
 from .errors import CharacterisationError, ModelError, ParameterError
 from .linearity import Linearity, endpoint_inl, linearity, transition_levels
@@ -6,6 +6,6 @@ from .parameters import Parameters, Table, load_parameters, parse_parameters, wr
 
 __all__ = [
     "CharacterisationError", "Conversion", "Converter", "Linearity", "ModelError", "ParameterError",
-    "Parameters", "Step", "Table", "characterise", "endpoint_inl", "linearity", "load_parameters",
-    "parse_parameters", "quantise", "ramp_time", "transition_levels", "write_parameters",
+    "Parameters", "Step", "Table", "characterise", "characterise_shared", "endpoint_inl", "linearity", "load_parameters",
+    "parse_parameters", "quantise", "ramp_time", "shared_folder", "transition_levels", "write_parameters",
 ]

@@ -1,4 +1,6 @@
 import bisect
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -15,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PREAMP_DECK = ROOT / "benches" / "model_preamp.spice"
 CORE_DECK = ROOT / "benches" / "model_core.spice"
 PARAMETER_FILE = "parameters.json"
+SHARED_FOLDER = "model_characterisation"
 
 CLOCK_PERIOD = 62.5e-9
 COUNT_CLOCKS = 1536
@@ -385,6 +388,52 @@ def characterise(out_dir, jobs):
         cpu_seconds = sum(job.result().cpu_seconds for job in [preamp_job, *core_jobs.values()])
 
     return write_parameters(folder / PARAMETER_FILE, analyse(folder, settings["corner"], cpu_seconds))
+
+
+def uncommented(path):
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
+
+
+def characterisation_key(settings):
+    """Digest of all that a characterisation reads: the corner, the supply, the decks, this code,
+    the simulator's start-up file, and the header and netlist without their comment lines (which
+    name the bench that wrote them)."""
+    spiceinit = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    parts = [settings["corner"], repr(settings["supply"]), PREAMP_DECK.read_text(), CORE_DECK.read_text(),
+             Path(__file__).read_text(), spiceinit.read_text() if spiceinit.is_file() else "",
+             uncommented(settings["header"]), uncommented(settings["netlist"])]
+    digest = hashlib.sha256()
+    for part in parts:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:20]
+
+
+def shared_folder(signoff_dir):
+    """The folder where the benches of one sign-off run share their characterisations: the run's
+    own folder, two levels above a bench's spec/BENCH/CORNER."""
+    path = Path(signoff_dir).resolve()
+    if len(path.parents) < 3:
+        raise CharacterisationError(f"{signoff_dir}: not a bench folder spec/BENCH/CORNER of a run")
+    return path.parents[2] / SHARED_FOLDER
+
+
+def characterise_shared(shared_dir, jobs):
+    """Characterises once for every caller that asks with the same inputs, in shared_dir/KEY.
+
+    Benches model and transfer both need the model at their corner. The first to take the key's
+    lock characterises; the other waits and reads the same parameters. A characterisation that
+    fails leaves no parameter file, so the next caller runs it again and meets the same error.
+    """
+    key = characterisation_key(environment())
+    shared = Path(shared_dir)
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        parameter_file = shared / key / PARAMETER_FILE
+        if parameter_file.is_file():
+            return parameter_file
+        return characterise(shared / key, jobs)
 
 
 def analyse(folder, corner, cpu_seconds):

@@ -251,14 +251,15 @@ block extracted), and must be discarded.
 
 ## Use
 
-The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Verilator, Magic,
+The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Magic,
 Netgen, KLayout with its Python module, Python with pytest, the sky130A PDK
 under ``$PDK_ROOT``, the OpenROAD flow scripts in ``$FLOW_HOME`` (with Yosys
 and OpenROAD) and ``signoff``. ``make plots`` alone also needs matplotlib.
 
 ```
 make            # builds the logic and every block's layout, runs one conversion at +4 mV, typical corner, and prints the code
-make test       # pytest, then the whole sign-off of each block's configuration and of signoff/bidstep.toml
+make test       # pytest, then the whole sign-off of each block's configuration and of signoff/bidstep.toml, each timed
+make cpu-table  # after make test: each bench's CPU minutes at each corner
 make layout     # every block's GDS alone
 make picture    # the layout pictures in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
@@ -299,12 +300,10 @@ Until then every row that is not met or not built stands in
 
 | bench | prints | rows |
 |---|---|---|
-| convert | code_fs, the code at +4 mV | function_tt, function |
-| zero | offset_lsb, the analog residual of both conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb | residual_offset, supply_ripple |
-| gain | span_lsb | gain |
-| power | power_uw over one conversion | power |
-| raw_offset | offset_mv, DC, 30 samples a corner | raw_offset |
-| noise | noise_uv and its parts, an estimate from ``.noise`` | noise, noise_stretch |
+| transfer | code_fs (the code at +4 mV), span_lsb (code(+3 mV) − code(−3 mV)), power_uw over the 0 mV conversion, agree_lsb, fraction_error_lsb and even_error_lsb: four conversions in parallel and the model characterised at the same corner | function_tt, function, gain, power, model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
+| zero | offset_lsb, the analog residual of both clean conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb, all in one transient of four conversions | residual_offset, supply_ripple |
+| raw_offset | offset_mv, DC, by a 16-step bisection of the input to a 0.61 uV bracket, 30 samples a corner | raw_offset |
+| noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core | noise, noise_stretch |
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
@@ -314,14 +313,21 @@ Until then every row that is not met or not built stands in
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
 | model | inl_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch |
-| agreement | agree_lsb, fraction_error_lsb and even_error_lsb, the model against three conversions | model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
 
-The whole-circuit benches (convert, zero, gain, power) run ``bidstep_analog``
-with the logic as ``d_cosim``, through kit buffer cells
+Every bench also prints ``cpu_s``, its CPU seconds (user and system): a deck
+runs ``benches/cpu_seconds.sh`` last, which reads its ngspice process's times,
+and a command bench reads its own and its children's. ``make cpu-table``
+turns those of the last ``make test`` into the table of section CPU.
+
+The whole-circuit benches (transfer, zero, and convert of ``make``) run
+``bidstep_analog`` with the logic in Icarus through ``d_cosim``, through kit buffer cells
 (sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``reset`` and ``comp``.
 The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
 behind 50 Ω, and vref comes through 200 Ω. Their operating point has ``reset``
-asserted, as the logic holds it while ``rst_n`` is low. The raw offset and
+asserted, as the logic holds it while ``rst_n`` is low. Supply ripple comes
+from up to two square sources with 2 ns edges in series with the supply, each
+gated on for a whole number of cycles, so that one transient holds clean
+conversions and conversions under ripple. The raw offset and
 noise benches hold the comparator's ramp input, so they place the core's
 three parts as schematic, with the extracted mux, preamp and bias. The V-to-I
 loop bench must open the loop inside the bias, so it places the bias's two
@@ -331,7 +337,8 @@ the other blocks as schematic. The core bench feeds
 the core from the preamp with a balanced bridge, the bias as schematic, vref
 through 200 Ω and reset from a kit buffer. Block benches that are not part of
 the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
-``comparator_transfer`` and ``powerup``, listed with the crossings in
+``comparator_transfer``, ``powerup`` and ``convert`` (one conversion at
++4 mV for ``make``), listed with the crossings in
 ``benches/extra_runs.toml``.
 
 The logic bench (``benches/logic_bench.py``) compiles ``benches/logic_tb.sv``
