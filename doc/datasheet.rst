@@ -191,13 +191,13 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - 101
      - 129
      - 161
-     - CI run, bench convert, extracted
+     - CI run, bench transfer, extracted
    * - gain, code(+3 mV) − code(−3 mV)
      - 115.2 to 268.8 LSB
      - 153
      - 194
      - 242
-     - CI run, bench gain, extracted
+     - CI run, bench transfer, extracted
    * - residual offset, largest \|code\| at 0 mV over the first two
        conversions
      - ≤ 1 LSB
@@ -225,9 +225,9 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - CI run, bench raw_offset, drawn front end
    * - noise after the difference, input-referred, estimate from ``.noise``
      - ≤ 16 uV
-     - 7.8 uV
-     - 8.5 uV
-     - 10.0 uV
+     - 7.6 uV
+     - 8.2 uV
+     - 9.5 uV
      - CI run, bench noise, drawn front end
    * - INL over ±4 mV
      - ≤ 1 LSB
@@ -240,19 +240,19 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - 0
      - 1
      - 1
-     - CI run, bench agreement, model against the extracted blocks
+     - CI run, bench transfer, model against the extracted blocks
    * - model against transistors, unquantised counts, largest difference
      - the project's goal, ≤ 0.25 LSB
      - 0.059 LSB
      - 0.103 LSB
      - 0.146 LSB
-     - CI run, bench agreement, model against the extracted blocks
+     - CI run, bench transfer, model against the extracted blocks
    * - analog power from vdd
      - ≤ 200 uW
      -
      - 98.7 uW
      -
-     - CI run, bench power, extracted, tt only
+     - CI run, bench transfer (0 mV conversion), extracted, tt only
    * - bias start-up after a 1 us supply ramp
      - ≤ 20 us
      - 4.6 us
@@ -347,27 +347,39 @@ bias with the slope core as schematic):
      - 5.83 uV
      - 5.30 uV
      - 7.14 uV
-   * - ramp current
-     - 5.35 uV
-     - 4.89 uV
-     - 6.00 uV
+   * - ramp current, integrated over the ramp's window
+     - 4.88 uV
+     - 4.77 uV
+     - 5.12 uV
    * - kT/C of the ramp's reset
-     - 3.21 uV
-     - 2.89 uV
-     - 3.47 uV
+     - 3.07 uV
+     - 2.62 uV
+     - 3.53 uV
    * - total (row noise, ≤ 16 uV; stretch row noise_stretch ≤ 10 uV)
-     - 8.54 uV
-     - 7.76 uV
-     - 9.95 uV
+     - 8.20 uV
+     - 7.59 uV
+     - 9.47 uV
+   * - the ramp's window, from its release to its crossing at zero input
+     - 47.6 us
+     - 60.8 us
+     - 37.1 us
+   * - the ramp node's capacitance, mirror current over the ramp's slope
+     - 8.71 pF
+     - 9.73 pF
+     - 7.76 pF
 
 .. image:: plots/noise.png
 
-The total is the sum of the three parts in power. The first part is the
+The total is the sum of the three parts in power. The ramp's part and kT/C
+take the window and the capacitance from a transient of the extracted core
+in the same bench at the same corner; the capacitance follows the kit's MIM
+corner (high at ss, low at ff). The first part is the
 largest at every corner. Its main source was the comparator's tail units,
 whose noise reaches the input through the degeneration between the split
 tails; the shorter degeneration of the third attempt at the stretch limit
-took ff from 11.3 to 9.95 uV, which meets the stretch limit of 10 uV at every
-corner, with 0.05 uV to spare at ff (design notes, sections Noise stretch
+took ff from 11.3 to 9.95 uV with the ramp's window and capacitance then
+fixed at 48 us and 8 pF, and 9.47 uV with both from the circuit, which meets
+the stretch limit of 10 uV at every corner (design notes, sections Noise stretch
 attempt, Second noise stretch attempt and Third noise stretch attempt).
 
 Offset before and after subtraction
@@ -379,7 +391,7 @@ The raw offset is the input-referred offset of the preamp and comparator
 together, before the subtraction, from the DC bench raw_offset (CI run,
 extracted mux, preamp and bias with the slope core as schematic, 30 mismatch
 samples a corner). It spans −0.93 to 1.23 mV at tt, −0.95 to 1.19 mV at ss
-and −0.93 to 1.26 mV at ff, about 40 LSB at its largest. After the
+and −0.92 to 1.26 mV at ff, about 40 LSB at its largest. After the
 subtraction the largest \|code\| at 0 mV over the first two conversions after
 enable is 0 at tt, ss and ff (CI run, bench zero, extracted, without
 mismatch). The analog residual, step 2's count from the ramp's release to the
@@ -391,8 +403,8 @@ from the analog part.
 Power
 -----
 
-The analog part draws 98.7 uW from vdd at tt over one conversion (bench
-power, CI run, extracted), without the bridge and the logic. The bridge
+The analog part draws 98.7 uW from vdd at tt over one conversion (the 0 mV
+conversion of bench transfer, CI run, extracted), without the bridge and the logic. The bridge
 itself, four 5 kΩ arms, takes 648 uW at 1.8 V.
 
 Area

@@ -837,3 +837,104 @@ expected one printed value, found 2": the deck's ``meas`` named its result
 by the final ``print``. The bench reads each figure from exactly one printed
 line and refused the run, as it should. The ``meas`` is now
 ``over_at_ready``, copied to ``overrange`` for the print.
+
+Noise window and capacitance from the circuit
+---------------------------------------------
+
+``benches/noise_post.py`` integrated the ramp's current noise over a fixed
+48 us with a fixed 8 pF at every corner (finding G1 of the design review).
+The noise bench now also runs the extracted slope core, with its own bias,
+preamp, balanced bridge and reset buffer, through one step (a 113 us
+transient), and measures the window from the ramp's release to its crossing
+of the comparator's balance at zero input, which the same bench has just
+found by bisection, and the ramp node's capacitance as the mirror current
+over the ramp's slope in the middle half of the window. The post reads both
+from the run's log and fails without exactly one readable value of each. In
+the CI run named in the README the window is 47.6, 60.8 and 37.1 us and the
+capacitance 8.71, 9.73 and 7.76 pF at tt, ss and ff; the capacitance follows
+the kit's MIM corner (high at ss, low at ff). The totals moved from 8.54,
+7.76 and 9.95 uV to 8.20, 7.59 and 9.47 uV. A review had estimated about
+8.2, 7.8 and 9.2 uV with 8.8 pF at every corner; ss and ff differ from that
+by the capacitance's corner.
+
+CPU of the sign-off for two cores
+---------------------------------
+
+Before these changes ``.ci/run`` on a clean clone took 212 CPU minutes (user
+and system) and 33 minutes of wall time on 8 cores; that run's CPU per bench
+was not recorded. A machine for CI may have 2 cores, so the default mode was
+cut without easing any limit, row, corner, sample count or planted fault.
+The CI run named in the README took 118.4 CPU minutes and 1314 s on 8 cores,
+with every row's figure within its quantisation of the README's table before
+these changes (compared against that table; the supply ripple's code shift
+moved from ss to ff, section Ripple gated on for its conversion). An
+intermediate CI run with every change but the shared characterisation took
+130.1 CPU minutes and 1328 s; its values.csv and the final run's are equal
+row by row. The savings of each change, where no run
+measured them directly, are estimates from simulated time:
+
+- Bench transfer replaced convert (one conversion a corner), gain (two
+  restarted transients of 360 and 340 us a corner), power (one conversion at
+  tt) and agreement (three conversions and a model characterisation a
+  corner). Whole-converter transient went from 2060 us a corner (2400 us at
+  tt) to 1360 us, 2440 us less in all, about 28 CPU minutes at the 0.70 s of
+  CPU per simulated microsecond that bench zero took at tt in the README's
+  run. Without restarting decks the Verilator build of the logic and its
+  wrapper went too.
+- Bench zero runs its four conversions in one transient of 1012 us in place
+  of three transients of 580, 360 and 340 us, 804 us less in all, about
+  9 CPU minutes.
+- Bench raw_offset finds each sample's balance by a 16-step bisection of the
+  input between ±20 mV (a 0.61 uV bracket, both ends checked) in place of
+  167 DC points of three sweeps. The deck of one sample (tt sample 1 of the
+  intermediate run's netlist, alone on the machine) took 18.5 s of CPU with
+  the sweeps and 1.8 s with the bisection, and read −20.00 and −20.45 uV; over
+  90 samples that is about 25 minutes less. The README's run took 5.0
+  minutes for all 90, on a loaded machine.
+- Bench noise finds the comparator's balance by 17 halvings of a 200 mV
+  bracket in place of three sweeps of 101, 121 and 101 points, and adds a
+  113 us transient of the extracted core for the window and capacitance. It
+  took 1.6 CPU minutes at the three corners in the README's run, against
+  about 101 s a corner for the sweeps (section Run time of the sign-off with
+  every block drawn), about 3.5 minutes less.
+- Benches model and transfer share the model characterisation of their
+  corner (``characterise_shared`` in ``model/bidstep_model``, keyed by a
+  digest of the corner, the supply, the decks, the characterisation code,
+  the simulator's start-up file and the netlist and header without their
+  comment lines, under the run's folder). That saves one characterisation a
+  corner, 197 to 199 s of CPU each, about 10 minutes; the two CI runs above
+  differ by 11.7 minutes.
+
+These estimates add up to about 76 minutes of the 94 between 212 and
+118.4; the rest was not traced. The largest items left are the conversions
+of bench transfer (four a corner, 245 s of CPU for the 0 mV conversion at tt in a hand run
+alone on the machine)
+and bench zero (about 12 minutes a corner), whose CPU goes mostly into the
+time steps at the 16 MHz clock's edges.
+
+Ripple gated on for its conversion
+----------------------------------
+
+Bench zero now runs two clean conversions and then one conversion under each
+ripple in a single transient; each ripple source is a square of 20 mVpp with
+2 ns edges, centred on the DC supply and on for a whole number of cycles
+around its conversion only, with the phase at step 1's release that the
+earlier bench had. The row supply_ripple still reads a code shift of at most
+1 at every corner (0, 0 and 1 at tt, ss and ff in the CI run named in the
+README, against 0, 1 and 0 before), but the analog residuals under ripple
+moved by more than the 0.05 LSB of the other fractional figures: at ss under
+1 MHz the earlier bench read −0.34 LSB against −0.13 clean, and the new one
+reads −0.01 against −0.04 clean for the second conversion.
+
+The earlier ripple source was ``pulse(−10 mV, +10 mV)`` from 0.5 us, so the
+operating point and the first 0.5 us sat 10 mV below the supply, and the
+ripple's average then stepped up by 10 mV; the ramp mirror's gate, filtered
+with 120 us, was still settling from that step through both steps of the
+conversion. Two hand runs of one conversion at ss on the CI run's netlist
+(zero's deck cut to 340 us) separate the two causes: with the earlier
+source the residual was −0.341 LSB, and with the same square ripple from
+0.5 us centred on the DC supply it was −0.112 LSB, against −0.131 LSB clean.
+The earlier figure was therefore mostly the supply step's settling, which the
+centred sources no longer put into the bench. The code shift at ff comes from
+the 1.00446 MHz ripple: the residual moves from −0.02 to −0.18 LSB and the
+code reads −1 where the two flips fall between clock edges.

@@ -211,7 +211,10 @@ exist yet, and come with their modes.
        model_agreement reads ``transfer.agree_lsb`` (``agreement.agree_lsb``
        before revision 4).
      - Benches model and transfer are separate in signoff/bidstep.toml, and
-       the model fault reruns bench model alone. CI wall time in the README.
+       the model fault reruns bench model alone. Within one run the two
+       share one model characterisation a corner, keyed by a digest of its
+       inputs, so the fault's patched netlist is characterised afresh. CI
+       wall time in the README.
    * - F1
      - The draft's 256-clock settle window (16 us) after power-up or wake. At
        ss the 20 pF filter must slew about 0.5 V at the sink's 1.0 uA (10 to

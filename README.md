@@ -56,11 +56,12 @@ preamp and core as their loads ("bias schematic").
 | residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | extracted | 0 | 0 | 0 |
 | analog residual of the first and second conversion, not a row | | extracted | −0.12, −0.03 | −0.13, −0.04 | −0.11, −0.02 |
 | gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted | 194 | 242 | 153 |
-| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 1 | 0 |
-| power: analog power from VDD | ≤ 200 uW | extracted | 98.7 | | |
-| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.93 to 1.23 | −0.95 to 1.19 | −0.93 to 1.26 |
-| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.54 | 7.76 | 9.95 |
-| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.54 | 7.76 | 9.95 |
+| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 0 | 1 |
+| power: analog power from VDD, over the 0 mV conversion | ≤ 200 uW | extracted | 98.7 | | |
+| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.93 to 1.23 | −0.95 to 1.19 | −0.92 to 1.26 |
+| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.20 | 7.59 | 9.47 |
+| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.20 | 7.59 | 9.47 |
+| the ramp's window and capacitance in the noise estimate, not a row | | extracted core | 47.6 us, 8.71 pF | 60.8 us, 9.73 pF | 37.1 us, 7.76 pF |
 | vtoi_stability: phase margin | ≥ 45° | bias schematic | 70.2 | 74.2 | 67.8 |
 | bias_startup: 1 us supply ramp | ≤ 20 us | extracted bias, preamp and core | 5.9 | 7.3 | 4.6 |
 | bias_startup: 1 ms supply ramp | ≤ 20 us | extracted bias, preamp and core | 0 | 0 | 0 |
@@ -98,21 +99,72 @@ bench's own metrics.
 The analog residual is step 2's count from the ramp's release to the
 comparator's flip less step 1's, in counts with fractions, from the flip
 times. It stays within 0.14 LSB at every corner, so a code of ±1 at 0 mV
-comes only from where the two flips fall between clock edges. Ripple of
-20 mVpp at 1.00446 MHz, whose phases at the two crossings are opposite,
-moves the analog residual by 0.16, 0.05 and 0.24 LSB at tt, ss and ff. At
-1 MHz, with the same phase at both crossings, the residual at ss moves from
-−0.13 to −0.34 LSB and the code to −1. The model agreement of 1 at tt is
+comes only from where the two flips fall between clock edges. Bench zero
+runs its two clean conversions and then one under each ripple in one
+transient, each ripple on for its own conversion only. Ripple of 20 mVpp at
+1.00446 MHz, whose phases at the two crossings are opposite, moves the
+analog residual from the second clean conversion's by 0.00, 0.31 and
+0.16 LSB at tt, ss and ff, and at ff the code to −1. At 1 MHz, with the same
+phase at both crossings, it moves by 0.04, 0.03 and 0.03 LSB. The earlier
+bench read larger moves at 1 MHz (−0.13 to −0.34 LSB at ss) from a 10 mV step
+of the supply's average that its ripple source put in (design notes, section
+Ripple gated on for its conversion). The model agreement of 1 at tt is
 a rounding: at −3 mV the transistors give −97.22 counts and the model
 −97.26, which fall on either side of a code's edge.
 
 Every configuration ended in ``SIGNOFF PASS``, and ``signoff/pending`` holds
-no row. The CI run took 1125 s of wall time on 8 cores. From the times at
-which its reports were written, the tools, the build and pytest took about
-30 s, the four block configurations about 48 s together (slope_core 30 s,
-preamp 11 s, bias 4 s, input_mux 3 s), and ``signoff/bidstep.toml`` 1048 s,
-of which its spec took 971 s and its planted faults 77 s. Its model
-characterisation took 139, 139 and 141 s of CPU at tt, ss and ff.
+no row.
+
+### CPU
+
+The same CI run took 1314 s of wall time and 118.4 CPU minutes (``time
+.ci/run``: 6996.5 s user and 107.8 s system) on 8 cores (AMD EPYC, one
+thread a core). ``make test`` times each ``signoff run`` with bash's
+``time`` (user and system, with every process it waited for):
+
+| configuration | CPU minutes | wall |
+|---|---|---|
+| signoff/slope_core.toml | 0.9 | 31 s |
+| signoff/preamp.toml | 0.4 | 15 s |
+| signoff/bias.toml | 0.2 | 5 s |
+| signoff/input_mux.toml | 0.2 | 4 s |
+| signoff/bidstep.toml | 115.9 | 1224 s |
+
+The tools, the build and pytest took the remaining 0.8 CPU minutes. Each
+bench prints its own CPU seconds (section Benches), and ``make cpu-table``
+sums them for each bench and corner, mismatch samples and swept supply ramps
+included. From that run, in CPU minutes (the output of ``make cpu-table``,
+sorted by CPU, with notes in brackets):
+
+| bench | tt | ss | ff | all |
+|---|---|---|---|---|
+| bidstep: transfer | 20.6 | 20.5 | 20.5 | 61.7 |
+| bidstep: zero | 11.8 | 11.9 | 12.2 | 35.9 |
+| bidstep: model, fault preamp_load_long | 2.7 | 2.7 | 2.6 | 8.1 |
+| bidstep: raw_offset (30 samples) | 1.6 | 2.1 | 1.3 | 5.0 |
+| bidstep: flow (no corner) | 2.3 | | | 2.3 |
+| bidstep: noise | 0.5 | 0.6 | 0.5 | 1.6 |
+| bidstep: startup (1 us and 1 ms supply ramps) | 0.1 | 0.1 | 0.1 | 0.2 |
+| bidstep: startup, fault bias_no_kick | 0.1 | 0.1 | 0.1 | 0.2 |
+| bidstep: logic (no corner) | 0.1 | | | 0.1 |
+| bidstep: logic, fault logic_operands_swapped | 0.1 | | | 0.1 |
+| bidstep: model | 0.0 | 0.0 | 0.0 | 0.0 |
+| bidstep: vtoi_loop | 0.0 | 0.0 | 0.0 | 0.0 |
+| slope_core: core | 0.1 | 0.1 | 0.1 | 0.2 |
+| bias: bias_current | 0.0 | 0.0 | 0.0 | 0.1 |
+| input_mux: mux_resistance | 0.0 | 0.0 | 0.0 | 0.1 |
+| preamp: preamp_gain | 0.0 | 0.0 | 0.0 | 0.0 |
+| all benches | | | | 115.6 |
+
+Benches model and transfer need the same model characterisation at each
+corner, so they share it: the first to ask runs it, and the other waits for
+it or finds its parameters ready. In this run bench transfer asked first at
+every corner, so its minutes hold the characterisation (197 to 199 s of CPU a
+corner) and bench model's hold only the INL computation. The planted fault preamp_load_long
+changes the netlist, so its bench model characterises afresh. The rest of
+the sign-off's time is its own checks (DRC, LVS and extraction of each
+block) and the fault runs' rebuilds. What each change to the benches saved
+is in the design notes, section CPU of the sign-off for two cores.
 
 Two runs are kept outside CI, each with every block extracted (its
 cells.spice lists input_mux, preamp, bias and slope_core as extracted by
@@ -300,7 +352,7 @@ Until then every row that is not met or not built stands in
 
 | bench | prints | rows |
 |---|---|---|
-| transfer | code_fs (the code at +4 mV), span_lsb (code(+3 mV) − code(−3 mV)), power_uw over the 0 mV conversion, agree_lsb, fraction_error_lsb and even_error_lsb: four conversions in parallel and the model characterised at the same corner | function_tt, function, gain, power, model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
+| transfer | code_fs (the code at +4 mV), span_lsb (code(+3 mV) − code(−3 mV)), power_uw over the 0 mV conversion, agree_lsb, fraction_error_lsb and even_error_lsb: four conversions in parallel and the model characterised at the same corner (the characterisation shared with bench model) | function_tt, function, gain, power, model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
 | zero | offset_lsb, the analog residual of both clean conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb, all in one transient of four conversions | residual_offset, supply_ripple |
 | raw_offset | offset_mv, DC, by a 16-step bisection of the input to a 0.61 uV bracket, 30 samples a corner | raw_offset |
 | noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core | noise, noise_stretch |
@@ -329,7 +381,9 @@ from up to two square sources with 2 ns edges in series with the supply, each
 gated on for a whole number of cycles, so that one transient holds clean
 conversions and conversions under ripple. The raw offset and
 noise benches hold the comparator's ramp input, so they place the core's
-three parts as schematic, with the extracted mux, preamp and bias. The V-to-I
+three parts as schematic, with the extracted mux, preamp and bias; the noise
+bench also runs the extracted core, with a bias and preamp of its own,
+through one step for the ramp's window and capacitance. The V-to-I
 loop bench must open the loop inside the bias, so it places the bias's two
 halves as schematic, with the extracted preamp and core as its loads; the
 start-up bench runs the extracted bias. Each block's own bench feeds it from
