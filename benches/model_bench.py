@@ -68,7 +68,9 @@ def main():
             "ramp_slope_mv_per_us": figures["ramp_slope"] * 1e-3,
             "first_step_lag_counts": figures["first_step_lag"] / figures["clock_period"],
             "characterisation_cpu_s": figures["characterisation_cpu"],
-            "characterisation_wall_s": wall_seconds,
+            # time this bench spent running the shared characterisation or waiting for it,
+            # near zero when bench transfer had already run it
+            "characterisation_wait_s": wall_seconds,
         }
     except model.ModelError as error:
         print(f"model: {error}", file=sys.stderr)

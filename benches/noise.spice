@@ -184,6 +184,9 @@ end
 * input (found above with zero low), which is the count at zero input less the comparator's
 * delay. The capacitance is the mirror current at the balance over the ramp's slope in the
 * middle half of the window, so it holds the capacitor, the comparator's gate and the wiring.
+* The current is the one read above in the held circuit, whose bias is the same extracted block
+* and whose mirror is the core's ramp part as schematic; the extracted core's own mirror output
+* has no meter.
 save v(vdd) v(reset_w) v(xcore.ramp)
 tran 20n 113u
 meas tran supply_w avg v(vdd) from=1u to=2u

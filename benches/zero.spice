@@ -27,7 +27,8 @@ meas tran supply_start avg v(vdd_ip) from=1u to=2u
 let half = supply_start / 2
 meas tran release_discarded when v(reset_ip)=$&half fall=1 td=1u
 if abs(release_discarded - 17.035u) > 0.2u
-  echo Error: the ramp was not held in reset through the discarded step
+  echo "error: the ramp was not held in reset through the discarded step"
+  quit 1
 end
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 let clock = 62.5e-9

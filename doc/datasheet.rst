@@ -333,7 +333,8 @@ almost nothing (design notes, section INL stretch).
 
 **Noise.** Input-referred, after the difference of the two steps, an
 estimate from ``.noise`` (CI run, bench noise, extracted mux, preamp and
-bias with the slope core as schematic):
+bias with the slope core as schematic; the ramp's window and capacitance from
+the same bench's transient of the extracted core):
 
 .. list-table::
    :header-rows: 1

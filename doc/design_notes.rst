@@ -815,7 +815,8 @@ Noise balance compared by a redirection
 ---------------------------------------
 
 The first run of the noise bench with its balance found by bisection read
-61.2 uV at tt (``signoff sim`` of bench noise), with the balance of both
+61.2 uV at tt (``signoff sim`` of bench noise, extracted mux, preamp and bias
+with the core's parts as schematic), with the balance of both
 states of ``zero`` at 0.85904 V, exactly the lower end of the 200 mV bracket
 around the pedestal tap. In an ngspice control block, ``let high =
 v(xcomp.stage2) > $half`` is not a comparison: ``>`` redirects the output of
@@ -938,3 +939,15 @@ The earlier figure was therefore mostly the supply step's settling, which the
 centred sources no longer put into the bench. The code shift at ff comes from
 the 1.00446 MHz ripple: the residual moves from −0.02 to −0.18 LSB and the
 code reads −1 where the two flips fall between clock edges.
+
+CPU seconds of the flow bench found by name
+-------------------------------------------
+
+``benches/cpu_seconds.sh`` first found the process to read by its name, and
+``flow/run.sh`` asked for ``run.sh``. A hand check of the same call from a
+script started as ``bash -c "./run.sh"`` failed with "no ancestor process
+named run.sh": a script with an ``env bash`` first line runs as a process
+named ``bash``. The script now takes a process id, and ``flow/run.sh`` passes
+its own (``$$``); without an argument it still looks for the nearest ngspice,
+as the decks need. Its tests read a known CPU time by process id, a deck's
+own time inside ngspice, and fail on a bad id and outside ngspice.
