@@ -14,14 +14,15 @@ module logic_tb #(
   localparam real PERIOD = 62.5;
   localparam int  COMPARATOR_CLOCKS = 56;
   localparam int  SWEEP = 16;
-  localparam int  TIMEOUT_CLOCKS = 100 * 2 * STEP_CLOCKS;
+  localparam int  TIMEOUT_CLOCKS = 200 * 2 * STEP_CLOCKS;
   localparam int  MESSAGES = 30;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic        enable = 1'b0;
   logic        comp = 1'b0;
-  wire         zero, reset, ready, overrange;
+  logic        chop = 1'b0;
+  wire         zero, reset, ready, overrange, swap;
   wire  [11:0] code;
 
   int   failures = 0;
@@ -40,13 +41,15 @@ module logic_tb #(
   // Icarus 13's $isunknown gives 1 for some known concatenations of nets (12'h080 among
   // other bits), so the xor reduction is used. It is x for any x or z bit.
   function automatic logic outputs_unknown();
-    return (^{zero, reset, code, ready, overrange}) === 1'bx;
+    return (^{zero, reset, code, ready, overrange, swap}) === 1'bx;
   endfunction
 
   // analog model
   // The comparator flips a set number of clocks after the ramp's release. The mux state
-  // and the input are read during the reset clocks, while the preamp settles.
+  // and the input are read during the reset clocks, while the preamp settles. A high swap
+  // reverses the bridge ahead of the preamp, so the residual keeps its sign.
   real  vin_mv = 0.0;
+  real  residual = 0.0;
   real  zero_count = ZERO_COUNT;
   int   seed = SEED;
   real  jitter = 0.0;
@@ -59,10 +62,11 @@ module logic_tb #(
 
   // A flip is kept 1.25 ns away from a clock edge, where the count would hang on the
   // simulator's event order.
-  function automatic real flip_clocks(input logic zero_level);
+  function automatic real flip_clocks(input logic zero_level, input logic swap_level);
     real clocks;
     real fraction;
-    clocks = zero_count + GAIN * ((zero_level ? 0.0 : vin_mv) + OFFSET_MV) + jitter;
+    if (zero_level) clocks = zero_count + GAIN * OFFSET_MV + jitter;
+    else clocks = zero_count + GAIN * ((swap_level ? -vin_mv : vin_mv) + OFFSET_MV) + residual + jitter;
     fraction = clocks - $floor(clocks);
     if (clocks >= 0.0 && fraction < 0.02) clocks += 0.02 - fraction;
     if (clocks >= 0.0 && fraction > 0.98) clocks -= fraction - 0.98;
@@ -76,7 +80,7 @@ module logic_tb #(
     if (reset === 1'b1) begin
       if (held == 0) jitter = JITTER * $dist_normal(seed, 0, 1000) / 1000.0;
       held++;
-      planned = flip_clocks(zero);
+      planned = flip_clocks(zero, swap);
       planned_zero = zero;
       comp = planned < 0.0 || comp && held <= COMPARATOR_CLOCKS;
     end else begin
@@ -109,41 +113,77 @@ module logic_tb #(
   endfunction
 
   // outputs never unknown once the reset has been asserted
-  always @(zero or reset or code or ready or overrange)
+  always @(zero or reset or code or ready or overrange or swap)
     if (armed && outputs_unknown())
-      fail($sformatf("unknown or floating output: zero %b reset %b code %h ready %b overrange %b",
-                     zero, reset, code, ready, overrange));
+      fail($sformatf("unknown or floating output: zero %b reset %b code %h ready %b overrange %b swap %b",
+                     zero, reset, code, ready, overrange, swap));
 
   // sequence and code checks, 1 ns after every rising edge
   // Steps are counted by the edges that assert reset, apart from the sequencer's own
-  // state. Step 0 after rst_n or enable is the discarded one.
+  // state. Step 0 after rst_n, enable or a new chop level is the discarded one. Conversion
+  // k holds steps 2k-1 and 2k, and its polarity in chop mode is 1 for even k.
   int          step_index = 0;
   int          run = 0;
   logic        running;
+  logic        started = 1'b0;
+  logic        restarted;
+  logic        chop_level;
+  logic        chop_mode = 1'b0;
   logic        reset_before = 1'b1;
   logic        zero_before = 1'b0;
   logic [12:0] result_before = '0;
   logic        want_ready;
-  logic        want_over;
-  logic [11:0] want_code;
+  logic        want_swap;
+  logic        want_over = 1'b0;
+  logic        want_known = 1'b0;
+  logic [11:0] want_code = '0;
+  int          difference;
+  int          signed_difference;
+  int          previous = 0;
+  int          sum;
+  logic        conversion_over;
+  logic        previous_over = 1'b0;
 
   always @(posedge clk) begin
     running = rst_n === 1'b1 && enable === 1'b1;
+    chop_level = chop;
     #1;
     if (armed && outputs_unknown()) fail("unknown or floating output at a clock edge");
 
     if (!running) begin
       step_index = 0;
       run = 0;
-      if (armed && (reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0))
-        fail($sformatf("idle logic gives reset %b zero %b ready %b", reset, zero, ready));
+      started = 1'b0;
+      if (armed && (reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0 || swap !== 1'b0))
+        fail($sformatf("idle logic gives reset %b zero %b ready %b swap %b", reset, zero, ready, swap));
     end else begin
       want_ready = 1'b0;
-      if (reset && !reset_before) begin
+      restarted = started && chop_level !== chop_mode;
+      if (!started || restarted) chop_mode = chop_level;
+      started = 1'b1;
+
+      if (restarted) begin
+        step_index = 0;
+        run = 0;
+        if (reset !== 1'b1) fail("reset low after a new chop level");
+      end else if (reset && !reset_before) begin
         if (run != COUNT_CLOCKS) fail($sformatf("%0d count clocks in step %0d", run, step_index));
         step_index++;
         run = 0;
-        want_ready = step_index >= 3 && step_index % 2 == 1;
+        if (step_index >= 3 && step_index % 2 == 1) begin
+          difference = step_count(bridge_crossing) - step_count(zero_crossing);
+          conversion_over = step_over(zero_crossing) || step_over(bridge_crossing);
+          signed_difference = chop_mode && step_index % 4 == 1 ? -difference : difference;
+          want_ready = !chop_mode || step_index >= 5;
+          if (want_ready) begin
+            sum = signed_difference + (chop_mode ? previous : 0);
+            want_known = !conversion_over && !(chop_mode && previous_over);
+            want_over = !want_known || sum > 2047 || sum < -2048;
+            want_code = sum > 2047 ? 12'h7ff : sum < -2048 ? 12'h800 : 12'(sum);
+          end
+          previous = signed_difference;
+          previous_over = conversion_over;
+        end
       end else if (!reset && reset_before) begin
         if (run != RESET_CLOCKS) fail($sformatf("reset held %0d clocks in step %0d", run, step_index));
         run = 0;
@@ -153,18 +193,21 @@ module logic_tb #(
         fail($sformatf("reset stays %b past its clocks in step %0d", reset, step_index));
 
       if (zero !== (step_index % 2 == 1)) fail($sformatf("zero %b in step %0d", zero, step_index));
-      if (zero !== zero_before && !(reset && !reset_before))
+      if (zero !== zero_before && !(reset && !reset_before) && !restarted)
         fail("zero changed on an edge that did not assert reset");
+
+      want_swap = chop_mode && step_index >= 1 && ((step_index + 1) / 2) % 2 == 0;
+      if (swap !== want_swap)
+        fail($sformatf("swap %b, want %b, in step %0d with chop %b", swap, want_swap, step_index, chop_mode));
 
       if (ready !== want_ready) fail($sformatf("ready %b, want %b, in step %0d", ready, want_ready, step_index));
       if (ready === 1'b1) begin
-        want_over = step_over(zero_crossing) || step_over(bridge_crossing);
-        want_code = 12'(step_count(bridge_crossing) - step_count(zero_crossing));
         if (overrange !== want_over)
-          fail($sformatf("overrange %b for flips at %0.2f and %0.2f clocks", overrange, zero_crossing, bridge_crossing));
-        if (!want_over && code !== want_code)
-          fail($sformatf("code %0d, want %0d, for flips at %0.2f and %0.2f clocks",
-                         $signed(code), $signed(want_code), zero_crossing, bridge_crossing));
+          fail($sformatf("overrange %b for flips at %0.2f and %0.2f clocks, chop %b", overrange, zero_crossing,
+                         bridge_crossing, chop_mode));
+        if (want_known && code !== want_code)
+          fail($sformatf("code %0d, want %0d, for flips at %0.2f and %0.2f clocks, chop %b",
+                         $signed(code), $signed(want_code), zero_crossing, bridge_crossing, chop_mode));
       end
     end
 
@@ -196,16 +239,84 @@ module logic_tb #(
     if (over !== want_over) fail($sformatf("overrange %b at %0.3f mV", over, mv));
   endtask
 
+  // chop mode gives the sum of a pair in half LSBs, within the whole counts of two
+  // conversions and the jitter of four flips
+  task automatic measure_pair(input real mv, input real mv_before, output logic over);
+    real error;
+    vin_mv = mv;
+    @(posedge ready);
+    #2;
+    conversions++;
+    over = overrange;
+    error = $itor($signed(code)) - GAIN * (mv + mv_before);
+    if (overrange === 1'b0 && (error > 3.0 || error < -3.0))
+      fail($sformatf("code %0d at %0.3f and %0.3f mV, %0.1f half LSB from the gain", $signed(code), mv,
+                     mv_before, error));
+  endtask
+
+  // a pair that is judged by the flip checks alone
+  task automatic skip_pair(input real mv);
+    vin_mv = mv;
+    @(posedge ready);
+    #2;
+    conversions++;
+  endtask
+
+  task automatic convert_pair(input real mv, input real mv_before);
+    logic over;
+    measure_pair(mv, mv_before, over);
+    if (over !== 1'b0) fail($sformatf("overrange at %0.3f and %0.3f mV", mv, mv_before));
+  endtask
+
   // input that puts the bridge step's flip a given number of clocks after release
-  function automatic real input_for(input real clocks);
-    return (clocks - zero_count) / GAIN - OFFSET_MV;
+  function automatic real input_for(input real clocks, input logic swapped = 1'b0);
+    real mv;
+    mv = (clocks - residual - zero_count) / GAIN - OFFSET_MV;
+    return swapped ? -mv : mv;
   endfunction
+
+  // zero count that puts the flip of step 1 a given number of clocks after release
+  function automatic real zero_count_for(input real clocks);
+    return clocks - GAIN * OFFSET_MV;
+  endfunction
+
+  // clock edges from now to the first ready, counted 2 ns after each edge
+  task automatic clocks_to_ready(input string when, input int want);
+    int clocks;
+    clocks = 0;
+    do begin
+      @(posedge clk);
+      #2;
+      clocks++;
+    end while (ready !== 1'b1 && clocks <= want);
+    if (clocks != want) fail($sformatf("%s: ready after %0d clocks, want %0d", when, clocks, want));
+  endtask
+
+  // chopped sums past one end of the code with every step in the window
+  // The first pair holds the conversion before and is judged by the flip checks alone.
+  task automatic beyond_full_scale(input logic positive);
+    for (int conversion = 0; conversion < 3; conversion++) begin
+      if (swap ^ positive) begin
+        zero_count = zero_count_for(100.0);
+        vin_mv = input_for(1300.0, swap);
+      end else begin
+        zero_count = zero_count_for(1300.0);
+        vin_mv = input_for(100.0, swap);
+      end
+      @(posedge ready);
+      #2;
+      conversions++;
+      if (conversion > 0 && (overrange !== 1'b1 || code !== (positive ? 12'h7ff : 12'h800)))
+        fail($sformatf("chopped sum past full scale gives code %0d, overrange %b", $signed(code), overrange));
+    end
+    zero_count = ZERO_COUNT;
+  endtask
 
   task automatic check_held(input string when);
     #1;
-    if (outputs_unknown() || reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0)
-      fail($sformatf("%s: zero %b reset %b code %h ready %b overrange %b",
-                     when, zero, reset, code, ready, overrange));
+    if (outputs_unknown() || reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0 || swap !== 1'b0)
+      fail($sformatf("%s: zero %b reset %b code %h ready %b overrange %b swap %b",
+                     when, zero, reset, code, ready, overrange, swap));
   endtask
 
   // rst_n falls from x in the inactive region of time zero, when every flip-flop of the
@@ -267,6 +378,82 @@ module logic_tb #(
     @(negedge clk) rst_n = 1'b1;
     convert(-2.5, 1'b0);
     convert(4.0, 1'b0);
+
+    // chop on in step 2, then a discarded step and a full pair before ready
+    residual = 3.3;
+    vin_mv = 1.0;
+    repeat (RESET_CLOCKS + STEP_CLOCKS + 700) @(posedge clk);
+    @(negedge clk) chop = 1'b1;
+    clocks_to_ready("chop on in step 2", 5 * STEP_CLOCKS + 1);
+
+    // sign and pairing with a different input in every conversion
+    convert_pair(2.0, 1.0);
+    convert_pair(-1.5, 2.0);
+    convert_pair(3.5, -1.5);
+    convert_pair(0.25, 3.5);
+    convert_pair(-4.0, 0.25);
+    convert_pair(-2.5, -4.0);
+    convert_pair(3.0, -2.5);
+
+    // large residual on a constant input
+    // The first pair after the change holds both residuals and is judged by the flip checks alone.
+    residual = 60.0;
+    skip_pair(2.0);
+    for (int pair = 0; pair < 4; pair++) convert_pair(2.0, 2.0);
+    residual = -45.0;
+    skip_pair(-3.0);
+    for (int pair = 0; pair < 3; pair++) convert_pair(-3.0, -3.0);
+    residual = 3.3;
+
+    // a bridge step past the window, seen in both pairs that hold it
+    skip_pair(input_for(COUNT_CLOCKS + 200.0, swap));
+    if (overrange !== 1'b1) fail("overrange low in the pair that ends with a step past the window");
+    skip_pair(3.0);
+    if (overrange !== 1'b1) fail("overrange low in the pair that begins with a step past the window");
+    convert_pair(3.0, 3.0);
+
+    // chopped sums past either end
+    beyond_full_scale(1'b1);
+    beyond_full_scale(1'b0);
+    skip_pair(1.0);
+    convert_pair(1.0, 1.0);
+
+    // chop off in step 2 of a swapped conversion
+    if (swap !== 1'b1) @(posedge ready);
+    repeat (RESET_CLOCKS + STEP_CLOCKS + 900) @(posedge clk);
+    @(negedge clk) chop = 1'b0;
+    clocks_to_ready("chop off in step 2", 3 * STEP_CLOCKS + 1);
+    residual = 0.0;
+    convert(2.5, 1'b0);
+    convert(-1.0, 1'b0);
+
+    // chop on in the reset clocks of step 1
+    residual = 3.3;
+    vin_mv = -0.5;
+    repeat (100) @(posedge clk);
+    @(negedge clk) chop = 1'b1;
+    clocks_to_ready("chop on in step 1", 5 * STEP_CLOCKS + 1);
+    convert_pair(1.5, -0.5);
+
+    // enable low in chop mode, then a discarded step and a full pair again
+    repeat (RESET_CLOCKS + STEP_CLOCKS + 300) @(posedge clk);
+    @(negedge clk) enable = 1'b0;
+    repeat (20) @(posedge clk);
+    @(negedge clk) enable = 1'b1;
+    clocks_to_ready("enable in chop mode", 5 * STEP_CLOCKS + 1);
+    convert_pair(-1.0, 1.5);
+
+    // rst_n between clock edges in step 2 of a swapped conversion
+    if (swap !== 1'b1) @(posedge ready);
+    repeat (RESET_CLOCKS + STEP_CLOCKS + 1100) @(posedge clk);
+    if (swap !== 1'b1) fail("swap low in step 2 of the second conversion of a pair");
+    #23.7 rst_n = 1'b0;
+    check_held("rst_n in a chopped conversion");
+    repeat (10) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    clocks_to_ready("rst_n in chop mode", 5 * STEP_CLOCKS + 1);
+    convert_pair(0.5, -1.0);
+    convert_pair(-2.0, 0.5);
 
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);

@@ -87,20 +87,31 @@ Pins
    * - comp
      - input
      - comparator output, asynchronous, taken by a two-stage synchroniser
+   * - chop
+     - input
+     - high selects chop mode, timed like ``enable``. A change while enabled
+       restarts with one discarded step
    * - zero, reset
      - output
      - to the analog part, through a buffer of at least the drive of
        sky130_fd_sc_hd__buf_2
    * - code[11:0]
      - output
-     - count2 − count1, two's complement, valid from ``ready``
+     - count2 − count1, two's complement, valid from ``ready``. In chop
+       mode the sum of the last two chopped results in half LSBs,
+       saturated at +2047 and −2048
    * - ready
      - output
      - high for one clock when ``code`` is new
    * - overrange
      - output
      - set with ``code`` when a step saw no crossing in 1536 counts or saw
-       ``comp`` high at its first count
+       ``comp`` high at its first count. In chop mode also for either
+       conversion of the pair and for a sum that does not fit
+   * - swap
+     - output
+     - to the input mux, high reverses the bridge in step 2 of every second
+       chopped conversion
 
 Operating conditions
 --------------------

@@ -8,11 +8,13 @@ module bidstep_logic #(
     input  logic        rst_n,
     input  logic        enable,
     input  logic        comp,
+    input  logic        chop,
     output logic        zero,
     output logic        reset,
     output logic [11:0] code,
     output logic        ready,
-    output logic        overrange
+    output logic        overrange,
+    output logic        swap
 );
 
   typedef enum logic [1:0] {
@@ -31,10 +33,15 @@ module bidstep_logic #(
   logic        over1;
   logic        over;
   logic [1:0]  comp_sync;
+  logic        chopped;
+  logic        paired;
+  logic [11:0] previous;
+  logic        previous_over;
 
   wire comp_seen = comp_sync[1];
   wire last_reset = !counting && clocks == 11'(RESET_CLOCKS - 1);
   wire last_count = counting && clocks == 11'(COUNT_CLOCKS - 1);
+  wire restart = step != IDLE && chop != chopped;
 
   // two-stage synchroniser, same latency in both steps
   always_ff @(posedge clk or negedge rst_n)
@@ -44,19 +51,22 @@ module bidstep_logic #(
   // step sequencer
   // After idle a discarded step with the bridge connected runs first, so that step 1
   // starts after a ramp dump and a zero edge exactly as it does in continuous operation.
+  // A new chop level restarts the same way.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step     <= IDLE;
       counting <= 1'b0;
       clocks   <= '0;
+      chopped  <= 1'b0;
     end else if (!enable) begin
       step     <= IDLE;
       counting <= 1'b0;
       clocks   <= '0;
-    end else if (step == IDLE) begin
+    end else if (step == IDLE || restart) begin
       step     <= PRIME;
       counting <= 1'b0;
       clocks   <= '0;
+      chopped  <= chop;
     end else if (last_reset) begin
       counting <= 1'b1;
       clocks   <= '0;
@@ -75,6 +85,16 @@ module bidstep_logic #(
     reset = !counting;
     zero  = step == STEP1;
   end
+
+  // chop polarity
+  // swap is the polarity of the conversion in progress. It is cleared in the discarded
+  // step and toggles on the edge that starts step 1, so it holds through both steps.
+  wire next_conversion = last_count && step != STEP1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) swap <= 1'b0;
+    else if (!enable || step == IDLE || restart || step == PRIME) swap <= 1'b0;
+    else if (next_conversion) swap <= chopped && !swap;
 
   // crossing count
   // Every step runs all count clocks whatever the crossing, so the ramp ends at the same
@@ -100,28 +120,47 @@ module bidstep_logic #(
       end
     end
 
-  // step results and subtraction
-  wire step_done = last_count;
+  // step results
+  wire step_done = last_count && !restart;
   wire [10:0] step_count = crossed || comp_seen ? count : 11'(COUNT_CLOCKS);
   wire step_over = crossed ? over : comp_seen ? clocks == '0 : 1'b1;
 
+  // conversion result, negated for a swapped bridge
+  // In chop mode the previous conversion's result is added, so the code is the pair's
+  // mean in half LSBs and the bridge-step residual cancels.
+  wire [11:0] difference = {1'b0, step_count} - {1'b0, code1};
+  wire [11:0] signed_difference = swap ? -difference : difference;
+  wire [12:0] sum = {signed_difference[11], signed_difference}
+                  + (chopped ? {previous[11], previous} : 13'd0);
+  wire        sum_over = sum[12] != sum[11];
+  wire        conversion_over = over1 || step_over;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code1     <= '0;
-      over1     <= 1'b0;
-      code      <= '0;
-      ready     <= 1'b0;
-      overrange <= 1'b0;
+      code1         <= '0;
+      over1         <= 1'b0;
+      previous      <= '0;
+      previous_over <= 1'b0;
+      paired        <= 1'b0;
+      code          <= '0;
+      ready         <= 1'b0;
+      overrange     <= 1'b0;
     end else begin
       ready <= 1'b0;
+      if (!enable || step == IDLE || restart) paired <= 1'b0;
       if (step_done && step == STEP1) begin
         code1 <= step_count;
         over1 <= step_over;
       end
       if (step_done && step == STEP2) begin
-        code      <= {1'b0, step_count} - {1'b0, code1};
-        overrange <= over1 || step_over;
-        ready     <= 1'b1;
+        previous      <= signed_difference;
+        previous_over <= conversion_over;
+        paired        <= 1'b1;
+        if (!chopped || paired) begin
+          code      <= sum_over ? {sum[12], {11{!sum[12]}}} : sum[11:0];
+          overrange <= conversion_over || chopped && previous_over || sum_over;
+          ready     <= 1'b1;
+        end
       end
     end
 

@@ -1,11 +1,14 @@
 import importlib.util
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/bidstep_logic.sv"
+CHOP_SIGN_DROPPED = ROOT / "tests/faults/logic_chop_sign_dropped.patch"
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic_bench.py")
 logic_bench = importlib.util.module_from_spec(spec)
@@ -55,7 +58,7 @@ def test_missing_discarded_step_fails(tmp_path):
 
 def test_code_left_unknown_after_reset_fails(tmp_path):
     # deliberate test bug: rst_n does not clear code
-    wrong = wrong_copy(tmp_path, "      code      <= '0;\n", "")
+    wrong = wrong_copy(tmp_path, "      code          <= '0;\n", "")
     assert typical_failures(wrong, tmp_path / "work") > 0
 
 
@@ -64,6 +67,36 @@ def test_time_out_fails(tmp_path):
     wrong = wrong_copy(tmp_path, "        ready     <= 1'b1;", "        ready     <= 1'b0;")
     with pytest.raises(logic_bench.BenchError, match="time-out"):
         typical_failures(wrong, tmp_path / "work")
+
+
+def test_swap_kept_after_chop_change_fails(tmp_path):
+    # deliberate test bug: a new chop level leaves swap high into the discarded step
+    wrong = wrong_copy(tmp_path, "step == IDLE || restart || step == PRIME) swap", "step == IDLE || step == PRIME) swap")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_first_chopped_conversion_ready_fails(tmp_path):
+    # deliberate test bug: ready and a code from the first conversion of chop mode, before a pair
+    wrong = wrong_copy(tmp_path, "if (!chopped || paired) begin", "if (1'b1) begin")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_chopped_sum_wraps_fails(tmp_path):
+    # deliberate test bug: the chopped sum wraps in place of saturating
+    wrong = wrong_copy(tmp_path, "code      <= sum_over ? {sum[12], {11{!sum[12]}}} : sum[11:0];",
+                       "code      <= sum[11:0];")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_chop_sign_fault_applies_and_fails(tmp_path):
+    copy = tmp_path / "tree"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(CHOP_SIGN_DROPPED)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout
+    assert typical_failures(copy / "rtl/bidstep_logic.sv", tmp_path / "work") > 0
 
 
 def test_compile_failure_fails(tmp_path, capsys):
