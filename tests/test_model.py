@@ -25,9 +25,10 @@ def figure(value, unit):
     return {"value": value, "unit": unit, "bench": "test"}
 
 
-def parameters(bow=0.0, curvature=0.0, lag=0.0):
+def parameters(bow=0.0, curvature=0.0, lag=0.0, residual=0.0):
     """A converter of 10 V/V, a 5 mV/us ramp and a comparator 20 mV off, with an optional
-    quadratic term in the preamp (V/V^2) and in the ramp (V/s^2)."""
+    quadratic term in the preamp (V/V^2) and in the ramp (V/s^2), and an optional offset of
+    the bridge step alone (V at the input)."""
     inputs = [(index - 60) * 1e-4 for index in range(121)]
     levels = [(index - 10) * 0.01 for index in range(21)]
     return {
@@ -46,7 +47,7 @@ def parameters(bow=0.0, curvature=0.0, lag=0.0):
             "first_step_lag": figure(lag, "s"),
         },
         "tables": {
-            "preamp_transfer": {"x": inputs, "y": [GAIN * x + bow * x * x for x in inputs],
+            "preamp_transfer": {"x": inputs, "y": [GAIN * (x + residual) + bow * x * x for x in inputs],
                                 "x_unit": "V", "unit": "V", "bench": "test"},
             "comparator_level": {"x": levels, "y": [x + LEVEL_OFFSET for x in levels],
                                  "x_unit": "V", "unit": "V", "bench": "test"},
@@ -144,6 +145,81 @@ def test_noise_is_off_by_default_and_seeded(tmp_path):
     mean = sum(runs) / len(runs)
     spread = math.sqrt(sum((run - mean) ** 2 for run in runs) / (len(runs) - 1))
     assert spread == pytest.approx(math.sqrt(2) * 5e-6 * 32e3, rel=0.2)
+
+
+# chop mode
+# The step-1 offset of 0.05 mV at the input is a residual of -1.6 counts in every conversion.
+
+def chop_checks(converter_with, residual_counts):
+    plain = converter_with(residual=0.0)
+    offset = converter_with(residual=residual_counts / 32e3)
+    # the residual is there without the chop
+    assert offset.count_difference(0.0) - plain.count_difference(0.0) == pytest.approx(residual_counts, abs=1e-9)
+    # and the pair takes it out, whatever its size
+    assert offset.chop_difference(0.0) == pytest.approx(0.0, abs=1e-9)
+    for millivolts in (-3.7, -1.0, 0.4, 2.5):
+        assert offset.chop_difference(millivolts * 1e-3) == pytest.approx(32 * millivolts, abs=1e-9)
+        assert offset.chop_code(millivolts * 1e-3) == plain.chop_code(millivolts * 1e-3)
+    # +1 mV: -1 mV flips at 50.5 us, 808.032 clocks, count 810, so S = 843 - 810 = 33
+    assert plain.chop_code(1e-3) == 31 + 33
+
+
+def settled_converter(tmp_path):
+    def made(**options):
+        return model.Converter(model.load_parameters(written(tmp_path, parameters(**options))), settled=True)
+    return made
+
+
+def test_chop_cancels_a_residual_and_keeps_the_input(tmp_path):
+    # a residual of a whole number of counts moves both codes of the pair alike
+    chop_checks(settled_converter(tmp_path), 10.0)
+    chop_checks(settled_converter(tmp_path), -23.0)
+
+
+def test_chop_with_one_sign_left_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Conversion, "sign", property(lambda conversion: 1))
+    with pytest.raises(AssertionError):
+        chop_checks(settled_converter(tmp_path), 10.0)
+
+
+def test_chop_polarity_reverses_the_bridge_step(tmp_path):
+    linear = model.Converter(converter(tmp_path).parameters, settled=True)
+    straight, crossed = linear.convert(1e-3, polarity=0), linear.convert(1e-3, polarity=1)
+    assert (straight.code, straight.signed_code) == (31, 31)
+    assert (crossed.code, crossed.signed_code) == (-33, 33)
+    assert crossed.first == straight.first
+    with pytest.raises(model.ModelError, match="polarity 2"):
+        linear.convert(1e-3, polarity=2)
+
+
+def test_first_pair_after_a_restart_keeps_half_the_lag(tmp_path):
+    lag = 20 * CLOCK
+    lagging = converter(tmp_path, lag=lag)
+    # the first conversion's step 1 lags by 20 counts, the second's does not
+    assert lagging.chop_difference(0.0) == pytest.approx(-20 / 2, abs=1e-9)
+
+
+def conversion(code, polarity, overrange=False):
+    return model.Conversion(code, overrange, None, None, polarity)
+
+
+def test_chop_pair_saturates_either_way():
+    pair = model.chop_pair(conversion(1500, 0), conversion(-1000, 1))
+    assert (pair.code, pair.overrange) == (2047, True)
+    pair = model.chop_pair(conversion(-1000, 1), conversion(1500, 0))
+    assert (pair.code, pair.overrange) == (2047, True)
+    pair = model.chop_pair(conversion(-1500, 0), conversion(1000, 1))
+    assert (pair.code, pair.overrange) == (-2048, True)
+    pair = model.chop_pair(conversion(1000, 0), conversion(-1047, 1))
+    assert (pair.code, pair.overrange, pair.lsb) == (2047, False, 1023.5)
+    pair = model.chop_pair(conversion(-1024, 0), conversion(1024, 1))
+    assert (pair.code, pair.overrange) == (-2048, False)
+
+
+def test_chop_pair_keeps_a_step_overrange():
+    assert model.chop_pair(conversion(3, 0, overrange=True), conversion(-3, 1)).overrange
+    assert model.chop_pair(conversion(3, 0), conversion(-3, 1, overrange=True)).overrange
+    assert not model.chop_pair(conversion(3, 0), conversion(-3, 1)).overrange
 
 
 # overrange as the logic latches it

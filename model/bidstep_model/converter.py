@@ -21,6 +21,40 @@ class Conversion:
     overrange: bool
     first: Step
     second: Step
+    polarity: int = 0
+
+    @property
+    def sign(self):
+        return -1 if self.polarity else 1
+
+    @property
+    def signed_code(self):
+        """S(n), the code with the polarity of its bridge step taken out."""
+        return self.sign * self.code
+
+
+@dataclass(frozen=True)
+class Pair:
+    code: int
+    overrange: bool
+    previous: Conversion
+    current: Conversion
+
+    @property
+    def lsb(self):
+        return self.code / 2
+
+
+CODE_MAX = 2047
+CODE_MIN = -2048
+
+
+def chop_pair(previous, current):
+    """S(n) + S(n-1) in half LSB, saturated to 12 bits as the logic gives it."""
+    total = previous.signed_code + current.signed_code
+    code = min(max(total, CODE_MIN), CODE_MAX)
+    overrange = previous.overrange or current.overrange or code != total
+    return Pair(code, overrange, previous, current)
 
 
 def ramp_time(level, start, slope, curvature):
@@ -71,11 +105,12 @@ class Converter:
         self.delay = parameters.tables["comparator_delay"]
 
     # preamp, noise referred to its input
-    def preamp_output(self, bridge, zero):
+    # The swap reverses the bridge ahead of the preamp, so the preamp's noise keeps its sign.
+    def preamp_output(self, bridge, zero, swap=False):
         noise = self._random.gauss(0.0, self.noise_rms) if self.noise else 0.0
         if zero:
             return self.offset + self.preamp.slope_at(0.0) * noise
-        return self.preamp(bridge + noise)
+        return self.preamp((-bridge if swap else bridge) + noise)
 
     # one step from the preamp output
     # Step 1 of the first conversion after enable follows a single discarded step, and its ramp
@@ -88,17 +123,38 @@ class Converter:
                                     self.synchroniser_clocks, self.count_clocks)
         return Step(preamp_output, level, decision, flip, count, overrange)
 
-    def convert(self, bridge):
+    def convert(self, bridge, polarity=0, lag=None):
         _check_input(bridge)
-        first = self.step(self.preamp_output(bridge, zero=True), self.first_step_lag)
-        second = self.step(self.preamp_output(bridge, zero=False))
-        return Conversion(second.count - first.count, first.overrange or second.overrange, first, second)
+        if polarity not in (0, 1):
+            raise ModelError(f"polarity {polarity!r} is neither 0 nor 1")
+        first = self.step(self.preamp_output(bridge, zero=True), self.first_step_lag if lag is None else lag)
+        second = self.step(self.preamp_output(bridge, zero=False, swap=polarity == 1))
+        return Conversion(second.count - first.count, first.overrange or second.overrange, first, second, polarity)
 
     def code(self, bridge):
         return self.convert(bridge).code
 
     def count_difference(self, bridge):
-        conversion = self.convert(bridge)
+        return self._fraction(self.convert(bridge))
+
+    # chop mode
+    # After a restart the first conversion has polarity 0 and lags like the first one after
+    # enable; the pair of it and the next is the first output.
+    def convert_pair(self, bridge):
+        previous = self.convert(bridge, polarity=0)
+        current = self.convert(bridge, polarity=1, lag=0.0)
+        return chop_pair(previous, current)
+
+    def chop_code(self, bridge):
+        """Pair code in half LSB, from the first pair after a restart."""
+        return self.convert_pair(bridge).code
+
+    def chop_difference(self, bridge):
+        """(S(n) + S(n-1))/2 without quantisation, in counts."""
+        pair = self.convert_pair(bridge)
+        return sum(conversion.sign * self._fraction(conversion) for conversion in (pair.previous, pair.current)) / 2
+
+    def _fraction(self, conversion):
         return (conversion.second.flip_time - conversion.first.flip_time) / self.clock_period
 
     def count_zero(self):
