@@ -176,6 +176,20 @@ foreach state 0 1
     setplot previous
     let density = onoise_spectrum
     wrdata ramp_current.dat density
+
+    * the bridge's own noise, for the chop estimate, from a run with the arms noisy
+    alter rtop_p noisy = 1
+    alter rbot_p noisy = 1
+    alter rtop_n noisy = 1
+    alter rbot_n noisy = 1
+    noise v(xcomp.y) vsig dec 40 1 100meg
+    setplot previous
+    let density = onoise_spectrum/$step2
+    wrdata bridge_noisy.dat density
+    alter rtop_p noisy = 0
+    alter rbot_p noisy = 0
+    alter rtop_n noisy = 0
+    alter rbot_n noisy = 0
   end
 end
 

@@ -55,20 +55,39 @@ def resample(frequency, power, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
 
 
+def resample_nonnegative(frequency, power, grid):
+    # a density that reaches zero cannot be interpolated on a logarithmic scale
+    return np.interp(np.log(grid), np.log(frequency), power)
+
+
 def difference_weight(grid):
     return 4 * np.sin(math.pi * grid * STEP_PERIOD) ** 2
 
 
-def difference_variance(high, low):
+# chop weights
+# Behind the swap, noise keeps its sign in both polarities, so the pair (S(n) + S(n-1))/2
+# differences two conversions 2T apart: |1 - exp(-j 2 pi f 2T)|^2 / 4 = sin^2(2 pi f T).
+# The bridge ahead of the swap enters step 2 alone with the signal's sign and is averaged:
+# |1 + exp(-j 2 pi f 2T)|^2 / 4 = cos^2(2 pi f T).
+def pair_difference_weight(grid):
+    return np.sin(2 * math.pi * grid * STEP_PERIOD) ** 2
+
+
+def pair_average_weight(grid):
+    return np.cos(2 * math.pi * grid * STEP_PERIOD) ** 2
+
+
+def difference_variance(high, low, chop=False):
     frequency = high[0]
     if not np.array_equal(frequency, low[0]):
         raise BenchError("the two states of zero were run on different frequencies")
     grid = integration_grid(frequency[0], frequency[-1])
     power = (resample(frequency, high[1], grid) + resample(frequency, low[1], grid)) / 2
-    return np.trapezoid(difference_weight(grid) * power, grid)
+    weight = difference_weight(grid) * (pair_difference_weight(grid) if chop else 1)
+    return np.trapezoid(weight * power, grid)
 
 
-def ramp_variance(current, window, capacitance):
+def ramp_variance(current, window, capacitance, chop=False):
     # Each step integrates the mirror current on the ramp capacitor from the release to the
     # crossing, a window of length W, and the two windows lie one step apart, so slow current
     # noise cancels in the difference like any other.
@@ -76,11 +95,32 @@ def ramp_variance(current, window, capacitance):
     grid = integration_grid(frequency[0], frequency[-1])
     transfer = (np.sin(math.pi * grid * window) / (math.pi * grid)) ** 2
     weight = transfer * difference_weight(grid) / capacitance**2
+    if chop:
+        weight = weight * pair_difference_weight(grid)
     return np.trapezoid(weight * resample(frequency, power, grid), grid)
 
 
-def ktc_variance(temperature, capacitance):
-    return 2 * BOLTZMANN * (temperature + 273.15) / capacitance
+def ktc_variance(temperature, capacitance, chop=False):
+    # two independent samples a conversion, four with half weight each in a pair
+    return 2 * BOLTZMANN * (temperature + 273.15) / capacitance / (2 if chop else 1)
+
+
+def bridge_power(noisy, low):
+    """The bridge arms' own density, the run with them noisy less the run without."""
+    frequency = noisy[0]
+    if not np.array_equal(frequency, low[0]):
+        raise BenchError("the runs with and without the bridge's noise have different frequencies")
+    power = noisy[1] - low[1]
+    if np.any(power < -1e-6 * noisy[1]):
+        raise BenchError("bridge_noisy.dat: the run with the bridge's noise reads below the run without it")
+    return frequency, np.maximum(power, 0.0)
+
+
+def bridge_variance(bridge, chop=False):
+    frequency, power = bridge
+    grid = integration_grid(frequency[0], frequency[-1])
+    weight = pair_average_weight(grid) if chop else 1
+    return np.trapezoid(weight * resample_nonnegative(frequency, power, grid), grid)
 
 
 def read_ramp(path):
@@ -129,6 +169,7 @@ def main():
     high = read_spectrum(folder / "noise_zero_high.dat")
     low = read_spectrum(folder / "noise_zero_low.dat")
     current = read_spectrum(folder / "ramp_current.dat")
+    bridge = bridge_power(read_spectrum(folder / "bridge_noisy.dat"), low)
     window, capacitance = read_ramp(folder / "run.log")
 
     parts = {
@@ -137,11 +178,27 @@ def main():
         "ktc_uv": math.sqrt(ktc_variance(temperature, capacitance)) / gain * 1e6,
     }
     parts["noise_uv"] = math.sqrt(sum(value**2 for value in parts.values()))
+    chopped = {
+        "chop_difference_uv": math.sqrt(difference_variance(high, low, chop=True)) * 1e6,
+        "chop_ramp_current_uv": math.sqrt(ramp_variance(current, window, capacitance, chop=True)) / gain * 1e6,
+        "chop_ktc_uv": math.sqrt(ktc_variance(temperature, capacitance, chop=True)) / gain * 1e6,
+    }
+    chopped["chop_uv"] = math.sqrt(sum(value**2 for value in chopped.values()))
+    sensor = {
+        "bridge_uv": math.sqrt(bridge_variance(bridge)) * 1e6,
+        "bridge_chop_uv": math.sqrt(bridge_variance(bridge, chop=True)) * 1e6,
+    }
 
     print("input-referred noise after the two-step difference, an estimate from .noise")
     print(f"window_us = {window * 1e6:.4g}")
     print(f"capacitance_pf = {capacitance * 1e12:.4g}")
     for name, value in parts.items():
+        print(f"{name} = {value:.4g}")
+    print("chop mode, after the pair (S(n) + S(n-1))/2, an estimate from .noise")
+    for name, value in chopped.items():
+        print(f"{name} = {value:.4g}")
+    print("the bridge's own noise, ahead of the swap and not in the figures above")
+    for name, value in sensor.items():
         print(f"{name} = {value:.4g}")
 
 

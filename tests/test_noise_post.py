@@ -59,6 +59,49 @@ def test_white_spectra():
     assert found["capacitance_pf"] == pytest.approx(8)
 
 
+def integral_of_cosines(terms, low, high):
+    """Integral over f of the sum of a cos(2 pi k f T) for the (k, a) in terms."""
+    total = 0.0
+    for k, a in terms:
+        if k == 0:
+            total += a * (high - low)
+        else:
+            total += a * (math.sin(2 * math.pi * k * high * STEP_PERIOD)
+                          - math.sin(2 * math.pi * k * low * STEP_PERIOD)) / (2 * math.pi * k * STEP_PERIOD)
+    return total
+
+
+def test_white_spectra_chopped():
+    found = figures(run_post(CASES / "noise_white").stdout)
+    low, high = 1.0, 1 / (4 * STEP_PERIOD)
+
+    # 4 sin^2(x) sin^2(2x) = 1 - cos(2x)/2 - cos(4x) + cos(6x)/2 with x = pi f T
+    weighted = integral_of_cosines([(0, 1.0), (1, -0.5), (2, -1.0), (3, 0.5)], low, high)
+    difference = math.sqrt((40e-9**2 + 20e-9**2) / 2 * weighted) * 1e6
+    assert found["chop_difference_uv"] == pytest.approx(difference, rel=0.01)
+
+    # four windows of white current, each with half weight
+    ramp = math.sqrt(1e-13**2 * WINDOW / 2) / RAMP_CAPACITANCE / 10 * 1e6
+    assert found["chop_ramp_current_uv"] == pytest.approx(ramp, rel=0.01)
+    assert found["chop_ramp_current_uv"] == pytest.approx(found["ramp_current_uv"] / math.sqrt(2), rel=0.01)
+    assert found["chop_ktc_uv"] == pytest.approx(found["ktc_uv"] / math.sqrt(2), rel=1e-3)
+    assert found["chop_uv"] == pytest.approx(math.sqrt(difference**2 + ramp**2 + found["chop_ktc_uv"]**2), rel=0.01)
+
+    # the bridge's 30 nV/rtHz enters once a conversion, and the pair averages it with cos^2(2x)
+    assert found["bridge_uv"] == pytest.approx(30e-9 * math.sqrt(high - low) * 1e6, rel=0.01)
+    averaged = integral_of_cosines([(0, 0.5), (2, 0.5)], low, high)
+    assert found["bridge_chop_uv"] == pytest.approx(30e-9 * math.sqrt(averaged) * 1e6, rel=0.01)
+
+
+def test_bridge_below_the_converter_fails(tmp_path):
+    folder = white_case(tmp_path)
+    shutil.copy(folder / "noise_zero_high.dat", folder / "noise_zero_low.dat")
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert "bridge_noisy.dat" in done.stderr
+    assert "chop_uv" not in done.stdout
+
+
 def write_ramp(folder, window="4.800000e+01", capacitance="8.000000e+00"):
     (folder / "run.log").write_text(f"window_us = {window}\nramp_capacitance_pf = {capacitance}\n")
 
@@ -110,7 +153,7 @@ def test_ktc_follows_temperature():
 
 
 @pytest.mark.parametrize("name", ["noise_zero_high.dat", "noise_zero_low.dat", "ramp_current.dat", "gains.dat",
-                                  "run.log"])
+                                  "bridge_noisy.dat", "run.log"])
 def test_missing_file_fails(tmp_path, name):
     folder = white_case(tmp_path)
     (folder / name).unlink()
