@@ -38,7 +38,7 @@ hsense sense 0 vramp_meter 1
 
 * device under test
 xbias vdd 0 vset ipre icmp iramp bias
-xmux vdd 0 bridge_p bridge_n in_p in_n zero input_mux
+xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
 xramp vdd 0 iramp reset reset_level mirror ramp

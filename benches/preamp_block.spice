@@ -29,7 +29,7 @@ vptat ptat_sense 0 0
 fipre vdd ipre vptat 1
 
 * device under test
-xmux vdd 0 bridge_p bridge_n in_p in_n zero input_mux
+xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 
 * wires and comparator load

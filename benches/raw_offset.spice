@@ -33,7 +33,7 @@ vicmp icmp_bias icmp 0
 
 * device under test
 * The ramp only loads the bias here. The comparator's ramp input sits on the pedestal tap.
-xmux vdd 0 bridge_p bridge_n in_p in_n zero input_mux
+xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
 xramp vdd 0 iramp reset reset_level ramp ramp
