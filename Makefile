@@ -17,7 +17,7 @@ LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 PICTURES := $(BLOCKS:%=build/layout/%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout picture convert test cpu-table powerup crossings flow linearity plots clean
+.PHONY: all build layout picture convert test cpu-table powerup chop chop-mismatch crossings flow linearity plots clean
 
 all: convert
 
@@ -65,6 +65,13 @@ cpu-table:
 # outside CI: conversions after a 10 us supply ramp at ss
 powerup: build
 	$(SIGNOFF) sim $(EXTRA) powerup --corner ss --out build/powerup | tee build/powerup.log
+
+# outside CI: the chop bench at tt and ff, and its first pair's residual over 6 mismatch samples at ss
+chop: build
+	$(SIGNOFF) sim $(EXTRA) chop --corner tt,ff --samples 0 --out build/chop | tee build/chop.log
+
+chop-mismatch: build
+	$(SIGNOFF) sim $(EXTRA) chop --corner ss --samples 6 --out build/chop_mismatch | tee build/chop_mismatch.log
 
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: build

@@ -1,7 +1,7 @@
 * bidstep analog top level, cells supplied by the including deck
 
-.subckt bidstep_analog vdd vss vref bridge_p bridge_n zero reset comp
-xmux vdd vss bridge_p bridge_n in_p in_n zero input_mux
+.subckt bidstep_analog vdd vss vref bridge_p bridge_n zero swap reset comp
+xmux vdd vss bridge_p bridge_n in_p in_n zero swap input_mux
 xpre vdd vss in_p in_n out_p out_n ipre preamp
 xbias vdd vss vset ipre icmp iramp bias
 xcore vdd vss vref out_p out_n iramp icmp reset vset comp slope_core
@@ -17,6 +17,7 @@ cw_icmp icmp vss 20f
 cw_iramp iramp vss 20f
 cw_vset vset vss 20f
 cw_zero zero vss 10f
+cw_swap swap vss 10f
 cw_reset reset vss 10f
 cw_comp comp vss 10f
 cw_bridge_p bridge_p vss 30f
