@@ -68,10 +68,8 @@ def main():
             "preamp_gain": figures["preamp_gain"],
             "ramp_slope_mv_per_us": figures["ramp_slope"] * 1e-3,
             "first_step_lag_counts": figures["first_step_lag"] / figures["clock_period"],
-            # chop mode: a settled pair at +4 mV, and the first pair after a restart at 0 mV,
-            # which keeps half the first conversion's lag
+            # chop mode, a settled pair at +4 mV
             "chop_code_lsb": settled.convert_pair(FULL_SCALE).lsb,
-            "chop_first_pair_residual_lsb": converter.chop_difference(0.0),
             "characterisation_cpu_s": figures["characterisation_cpu"],
             # time this bench spent running the shared characterisation or waiting for it,
             # near zero when bench transfer had already run it
