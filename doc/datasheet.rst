@@ -24,7 +24,7 @@ the GDS built in CI. "CI run" is
 whole-circuit benches simulate every analog block (input mux, preamp, bias
 and slope core) as extracted from its layout (capacitance only), with
 estimated wire loads on the nets between the blocks and kit buffer cells on
-``zero``, ``reset`` and ``comp``. The raw offset and noise benches hold the
+``zero``, ``swap``, ``reset`` and ``comp``. The raw offset and noise benches hold the
 comparator's ramp input, so they run the extracted mux, preamp and bias with
 the slope core as schematic ("drawn front end"); the V-to-I loop bench runs
 the bias's two halves as schematic, with the extracted preamp and core as
@@ -111,7 +111,7 @@ Pins
    * - swap
      - output
      - to the input mux, high reverses the bridge in step 2 of every second
-       chopped conversion
+       chopped conversion, through a buffer like ``zero``
 
 Operating conditions
 --------------------
@@ -230,9 +230,9 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - CI run, bench zero, extracted
    * - raw offset before subtraction, input-referred, 30 samples a corner
      - ±3 mV
-     - −0.95 mV
+     - −0.53 mV
      -
-     - 1.26 mV
+     - 1.15 mV
      - CI run, bench raw_offset, drawn front end
    * - noise after the difference, input-referred, estimate from ``.noise``
      - ≤ 16 uV
@@ -254,9 +254,9 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - CI run, bench transfer, model against the extracted blocks
    * - model against transistors, unquantised counts, largest difference
      - the project's goal, ≤ 0.25 LSB
-     - 0.059 LSB
-     - 0.103 LSB
-     - 0.146 LSB
+     - 0.053 LSB
+     - 0.091 LSB
+     - 0.149 LSB
      - CI run, bench transfer, model against the extracted blocks
    * - analog power from vdd
      - ≤ 200 uW
@@ -283,8 +283,8 @@ Error budget
 
 The code is ``count2 − count1``. Its errors, part by part, at tt, ss and ff.
 
-**Offset.** The raw offset of the preamp and comparator, up to 1.26 mV at the
-input over the mismatch samples (about 40 LSB), is in both steps and cancels
+**Offset.** The raw offset of the preamp and comparator, up to 1.15 mV at the
+input over the mismatch samples (about 37 LSB), is in both steps and cancels
 in the difference. What is left is the analog residual, step 2's count from
 the ramp's release to the flip less step 1's, in counts with fractions:
 −0.12, −0.13 and −0.11 LSB at tt, ss and ff for the first conversion after
@@ -402,8 +402,8 @@ Offset before and after subtraction
 The raw offset is the input-referred offset of the preamp and comparator
 together, before the subtraction, from the DC bench raw_offset (CI run,
 extracted mux, preamp and bias with the slope core as schematic, 30 mismatch
-samples a corner). It spans −0.93 to 1.23 mV at tt, −0.95 to 1.19 mV at ss
-and −0.92 to 1.26 mV at ff, about 40 LSB at its largest. After the
+samples a corner). It spans −0.48 to 1.14 mV at tt, −0.53 to 1.15 mV at ss
+and −0.51 to 1.15 mV at ff, about 37 LSB at its largest. After the
 subtraction the largest \|code\| at 0 mV over the first two conversions after
 enable is 0 at tt, ss and ff (CI run, bench zero, extracted, without
 mismatch). The analog residual, step 2's count from the ramp's release to the
@@ -411,6 +411,123 @@ flip less step 1's, is −0.12, −0.13 and −0.11 LSB for the first conversion
 and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
 0 mV therefore comes from where the two flips fall between clock edges, not
 from the analog part.
+
+Chop mode
+---------
+
+With ``chop`` high the converter runs a global chop. The logic toggles a
+polarity at the start of every conversion, and in step 2 of each conversion
+with polarity 1 it raises ``swap``, so the input mux connects the bridge
+reversed. The preamp, comparator, ramp and the mux's own charge then enter
+the difference D(n) = count2 − count1 with the same sign in both polarities,
+while the signal changes sign. The logic forms S(n) = D(n) for polarity 0
+and −D(n) for polarity 1, and the output is the mean of the last two,
+(S(n) + S(n−1))/2. What is left of the residual is the part that changes
+from one conversion to the next, and the even part of the transfer cancels
+as well. ``chop`` is sampled at the start of each conversion. A change while
+``enable`` is high ends the conversion in progress without ``ready`` and
+restarts with one discarded step and a new first pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mux switches
+     - on when
+   * - straight (bridge_p to in_p, bridge_n to in_n)
+     - ``zero`` or not ``swap``
+   * - cross (bridge_p to in_n, bridge_n to in_p)
+     - ``zero`` or ``swap``
+   * - short (in_p to in_n)
+     - ``zero``
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - default mode
+     - chop mode
+   * - ``code``
+     - D(n), in LSB
+     - S(n) + S(n−1), the pair's mean with one bit below the binary
+       point, in half LSB (+4 mV reads about 256)
+   * - range of ``code``
+     - −1536 to +1536
+     - −2048 to +2047, saturated, with ``overrange``
+   * - ``overrange``
+     - a step of the conversion without a crossing
+     - a step of either conversion of the pair without a crossing, or a
+       sum that does not fit
+   * - first ``ready`` after ``enable``, ``rst_n`` or a change of ``chop``
+     - 5377 clocks (336 us)
+     - 8961 clocks (560 us), after the first full pair
+   * - rate
+     - 4464 S/s
+     - 4464 S/s, each pair overlapping the one before
+   * - noise, estimate from ``.noise``
+     - 8.2 uV at tt (7.6 to 9.5 uV)
+     - 5.9 uV at tt (5.4 to 6.8 uV)
+
+The figures below come from bench chop, one transient at ss in the CI run:
+the first pair at 0 mV, then the bridge stepped to +4 mV during step 1 of the
+third conversion and the pair of the third and fourth conversions. The
+analog residual is the pair's (S(n) + S(n−1))/2 from the flip times, in
+counts with fractions. ``make chop`` runs the same bench at tt and ff, and
+``make chop-mismatch`` at ss over six mismatch samples with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit, the project's own
+     - tt
+     - ss
+     - ff
+     - source
+   * - analog residual of the first pair at 0 mV
+     - ≤ 0.05 LSB
+     - 0.046
+     - 0.049
+     - 0.048
+     - ss CI run, bench chop; tt and ff ``make chop``; extracted
+   * - the same over six mismatch samples
+     -
+     -
+     - 0.046 to 0.051
+     -
+     - ``make chop-mismatch``, extracted
+   * - code at +4 mV, chop mode (default mode)
+     - 76.8 to 179.2 LSB
+     - 129.5 (129)
+     - 161.5 (161)
+     - 101.5 (101)
+     - ss CI run, bench chop; tt and ff ``make chop``; default mode CI
+       run, bench transfer; extracted
+   * - model's code at +4 mV, chop mode
+     - 76.8 to 179.2 LSB
+     - 129.5
+     - 161.5
+     - 101.5
+     - CI run, bench model, model with parameters from the extracted blocks
+   * - noise after the pair, estimate from ``.noise`` (default mode)
+     - goal ≤ 7.5 uV
+     - 5.88 (8.20)
+     - 5.45 (7.59)
+     - 6.78 (9.47)
+     - CI run, bench noise, drawn front end
+   * - the bridge's own noise, after the pair (in one conversion)
+     -
+     - 1.06 uV (1.50 uV)
+     - 0.91 uV (1.28 uV)
+     - 1.36 uV (1.92 uV)
+     - CI run, bench noise, drawn front end
+
+The first pair after ``enable`` keeps half the difference between the
+residuals of its two conversions, because the ramp mirror's filtered gate
+is still settling then (−0.12 and −0.03 LSB at tt), so it sits near the
+limit at every corner and three of the six mismatch samples at ss read
+above it. Later pairs difference conversions whose settling has decayed. A
+system that needs the first pair within a few hundredths of an LSB should
+discard it.
 
 Power
 -----
@@ -442,15 +559,15 @@ sign-off reports it (``BLOCK.area_um2`` of ``signoff run`` of
      - 121.9 × 130.9 um
      - 15,954 um²
    * - input_mux
-     - 16.9 × 49.9 um
-     - 844 um²
+     - 20.5 × 54.4 um
+     - 1,114 um²
    * - analog blocks together
      -
-     - 205,879 um²
+     - 206,149 um²
    * - bidstep_logic
      - routed, OpenROAD flow on sky130hd, bench flow of the CI run
-     - 3,717 um² of cells (489, taps included) in a core of 9,955 um²,
-       die 12,066 um²
+     - 5,552 um² of cells (774, taps included) in a core of 15,828 um²,
+       die 18,135 um²
 
 The blocks are placed by the integrator, so the analog part's own area is
 the sum above plus the wiring between the blocks, whose loads the benches

@@ -951,3 +951,145 @@ named ``bash``. The script now takes a process id, and ``flow/run.sh`` passes
 its own (``$$``); without an argument it still looks for the nearest ngspice,
 as the decks need. Its tests read a known CPU time by process id, a deck's
 own time inside ngspice, and fail on a bad id and outside ngspice.
+
+Chop mode
+---------
+
+In chop mode the input mux reverses the bridge in step 2 of every second
+conversion, and the logic takes the sign back out: S(n) is D(n) for
+polarity 0 and −D(n) for polarity 1. Everything behind the swap enters
+D(n) with the same sign in both polarities, so the pair (S(n) + S(n−1))/2
+keeps the signal and cancels the residual. The straight gates of the mux now
+have drivers like the cross gates (a NOR of ``zero`` and the swap level,
+then an inverter), so that at the fall of ``zero`` the straight gates'
+turn-off with ``swap`` high mirrors the cross gates' with ``swap`` low.
+
+``code`` in chop mode is S(n) + S(n−1), the pair's mean with one bit below
+the binary point. The mean of two whole codes is a multiple of half an LSB,
+and rounding it would drop that bit and, rounded half up, put a bias of a
+quarter of an LSB on the odd sums. Twelve bits hold ±1023.5 LSB, far past
+the window of two steps, so the bit costs no range that a conversion can
+reach. The sum saturates at +2047 and −2048 with ``overrange`` (F3).
+
+The pair also cancels the even part of the transfer, because the two
+conversions of a pair see the bridge with both signs. At +4 mV at ss the
+conversions of the second pair of bench chop read 161.33 and −161.69 counts
+from the flip times, so each carries −0.18 LSB of even part and residual,
+and the pair reads 161.51 (``signoff sim`` of bench chop at ss, extracted).
+
+First pair after enable
+-----------------------
+
+The first pair's analog residual is held to 0.05 LSB by row chop_residual.
+The CI run's figure at ss is in the README. The first runs of bench chop
+(``signoff sim`` at ss on the extracted blocks, and ``make chop`` at tt and
+ff) read 0.0488, 0.0464 and 0.0480 LSB at ss, tt and ff. ``make
+chop-mismatch`` at ss read 0.0456 to 0.0512 LSB over its six samples, and
+three of the six lie above 0.05.
+
+The pair does not cancel the settling of the ramp mirror's gate after
+enable, because that settling changes between its two conversions. The
+first conversion's own residual is −0.11 to −0.14 LSB and the second's −0.02
+to −0.04 LSB (bench chop's differences of each conversion, at every corner
+and sample above), as in the default mode (section Drift of the first
+conversion in the operating point). The pair keeps half their difference.
+Over mismatch the figure moves by only ±0.003 LSB, so the margin is set by
+the settling, not by the mux. Every sample's code at 0 mV was 0 or −1 in
+half LSBs.
+
+The settling decays with the filter's 120 us, so the second pair after
+enable keeps about half of the second and third conversions' difference,
+near 0.01 LSB by the same decay; this estimate was not run. A first pair
+within 0.05 LSB over mismatch needs the gate settled before it, either by a
+second discarded step or by the filter bypass that the plan gives the wake
+from power-down (F1), whose gate level on opening is not yet known. Neither
+was built here, because a restart has one discarded step in the plan.
+
+The model's first-pair figure
+-----------------------------
+
+Bench model first printed the model's residual of the first pair at 0 mV,
+−0.119 LSB at ss against the transistors' −0.049. The model puts the whole
+first-step lag (0.24 counts at ss) on step 1 of the first conversion and
+none on its step 2 or on the second conversion, so the pair keeps half of
+it. The figure was taken out of the bench, and the model's chop rows read
+only a settled pair (``Converter(parameters, settled=True)``).
+
+Noise in chop mode
+------------------
+
+Bench noise weights the same ``.noise`` densities by the pair's transfers.
+Behind the swap, the difference of the two steps is differenced again over
+two conversions, |1 − e^(−j2πfT)|² · |1 − e^(−j2πf·2T)|²/4, so white
+noise falls by √2 and 1/f noise by more. The ramp's current noise gets the
+same extra factor sin²(2πfT), and kT/C halves in power, because the pair
+holds four samples with half weight each. The bridge enters step 2 alone
+with the signal's sign, so the pair averages it with cos²(2πfT). The bench
+gets the bridge's own density from a ``.noise`` run with the bridge arms
+made noisy, less the run without, and prints it apart, because the
+converter's noise figures leave the bridge out. The first run of the bench
+(``signoff sim`` at tt, extracted mux, preamp and bias) read 5.88 uV after
+the pair against 8.20 uV without chop; the bridge's own noise read 1.50 uV
+in a conversion and 1.06 uV after the pair.
+
+Drivers of the straight gates in the mux
+----------------------------------------
+
+The first drawing of the mux with driven straight gates coupled 5.35 fF from
+``cross_on`` to each input and 4.71 fF from ``straight_on``. The in risers
+crossed the cross switches' gate rings and the bridge risers the straight
+switches' rings. The risers now run in the gaps between the switches, each
+NMOS gate line runs over the middle of its own switch, and the cross
+switches' stripe order is flipped, which gives 5.39 against 5.23 fF (2.29
+against 2.12 fF from ``cross_b`` and ``straight_b``). in_p and in_n still
+match within 0.1%.
+
+The first LVS of the new mux found the swap fingers of both NMOS NORs
+unconnected: the swap track ended 0.04 um short of the via on the NOR's top
+gate bar. The track now runs past the via.
+
+Bench mux_resistance first carried its results across ``destroy all``
+through string variables. A name built as ``ron_${path}_p`` is not
+substituted, and the string copy keeps six digits, so the difference of the
+two paths printed as exactly 0. The values are now kept as vectors in the
+const plot. The same bench first computed the swap level with ``>`` in a
+``let`` line, which wrote a file named ``0`` and read the cross path as
+−1887 Ω; it uses ``gt``, as bench noise does (section Noise balance compared by a redirection).
+
+The extracted mux has 58 transistors in place of 38, with the drivers of the
+straight gates and the swap inverter. Bench ``mux_charge`` (in
+``benches/extra_runs.toml``) puts zero's fall on the extracted mux with the
+preamp as its load. At tt the kick on in_p − in_n peaks at −140 uV with
+``swap`` low and −105 uV with it high, and it settles within 1 us to below
+1 nV in both states, long before the ramp is released 16 us later. With the
+mux's parasitic capacitors removed the kick is 3 nV, so it comes from the
+wiring's remaining asymmetry on the bridge side (bridge_n holds 0.28 fF less
+to vss than bridge_p).
+
+Logic bench chop cases
+----------------------
+
+The first version of the chop cases failed three checks a model. Each was
+the first pair after a change of the residual or of the saturation case,
+whose two conversions ran under different conditions, so the check against
+the gain cannot apply to it. Those pairs are now checked against the flips
+of the testbench's analog model alone, which they meet exactly.
+
+Leaving the previous conversion's overrange out of the chopped
+``overrange`` passed every chop case at first, because no chop case had a
+step out of the window. It was found by trying that slip on a copy of the
+logic. A bridge step past the window now must raise ``overrange`` in both
+pairs that hold it.
+
+A fault patch left behind by the logic
+--------------------------------------
+
+The first CI run with the chop mode failed its fault check: the patch of
+fault logic_operands_swapped no longer applied, because the subtraction had
+moved into the chop's signed difference. Every other row was met. The patch
+now swaps the operands of that difference, and the logic bench reads 430
+failed checks with it (a hand run of ``benches/logic_bench.py`` on a patched
+copy). The patch of bias_no_kick still applied, but with fuzz and an offset
+of six lines, and it was made again against today's layout script with the
+same changed lines. ``tests/test_faults.py`` now applies every fault patch
+to the tree as a dry run and fails on any hunk that needs fuzz or an offset.

@@ -21,9 +21,10 @@ average (S(n) + S(n−1))/2 would have cancelled the signal and kept the
 residual. Revision 4 swaps the bridge ahead of the preamp, in the input mux,
 and demodulates in the logic.
 
-F1 to F3 belong to the modes (power-down, fine mode, chop), which are not
-built yet: the tests and runs named for them in the table below do not
-exist yet, and come with their modes.
+F1 to F3 belong to the modes (power-down, fine mode, chop). The chop is
+built, with its half of F3. Power-down and the fine mode are not built yet:
+the tests and runs named for F1, F2 and the fine half of F3 in the table
+below do not exist yet, and come with their modes.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +252,10 @@ exist yet, and come with their modes.
      - medium
      - ``code`` saturates at +2047 and −2048 and ``overrange`` rises whenever
        the difference or the chopped result does not fit.
-     - Not built yet: the logic bench's cases of a 2415 difference and of a
-       chopped sum out of range come with the chop and the fine mode.
+     - The logic bench's chop cases of a chopped sum past either end,
+       which expect ``overrange`` and ``code`` saturated at +2047 or −2048.
+       Not built yet: the case of a 2415 difference comes with the fine
+       mode.
    * - F4
      - The draft's mode rows cost 115 to 127 CPU minutes at ss alone, which
        would take CI to 33 to 45 minutes on 8 cores; on 2 cores the default

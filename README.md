@@ -42,7 +42,7 @@ was simulated. "Extracted" means input_mux, preamp, bias and slope_core each
 as Magic extracts it from its layout (capacitance only), with estimated wire
 loads on the nets between the blocks and kit buffer cells
 (sky130_fd_sc_hd__buf_2, from the kit's SPICE netlist) on ``zero``,
-``reset`` and ``comp``. The sign-off's own table calls these rows "met on
+``swap``, ``reset`` and ``comp``. The sign-off's own table calls these rows "met on
 the schematic", because the kit buffers have no extracted layout. The raw
 offset and noise benches hold the comparator's ramp input, so they run the
 extracted mux, preamp and bias with the core's three parts as schematic
@@ -58,7 +58,7 @@ preamp and core as their loads ("bias schematic").
 | gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted | 194 | 242 | 153 |
 | supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 0 | 1 |
 | power: analog power from VDD, over the 0 mV conversion | ≤ 200 uW | extracted | 98.7 | | |
-| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.93 to 1.23 | −0.95 to 1.19 | −0.92 to 1.26 |
+| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.48 to 1.14 | −0.53 to 1.15 | −0.51 to 1.15 |
 | noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.20 | 7.59 | 9.47 |
 | noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.20 | 7.59 | 9.47 |
 | the ramp's window and capacitance in the noise estimate, not a row | | extracted core | 47.6 us, 8.71 pF | 60.8 us, 9.73 pF | 37.1 us, 7.76 pF |
@@ -68,8 +68,12 @@ preamp and core as their loads ("bias schematic").
 | inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted | 0.149 | 0.202 | 0.104 |
 | inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted | 0.149 | 0.202 | 0.104 |
 | model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted | 1 | 0 | 0 |
-| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted | 0.103 | 0.146 | 0.059 |
-| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted | 0.007 | 0.003 | 0.007 |
+| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted | 0.091 | 0.149 | 0.053 |
+| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted | 0.018 | 0.002 | 0.019 |
+| chop_residual, the project's own: chop mode, analog residual of the first pair at 0 mV | ≤ 0.05 LSB | extracted | | 0.049 | |
+| chop_function, the project's own: chop mode, code at +4 mV of the pair after the bridge steps | 76.8 to 179.2 LSB | extracted | | 161.5 | |
+| chop_model, the project's own: chop mode, model's code at +4 mV | 76.8 to 179.2 LSB | model, from extracted | 129.5 | 161.5 | 101.5 |
+| chop_noise, the project's own: chop mode, noise after the pair, estimate from ``.noise`` | goal ≤ 7.5 uV | extracted, core schematic | 5.88 | 5.45 | 6.78 |
 
 Each drawn block's own configuration simulates one row on the block alone,
 extracted, fed by the other blocks as schematic:
@@ -88,12 +92,12 @@ and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5% derate.
 | row | limit | netlist | figure | slow | fast |
 |---|---|---|---|---|---|
 | logic_bench: failed checks of the logic testbench | 0 | RTL in Icarus | 0 | | |
-| logic_setup_slack | ≥ 0 ns | routed logic | 46.88 ns | 46.88 ns | 48.74 ns |
-| logic_hold_slack | ≥ 0 ns | routed logic | 0.154 ns | 0.623 ns | 0.154 ns |
+| logic_setup_slack | ≥ 0 ns | routed logic | 46.24 ns | 46.24 ns | 48.72 ns |
+| logic_hold_slack | ≥ 0 ns | routed logic | 0.145 ns | 0.598 ns | 0.145 ns |
 | logic_route: routing violations | 0 | routed logic | 0 | | |
 
-The routed logic takes 3,717 um² of standard cells (489 cells, taps
-included) in a core of 9,955 um² and a die of 12,066 um², from the flow
+The routed logic takes 5,552 um² of standard cells (774 cells, taps
+included) in a core of 15,828 um² and a die of 18,135 um², from the flow
 bench's own metrics.
 
 The analog residual is step 2's count from the ramp's release to the
@@ -103,14 +107,35 @@ comes only from where the two flips fall between clock edges. Bench zero
 runs its two clean conversions and then one under each ripple in one
 transient, each ripple on for its own conversion only. Ripple of 20 mVpp at
 1.00446 MHz, whose phases at the two crossings are opposite, moves the
-analog residual from the second clean conversion's by 0.00, 0.31 and
-0.16 LSB at tt, ss and ff, and at ff the code to −1. At 1 MHz, with the same
-phase at both crossings, it moves by 0.04, 0.03 and 0.03 LSB. The earlier
+analog residual from the second clean conversion's by 0.00, 0.29 and
+0.17 LSB at tt, ss and ff, and at ff the code to −1. At 1 MHz, with the same
+phase at both crossings, it moves by 0.04, 0.02 and 0.02 LSB. The earlier
 bench read larger moves at 1 MHz (−0.13 to −0.34 LSB at ss) from a 10 mV step
 of the supply's average that its ripple source put in (design notes, section
 Ripple gated on for its conversion). The model agreement of 1 at tt is
-a rounding: at −3 mV the transistors give −97.22 counts and the model
+a rounding: at −3 mV the transistors give −97.24 counts and the model
 −97.26, which fall on either side of a code's edge.
+
+The raw offset's 30 samples span −0.53 to 1.15 mV at their widest, against
+−0.95 to 1.26 mV in the run before the mux's straight gates got their
+drivers. No device of the preamp or the comparator changed; the mux's added
+devices change the netlist over which the fixed seeds draw, and this was not
+traced further.
+
+The chop rows run on the whole extracted converter at ss alone, where the
+counts are the most and the headroom the least. ``make chop`` runs the same
+bench at tt and ff, and ``make chop-mismatch`` over six fixed mismatch
+samples at ss, outside CI, with every block extracted:
+
+| run | analog residual of the first pair | code at +4 mV |
+|---|---|---|
+| make chop, tt | 0.046 LSB | 129.5 |
+| make chop, ff | 0.048 LSB | 101.5 |
+| make chop-mismatch, ss, six samples | 0.046 to 0.051 LSB, three samples above 0.05 | 153.0 to 166.5 |
+
+The first pair after ``enable`` keeps half the difference between the
+residuals of its two conversions while the ramp mirror's gate settles
+(design notes, section First pair after enable).
 
 Every configuration ended in ``SIGNOFF PASS``, and ``signoff/pending`` holds
 no row.
@@ -183,11 +208,11 @@ converter's benches simulate each one as extracted from its layout.
 
 | cell | schematic | layout script | configuration | ports |
 |---|---|---|---|---|
-| input_mux | spice/input_mux.spice | layout/input_mux.tcl | signoff/input_mux.toml | vdd vss bridge_p bridge_n in_p in_n zero |
+| input_mux | spice/input_mux.spice | layout/input_mux.tcl | signoff/input_mux.toml | vdd vss bridge_p bridge_n in_p in_n zero swap |
 | preamp | spice/preamp.spice | layout/preamp.tcl | signoff/preamp.toml | vdd vss in_p in_n out_p out_n ipre |
 | bias | spice/bias.spice | layout/bias.tcl | signoff/bias.toml | vdd vss vset ipre icmp iramp |
 | slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | layout/slope_core.tcl with comparator.tcl, ramp.tcl, pedestal.tcl | signoff/slope_core.toml | vdd vss vref out_p out_n iramp icmp reset vset comp |
-| bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | | signoff/bidstep.toml | vdd vss vref bridge_p bridge_n zero reset comp |
+| bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | | signoff/bidstep.toml | vdd vss vref bridge_p bridge_n zero swap reset comp |
 | bidstep_logic | rtl/bidstep_logic.sv | OpenROAD flow, flow/ | signoff/bidstep.toml | clk rst_n enable comp chop zero reset code[11:0] ready overrange swap |
 
 ``bidstep_analog`` is not drawn as one cell. Its estimated wire loads in
@@ -209,8 +234,8 @@ and every port is a metal pin in the block's top cell. The pictures in
 | slope_core | 431.8 × 365.2 um | 157,693 um² |
 | preamp | 210.9 × 148.8 um | 31,388 um² |
 | bias | 121.9 × 130.9 um | 15,954 um² |
-| input_mux | 16.9 × 49.9 um | 844 um² |
-| all four | | 205,879 um² |
+| input_mux | 20.5 × 54.4 um | 1,114 um² |
+| all four | | 206,149 um² |
 
 ### slope_core
 
@@ -266,15 +291,18 @@ script stops before it writes any GDS when metal2 of two nets comes within
 
 The mux is drawn mirror-symmetric about its centre line, so that bridge_p,
 in_p and their switches are the mirror image of bridge_n, in_n and theirs.
-Every switch device has three fingers, so both of its terminals see the same
-junctions. The cross and short switches share one row of diffusions on the
-centre line (bridge_p in_n bridge_p in_n in_p in_n in_p bridge_n in_p
-bridge_n), with the straight switches on either side and each PMOS finger
-straight above its NMOS finger. Metal2 straps over each row carry the four
-signal nets and metal3 risers link the rows, each riser spanning all straps,
-so that in_p and in_n cross the same nets over the same lengths. The gate
-drivers sit on the centre line in the PMOS's n-well. The extraction gives
-in_p and in_n 69.004 fF each, with 3.524 and 3.525 fF to the driver's zero_on.
+Each row holds five separate switch devices, straight_p, cross_p, short,
+cross_n and straight_n, each PMOS finger straight above its NMOS finger and
+every device with an odd number of fingers, so both of its terminals see the
+same junctions. Metal2 straps over each row carry the four signal nets, and
+metal3 risers in the gaps between the switches link the rows, so that the
+straight and cross paths and in_p and in_n cross the same nets over the same
+lengths. Each NMOS gate line runs over the middle of its own switch. The
+cross gates' driver sits right of the centre line and the straight gates'
+driver is its mirror image; the swap inverter beside it is the one part that
+is not mirrored. The extraction couples 5.39 fF from ``cross_on`` and
+5.23 fF from ``straight_on`` to each input, and in_p and in_n match within
+0.1%.
 
 ## Timing
 
@@ -301,6 +329,37 @@ current settles over many steps. Conversions that end less than 1.7 ms after
 the supply ramp starts read off (−83, −20, −6 and −2 LSB at 0 mV at ss, every
 block extracted), and must be discarded.
 
+## Modes
+
+With ``chop`` high the converter runs a global chop. The logic toggles a
+polarity at the start of every conversion and raises ``swap`` for the
+conversions with polarity 1, and in their step 2 the input mux connects the
+bridge reversed. Everything behind the mux enters the difference D(n) with
+the same sign in both polarities while the signal changes sign, so the
+logic's output, the pair's mean (S(n) + S(n−1))/2 with S(n) = ±D(n), keeps
+the signal and cancels what repeats from one conversion to the next. A
+change of ``chop`` while enabled ends the conversion in progress without
+``ready`` and restarts with one discarded step.
+
+| mux switches | on when |
+|---|---|
+| straight (bridge_p to in_p, bridge_n to in_n) | ``zero`` or not ``swap`` |
+| cross (bridge_p to in_n, bridge_n to in_p) | ``zero`` or ``swap`` |
+| short (in_p to in_n) | ``zero`` |
+
+| quantity | default mode | chop mode |
+|---|---|---|
+| ``code`` | D(n) in LSB | S(n) + S(n−1) in half LSB, one bit below the binary point, saturated at +2047 and −2048 |
+| first ``ready`` after ``enable``, ``rst_n`` or a change of ``chop`` | 336 us | 560 us, after the first full pair |
+| rate | 4464 S/s | 4464 S/s, each pair overlapping the one before |
+| code at +4 mV, ss (CI run, extracted) | 161 | 161.5 |
+| analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | 0.049 |
+| noise, estimate from ``.noise``, tt / ss / ff (CI run) | 8.20 / 7.59 / 9.47 uV | 5.88 / 5.45 / 6.78 uV |
+
+The datasheet's section Chop mode has the rest of its figures, and the design
+notes the choice of the half-LSB bit and the first pair's residual. The
+fine mode and power-down of the plan are not built.
+
 ## Use
 
 The tools are ngspice 45 with ``d_cosim``, Icarus Verilog, Magic,
@@ -315,6 +374,8 @@ make cpu-table  # after make test: each bench's CPU minutes at each corner
 make layout     # every block's GDS alone
 make picture    # the layout pictures in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
+make chop       # outside CI: bench chop at tt and ff
+make chop-mismatch  # outside CI: bench chop at ss over six mismatch samples
 make crossings  # outside CI: the block benches at the four crossings
 make linearity  # outside CI: the model's transfer and INL at tt, ss and ff, in build/linearity
 make flow       # the logic through the stock OpenROAD flow, as bench flow runs it, in build/flow
@@ -335,7 +396,7 @@ fast corners:
 | signoff/slope_core.toml | core_count: clocks from release to flip with equal preamp outputs | 314 to 1222 (the specification's, locked in ``signoff/slope_core.limits.toml``) | core |
 | signoff/preamp.toml | preamp_gain: differential DC gain from the bridge around 0 mV, the project's own | 8 to 12 | preamp_gain |
 | signoff/bias.toml | iramp: the V-to-I output current into the ramp mirror's input, the project's own | 875 to 1375 nA | bias_current |
-| signoff/input_mux.toml | mux_ron: on-resistance of the straight switches with zero low, the project's own | ≤ 2000 Ω | mux_resistance |
+| signoff/input_mux.toml | mux_ron: worst on-resistance of the straight switches with swap low and the cross switches with swap high, zero low, the project's own | ≤ 2000 Ω | mux_resistance |
 
 ``signoff/bidstep.toml`` simulates every bench of the converter at the same
 corners, with every block extracted and 30 fixed mismatch samples where a
@@ -343,8 +404,9 @@ row asks for them, and holds every figure to the specification's limits in
 ``signoff/bidstep.limits.toml``. Both limits files are equal copies of the
 locked ones. Beside them, ``signoff/bidstep.toml`` holds the project's own
 stretch rows agreement_fraction and agreement_even, each gated by a
-``[[goal]]`` at 0.25 LSB (a goal bounds only figures of rows), and the
-planted faults. Only the last line ``SIGNOFF PASS`` of a run is a sign-off.
+``[[goal]]`` at 0.25 LSB (a goal bounds only figures of rows), the chop
+mode's rows chop_residual, chop_function and chop_model, its stretch row
+chop_noise gated by a goal at 7.5 uV, and the planted faults. Only the last line ``SIGNOFF PASS`` of a run is a sign-off.
 Until then every row that is not met or not built stands in
 ``signoff/pending`` with its reason, and the verdict is ``SIGNOFF OPEN``.
 
@@ -355,31 +417,34 @@ Until then every row that is not met or not built stands in
 | transfer | code_fs (the code at +4 mV), span_lsb (code(+3 mV) − code(−3 mV)), power_uw over the 0 mV conversion, agree_lsb, fraction_error_lsb and even_error_lsb: four conversions in parallel and the model characterised at the same corner (the characterisation shared with bench model) | function_tt, function, gain, power, model_agreement, and the own rows agreement_fraction and agreement_even with their goals |
 | zero | offset_lsb, the analog residual of both clean conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb, all in one transient of four conversions | residual_offset, supply_ripple |
 | raw_offset | offset_mv, DC, by a 16-step bisection of the input to a 0.61 uV bracket, 30 samples a corner | raw_offset |
-| noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core | noise, noise_stretch |
+| chop | residual_lsb, the first pair's analog residual at 0 mV in chop mode, and code_lsb, the code at +4 mV of the pair after the bridge steps, in one transient of four conversions at ss | chop_residual, chop_function |
+| noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core; chop_uv and its parts after the pair of chop mode; bridge_uv and bridge_chop_uv, the bridge's own noise | noise, noise_stretch, chop_noise and its goal |
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
 | preamp_gain (preamp.toml) | gain and out_cm, from ±1 mV at the bridge through the mux | preamp_gain |
 | bias_current (bias.toml) | iramp_na, ipre_ua and icmp_ua after a 1 us supply ramp | iramp |
-| mux_resistance (input_mux.toml) | ron_ohm, the worse path, with each path's value and their difference | mux_ron |
+| mux_resistance (input_mux.toml) | ron_ohm, the worst of four paths, with ron_straight_ohm, ron_cross_ohm and their difference | mux_ron |
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
-| model | inl_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch |
+| model | inl_lsb, chop_code_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch, chop_model |
 
 Every bench also prints ``cpu_s``, its CPU seconds (user and system): a deck
 runs ``benches/cpu_seconds.sh`` last, which reads its ngspice process's times,
 and a command bench reads its own and its children's. ``make cpu-table``
 turns those of the last ``make test`` into the table of section CPU.
 
-The whole-circuit benches (transfer, zero, and convert of ``make``) run
+The whole-circuit benches (transfer, zero, chop, and convert of ``make``) run
 ``bidstep_analog`` with the logic in Icarus through ``d_cosim``, through kit buffer cells
-(sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``reset`` and ``comp``.
+(sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``swap``, ``reset`` and ``comp``.
 The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
 behind 50 Ω, and vref comes through 200 Ω. Their operating point has ``reset``
 asserted, as the logic holds it while ``rst_n`` is low. Supply ripple comes
 from up to two square sources with 2 ns edges in series with the supply, each
 gated on for a whole number of cycles, so that one transient holds clean
-conversions and conversions under ripple. The raw offset and
+conversions and conversions under ripple. Two sources in series with the
+bridge's outputs step it by a set voltage at a set time (bench chop), and
+the bench's ``chop`` level reaches the logic with the other inputs. The raw offset and
 noise benches hold the comparator's ramp input, so they place the core's
 three parts as schematic, with the extracted mux, preamp and bias; the noise
 bench also runs the extracted core, with a bias and preamp of its own,
@@ -391,9 +456,10 @@ the other blocks as schematic. The core bench feeds
 the core from the preamp with a balanced bridge, the bias as schematic, vref
 through 200 Ω and reset from a kit buffer. Block benches that are not part of
 the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
-``comparator_transfer``, ``powerup`` and ``convert`` (one conversion at
-+4 mV for ``make``), listed with the crossings in
-``benches/extra_runs.toml``.
+``comparator_transfer``, ``powerup``, ``mux_charge`` (the kick of zero's
+fall on the preamp's inputs in both swap states) and ``convert`` (one
+conversion at +4 mV for ``make``), listed with the crossings and the chop
+runs in ``benches/extra_runs.toml``.
 
 The logic bench (``benches/logic_bench.py``) compiles ``benches/logic_tb.sv``
 with the RTL in Icarus and runs it around three models of the analog, in which
@@ -412,19 +478,30 @@ comparator delay into the next reset.
 The gains are the codes at +4 mV of row function divided by 4, and the counts
 those of row core_count, from a CI run before the preamp, bias and mux were
 drawn; the drawn blocks moved them by less than 2%, and the logic bench needs
-only figures of the right size. Each model runs 52 conversions, which include −4 mV to +4 mV in 0.5 mV steps,
+only figures of the right size. Each model runs 85 conversions, which include −4 mV to +4 mV in 0.5 mV steps,
 ±6 mV, 16 seeded inputs within ±30 mV, flips at both ends of the count window,
-and step 1 outside it at either end. The testbench checks on every clock that
+and step 1 outside it at either end. In chop mode the model's bridge step
+sees the input reversed while ``swap`` is high, with a residual of its own
+added to the bridge step alone. The chop cases hold pairs of unequal inputs,
+a large residual that must cancel, chopped sums past either end of the code
+(saturated, with ``overrange``), a bridge step out of the window, which must
+raise ``overrange`` in both pairs that hold it, ``chop`` changed in step 2
+both ways and in the reset clocks of step 1, ``enable`` dropped and ``rst_n``
+asserted between clock edges in chop mode. The testbench checks on every clock that
 ``zero`` is low in the discarded step after ``rst_n`` or ``enable`` and high
 for the whole of step 1, that ``zero`` changes only on the edge that asserts
 ``reset``, that ``reset`` lasts 256 clocks and the count 1536, and that
-``ready`` pulses once a conversion. At each ``ready`` the code must equal the
-difference of the two counts that the flips give, and overrange must be set
-exactly when a step sees no crossing or ``comp`` high at its first count. Each
+``ready`` pulses once a conversion, from the first full pair on in chop
+mode. ``swap`` must be low outside chop mode and in the discarded step, and
+follow the polarity in chop mode. At each ``ready`` the code must equal the
+difference of the two counts that the flips give, or in chop mode the sum of
+the pair with each difference's sign taken out, and overrange must be set
+exactly when a step sees no crossing or ``comp`` high at its first count, or
+a chopped sum does not fit. Each
 code must also lie within 2 LSB of the gain times the input. ``rst_n`` is
 asserted at power-up and between clock edges in step 1 and in step 2, and
 ``enable`` is dropped once in step 2. From the power-up reset on, any unknown
-or floating output fails. A compile failure, a time-out after 100 conversion
+or floating output fails. A compile failure, a time-out after 200 conversion
 times, or a run that prints no failure count makes the bench exit non-zero.
 
 The flow bench (``flow/run.sh``, also ``make flow``) runs the stock OpenROAD
@@ -493,9 +570,9 @@ ff, with every block extracted. ``make linearity`` runs the same bench with
 | ramp slope, linear term of the fit to the decision points, mV/us | 5.010 | 3.918 | 6.428 |
 | code at +4 mV | 129 | 161 | 101 |
 | count at zero input, release to buffered comp | 823.0 | 1055.5 | 635.0 |
-| first-step lag, counts | 0.20 | 0.24 | 0.17 |
-| characterisation CPU time, 4 ngspice runs | 139 s | 139 s | 141 s |
-| characterisation wall time | 108 s | 108 s | 109 s |
+| first-step lag, counts | 0.20 | 0.24 | 0.16 |
+| characterisation CPU time, 4 ngspice runs | 207 s | 209 s | 205 s |
+| code at +4 mV in chop mode, settled pair (row chop_model) | 129.5 | 161.5 | 101.5 |
 
 ## Planted faults
 
@@ -505,6 +582,7 @@ ff, with every block extracted. ``make linearity`` runs the same bench with
 | one ramp capacitor unit's top plate left unconnected in the layout script | tests/faults/ramp_unit_floating.patch | LVS of slope_core |
 | one unit of the preamp's in_p side wired with its drains to the out_p track in the layout script | tests/faults/preamp_finger_swapped.patch | LVS of preamp |
 | the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
+| the sign of polarity 1 left out of the chopped result in the logic | tests/faults/logic_chop_sign_dropped.patch | row logic_bench |
 | both preamp loads 310 um long in place of 145.5 um, in the schematic and the layout script | tests/faults/preamp_load_long.patch | row inl, bench model |
 
 Each patch is applied by ``signoff run`` to a copy of the project, whose
@@ -518,8 +596,9 @@ found seven MIM capacitors in the layout against six in the schematic and the
 floating top plate, and LVS of preamp found the swapped unit's drain on
 out_p. With the kick device gone, row bias_startup read 9999 us (no start)
 at ss after both the 1 us and the 1 ms supply ramp, while tt and ff still
-started (9.3 and 4.6 us after the 1 us ramp), and row logic_bench read 244
-failed checks with the operands swapped. With the long loads on the extracted preamp, row inl read 1.003,
+started (9.3 and 4.6 us after the 1 us ramp), and row logic_bench read 430
+failed checks with the operands swapped and 186 with the chop's sign left
+out. With the long loads on the extracted preamp, row inl read 1.003,
 4.42 and 0.899 LSB at tt, ss and ff, so the fault is caught at tt and ss but
 not at ff.
 
