@@ -865,7 +865,7 @@ Before these changes ``.ci/run`` on a clean clone took 212 CPU minutes (user
 and system) and 33 minutes of wall time on 8 cores; that run's CPU per bench
 was not recorded. A machine for CI may have 2 cores, so the default mode was
 cut without easing any limit, row, corner, sample count or planted fault.
-The CI run named in the README took 118.4 CPU minutes and 1314 s on 8 cores,
+The CI run that closed this work took 118.4 CPU minutes and 1314 s on 8 cores,
 with every row's figure within its quantisation of the README's table before
 these changes (compared against that table; the supply ripple's code shift
 moved from ss to ff, section Ripple gated on for its conversion). An

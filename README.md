@@ -142,20 +142,20 @@ no row.
 
 ### CPU
 
-The same CI run took 1314 s of wall time and 118.4 CPU minutes (``time
-.ci/run``: 6996.5 s user and 107.8 s system) on 8 cores (AMD EPYC, one
+The same CI run took 1485 s of wall time and 126.7 CPU minutes (``time
+.ci/run``: 7497.4 s user and 107.8 s system) on 8 cores (AMD EPYC, one
 thread a core). ``make test`` times each ``signoff run`` with bash's
 ``time`` (user and system, with every process it waited for):
 
 | configuration | CPU minutes | wall |
 |---|---|---|
-| signoff/slope_core.toml | 0.9 | 31 s |
-| signoff/preamp.toml | 0.4 | 15 s |
-| signoff/bias.toml | 0.2 | 5 s |
+| signoff/slope_core.toml | 1.0 | 32 s |
+| signoff/preamp.toml | 0.3 | 12 s |
+| signoff/bias.toml | 0.2 | 4 s |
 | signoff/input_mux.toml | 0.2 | 4 s |
-| signoff/bidstep.toml | 115.9 | 1224 s |
+| signoff/bidstep.toml | 123.8 | 1370 s |
 
-The tools, the build and pytest took the remaining 0.8 CPU minutes. Each
+The tools, the build and pytest took the remaining 1.2 CPU minutes. Each
 bench prints its own CPU seconds (section Benches), and ``make cpu-table``
 sums them for each bench and corner, mismatch samples and swept supply ramps
 included. From that run, in CPU minutes (the output of ``make cpu-table``,
@@ -163,28 +163,33 @@ sorted by CPU, with notes in brackets):
 
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| bidstep: transfer | 20.6 | 20.5 | 20.5 | 61.7 |
-| bidstep: zero | 11.8 | 11.9 | 12.2 | 35.9 |
-| bidstep: model, fault preamp_load_long | 2.7 | 2.7 | 2.6 | 8.1 |
-| bidstep: raw_offset (30 samples) | 1.6 | 2.1 | 1.3 | 5.0 |
-| bidstep: flow (no corner) | 2.3 | | | 2.3 |
+| bidstep: transfer | 20.0 | 20.1 | 20.2 | 60.3 |
+| bidstep: zero | 11.2 | 11.2 | 11.4 | 33.8 |
+| bidstep: chop (ss only) | | 10.7 | | 10.7 |
+| bidstep: model, fault preamp_load_long | 2.6 | 2.7 | 2.7 | 7.9 |
+| bidstep: raw_offset (30 samples) | 1.7 | 2.0 | 1.3 | 5.1 |
+| bidstep: flow (no corner) | 2.8 | | | 2.8 |
 | bidstep: noise | 0.5 | 0.6 | 0.5 | 1.6 |
 | bidstep: startup (1 us and 1 ms supply ramps) | 0.1 | 0.1 | 0.1 | 0.2 |
-| bidstep: startup, fault bias_no_kick | 0.1 | 0.1 | 0.1 | 0.2 |
-| bidstep: logic (no corner) | 0.1 | | | 0.1 |
-| bidstep: logic, fault logic_operands_swapped | 0.1 | | | 0.1 |
+| bidstep: startup, fault bias_no_kick | 0.1 | 0.0 | 0.1 | 0.2 |
+| bidstep: logic (no corner) | 0.2 | | | 0.2 |
+| bidstep: logic, fault chop_sign_dropped | 0.2 | | | 0.2 |
+| bidstep: logic, fault logic_operands_swapped | 0.2 | | | 0.2 |
 | bidstep: model | 0.0 | 0.0 | 0.0 | 0.0 |
 | bidstep: vtoi_loop | 0.0 | 0.0 | 0.0 | 0.0 |
 | slope_core: core | 0.1 | 0.1 | 0.1 | 0.2 |
 | bias: bias_current | 0.0 | 0.0 | 0.0 | 0.1 |
 | input_mux: mux_resistance | 0.0 | 0.0 | 0.0 | 0.1 |
 | preamp: preamp_gain | 0.0 | 0.0 | 0.0 | 0.0 |
-| all benches | | | | 115.6 |
+| all benches | | | | 123.5 |
+
+The last CI run before the chop mode took 115.7 CPU minutes, 11.0 fewer;
+bench chop took 10.7 of them.
 
 Benches model and transfer need the same model characterisation at each
 corner, so they share it: the first to ask runs it, and the other waits for
 it or finds its parameters ready. In this run bench transfer asked first at
-every corner, so its minutes hold the characterisation (197 to 199 s of CPU a
+every corner, so its minutes hold the characterisation (205 to 209 s of CPU a
 corner) and bench model's hold only the INL computation. The planted fault preamp_load_long
 changes the netlist, so its bench model characterises afresh. The rest of
 the sign-off's time is its own checks (DRC, LVS and extraction of each
@@ -599,7 +604,7 @@ at ss after both the 1 us and the 1 ms supply ramp, while tt and ff still
 started (9.3 and 4.6 us after the 1 us ramp), and row logic_bench read 430
 failed checks with the operands swapped and 186 with the chop's sign left
 out. With the long loads on the extracted preamp, row inl read 1.003,
-4.42 and 0.899 LSB at tt, ss and ff, so the fault is caught at tt and ss but
+4.43 and 0.902 LSB at tt, ss and ff, so the fault is caught at tt and ss but
 not at ff.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
