@@ -358,7 +358,7 @@ change of ``chop`` while enabled ends the conversion in progress without
 | first ``ready`` after ``enable``, ``rst_n`` or a change of ``chop`` | 336 us | 560 us, after the first full pair |
 | rate | 4464 S/s | 4464 S/s, each pair overlapping the one before |
 | code at +4 mV, ss (CI run, extracted) | 161 | 161.5 |
-| analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | 0.049 |
+| analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | −0.049 LSB |
 | noise, estimate from ``.noise``, tt / ss / ff (CI run) | 8.20 / 7.59 / 9.47 uV | 5.88 / 5.45 / 6.78 uV |
 
 The datasheet's section Chop mode has the rest of its figures, and the design
