@@ -20,8 +20,13 @@ rtop_n vdd bridge_n 5k
 rbottom_n bridge_n 0 5k
 
 * step 1 ends at 200 ns with a 1 ns fall of zero, ramp held in reset
-vzero zero 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-vswap swap 0 0
+* zero and swap reach the mux through kit buffers, as in the converter
+vzero zero_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vswap swap_drive 0 0
+xbuf_zero zero_drive 0 0 vdd vdd zero sky130_fd_sc_hd__buf_2
+xbuf_swap swap_drive 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
+cw_zero zero 0 10f
+cw_swap swap 0 10f
 vreset reset_source 0 {vdd}
 rreset reset_source reset 1k
 
@@ -37,7 +42,7 @@ xcomp vdd 0 out_p out_n pedestal pedestal icmp comp comparator
 set num_threads=1
 * A kick of some tens of uV on inputs near 0.9 V needs tighter tolerances than the default reltol.
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
-save v(vdd) v(swap) v(in_p) v(in_n) v(xmux.cross_on) v(xmux.straight_on)
+save v(vdd) v(zero) v(swap) v(in_p) v(in_n) v(xmux.cross_on) v(xmux.straight_on)
 
 * supply level for the swap source
 op
@@ -83,7 +88,8 @@ foreach swap_level 0 $supply_level
   else
     meas tran gate_off when v(xmux.cross_on)=$half_level fall=1
   end
-  let gate_delay_ns = (gate_off - 200.5n) * 1e9
+  meas tran zero_fall when v(zero)=$half_level fall=1
+  let gate_delay_ns = (gate_off - zero_fall) * 1e9
   if swapped
     let settled_swap_high_uv = settled_uv
     let peak_swap_high_uv = peak_uv

@@ -1058,13 +1058,14 @@ const plot. The same bench first computed the swap level with ``>`` in a
 
 The extracted mux has 58 transistors in place of 38, with the drivers of the
 straight gates and the swap inverter. Bench ``mux_charge`` (in
-``benches/extra_runs.toml``) puts zero's fall on the extracted mux with the
-preamp as its load. At tt the kick on in_p − in_n peaks at −140 uV with
-``swap`` low and −105 uV with it high, and it settles within 1 us to below
-1 nV in both states, long before the ramp is released 16 us later. With the
-mux's parasitic capacitors removed the kick is 3 nV, so it comes from the
-wiring's remaining asymmetry on the bridge side (bridge_n holds 0.28 fF less
-to vss than bridge_p).
+``benches/extra_runs.toml``) puts zero's fall, through a kit buffer, on the
+extracted mux with the preamp as its load (``signoff sim`` at tt and ss). The
+kick on in_p − in_n peaks at −139 uV with ``swap`` low and −106 uV with it
+high at tt (−130 and −75 uV at ss), and it settles within 1 us to a few nV
+in both states, long before the ramp is released 16 us later. In a hand run
+of the extracted mux with its parasitic capacitors removed the kick was
+3 nV, so it comes from the wiring's remaining asymmetry on the bridge side
+(bridge_n holds 0.28 fF less to vss than bridge_p).
 
 Logic bench chop cases
 ----------------------
