@@ -17,7 +17,7 @@ LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 PICTURES := $(BLOCKS:%=build/layout/%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout picture convert test cpu-table powerup chop chop-mismatch crossings flow linearity plots clean
+.PHONY: all build layout picture convert test cpu-table powerup chop chop-mismatch fine fine-zero fine-agreement fine-switch crossings flow linearity plots clean
 
 all: convert
 
@@ -72,6 +72,21 @@ chop: build
 
 chop-mismatch: build
 	$(SIGNOFF) sim $(EXTRA) chop --corner ss --samples 6 --out build/chop_mismatch | tee build/chop_mismatch.log
+
+# outside CI: fine mode's code at +4 mV at tt and ff, its first conversion at 0 mV at every corner,
+# the model against transistor conversions at -3 and +3 mV at tt, and the conversions after fine
+# rises and falls at ss
+fine: build
+	$(SIGNOFF) sim $(EXTRA) fine --corner tt,ff --out build/fine | tee build/fine.log
+
+fine-zero: build
+	$(SIGNOFF) sim $(EXTRA) fine_zero --corner tt,ss,ff --out build/fine_zero | tee build/fine_zero.log
+
+fine-agreement: build
+	$(SIGNOFF) sim $(EXTRA) fine_agreement --corner tt --out build/fine_agreement | tee build/fine_agreement.log
+
+fine-switch: build
+	$(SIGNOFF) sim $(EXTRA) fine_switch --corner ss --out build/fine_switch | tee build/fine_switch.log
 
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: build

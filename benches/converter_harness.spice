@@ -1,7 +1,7 @@
 * whole-circuit harness shared by the conversion benches
 * The including deck supplies the bidstep_analog top level and its cells.
 
-.param vin_mv=0 powerup_us=0 chop=0
+.param vin_mv=0 powerup_us=0 chop=0 fine=0 fine_toggle=1 fine_return=2
 .param step_mv=0 step_start=1
 .param ripple1_mv=0 ripple1_hz=1meg ripple1_start=1 ripple1_cycles=1
 .param ripple2_mv=0 ripple2_hz=1meg ripple2_start=1 ripple2_cycles=1
@@ -43,8 +43,13 @@ vrstn rstn_src 0 pwl(0 0 {powerup_us*1u + 0.5u} 0 {powerup_us*1u + 0.502u} {vdd}
 venable enable_src 0 pwl(0 0 {powerup_us*1u + 1u} 0 {powerup_us*1u + 1.002u} {vdd})
 vchop chop_src 0 {chop > 0 ? vdd : 0}
 
+* fine from its level at the start, turned over at fine_toggle and back at fine_return
+* The defaults of 1 s and 2 s lie after every run, so they set no breakpoints in it.
+vfine fine_src 0 pwl(0 {fine > 0 ? vdd : 0} {fine_toggle} {fine > 0 ? vdd : 0} {fine_toggle + 2n} {fine > 0 ? 0 : vdd}
++ {fine_return} {fine > 0 ? 0 : vdd} {fine_return + 2n} {fine > 0 ? vdd : 0})
+
 * converter
-xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip bidstep_analog
+xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip slow_ip bidstep_analog
 
 * reset asserted in the operating point
 * The co-simulated logic sends its first outputs at the first clock edge, so the operating
@@ -57,13 +62,14 @@ xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip bidstep
 xbuf_zero zero_drv 0 0 vdd_logic vdd_logic zero_ip sky130_fd_sc_hd__buf_2
 xbuf_reset reset_drv 0 0 vdd_logic vdd_logic reset_ip sky130_fd_sc_hd__buf_2
 xbuf_swap swap_drv 0 0 vdd_logic vdd_logic swap_ip sky130_fd_sc_hd__buf_2
+xbuf_slow slow_drv 0 0 vdd_logic vdd_logic slow_ip sky130_fd_sc_hd__buf_2
 xbuf_comp comp_ip 0 0 vdd_logic vdd_logic comp_buf sky130_fd_sc_hd__buf_2
 
 * logic
-ain [clock_pin rstn_src enable_src comp_buf chop_src] [clk rst_n enable comp chop] to_logic
+ain [clock_pin rstn_src enable_src comp_buf chop_src fine_src] [clk rst_n enable comp chop fine] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-alogic [clk rst_n enable comp chop] [zero reset c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ready over swap] bidstep_logic
-aout [zero reset swap] [zero_drv reset_drv swap_drv] from_logic
+alogic [clk rst_n enable comp chop fine] [zero reset c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ready over swap slow] bidstep_logic
+aout [zero reset swap slow] [zero_drv reset_drv swap_drv slow_drv] from_logic
 aread [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ready over] [b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 ready_v over_v] to_probe
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model to_probe dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n

@@ -57,6 +57,10 @@ def main():
         result = model.linearity(converter)
         write_transfer(folder / "transfer.csv", converter, result)
         write_inl(folder / "inl.csv", result)
+        fine = model.Converter(parameters, fine=True)
+        fine_result = model.linearity(fine)
+        write_transfer(folder / "fine_transfer.csv", fine, fine_result)
+        write_inl(folder / "fine_inl.csv", fine_result)
         figures = parameters.figures
         printed = {
             "inl_lsb": result.inl_lsb,
@@ -70,6 +74,16 @@ def main():
             "first_step_lag_counts": figures["first_step_lag"] / figures["clock_period"],
             # chop mode, a settled pair at +4 mV
             "chop_code_lsb": settled.convert_pair(FULL_SCALE).lsb,
+            # fine mode, settled, in fine LSB
+            "fine_code": fine.code(FULL_SCALE),
+            "fine_inl_lsb": fine_result.inl_lsb,
+            "fine_inl_worst_mv": fine_result.worst_level * 1e3,
+            "fine_gain_counts_per_mv": fine_result.counts_per_volt * 1e-3,
+            "fine_count_zero": fine.count_zero(),
+            "fine_chop_code_lsb": fine.convert_pair(FULL_SCALE).lsb,
+            "split_ratio": figures["split_ratio"],
+            "slow_slope_change": figures["slow_slope_change"],
+            "fine_ramp_slope_mv_per_us": figures["fine_ramp_slope"] * 1e-3,
             "characterisation_cpu_s": figures["characterisation_cpu"],
             # time this bench spent running the shared characterisation or waiting for it,
             # near zero when bench transfer had already run it
@@ -79,7 +93,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV")
+    print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV, "
+          "in each mode's own LSB")
     print(f"characterisation in {parameter_file.parent}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -29,9 +29,10 @@ xbuf_zero zero_drv 0 0 vdd_logic vdd_logic zero_ip sky130_fd_sc_hd__buf_2
 xbuf_reset reset_drv 0 0 vdd_logic vdd_logic reset_ip sky130_fd_sc_hd__buf_2
 xbuf_comp comp_ip 0 0 vdd_logic vdd_logic comp_buf sky130_fd_sc_hd__buf_2
 
-* swap low, as the logic holds it outside chop mode
+* swap and slow low, as the logic holds them in the default mode
 vswap swap_ip 0 0
-xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip bidstep_analog
+vslow slow_ip 0 0
+xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip slow_ip bidstep_analog
 
 .control
 set num_threads=1

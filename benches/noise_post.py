@@ -13,6 +13,10 @@ BOLTZMANN = 1.380649e-23
 # linear grid steps per period of the difference weighting
 GRID_DENSITY = 64
 
+# fine mode: 256 + 6144 clocks of 62.5 ns a step, and an LSB of 7.8125 uV
+FINE_STEP_PERIOD = 400e-6
+FINE_LSB_UV = 7.8125
+
 
 class BenchError(Exception):
     pass
@@ -45,9 +49,9 @@ def read_spectrum(path):
     return frequency, density**2
 
 
-def integration_grid(low, high):
+def integration_grid(low, high, period=STEP_PERIOD):
     logarithmic = np.geomspace(low, high, 4000)
-    linear = np.arange(low, high, 1 / (GRID_DENSITY * STEP_PERIOD))
+    linear = np.arange(low, high, 1 / (GRID_DENSITY * period))
     return np.union1d(logarithmic, np.append(linear, high))
 
 
@@ -60,8 +64,8 @@ def resample_nonnegative(frequency, power, grid):
     return np.interp(np.log(grid), np.log(frequency), power)
 
 
-def difference_weight(grid):
-    return 4 * np.sin(math.pi * grid * STEP_PERIOD) ** 2
+def difference_weight(grid, period=STEP_PERIOD):
+    return 4 * np.sin(math.pi * grid * period) ** 2
 
 
 # chop weights
@@ -69,34 +73,34 @@ def difference_weight(grid):
 # differences two conversions 2T apart: |1 - exp(-j 2 pi f 2T)|^2 / 4 = sin^2(2 pi f T).
 # The bridge ahead of the swap enters step 2 alone with the signal's sign and is averaged:
 # |1 + exp(-j 2 pi f 2T)|^2 / 4 = cos^2(2 pi f T).
-def pair_difference_weight(grid):
-    return np.sin(2 * math.pi * grid * STEP_PERIOD) ** 2
+def pair_difference_weight(grid, period=STEP_PERIOD):
+    return np.sin(2 * math.pi * grid * period) ** 2
 
 
-def pair_average_weight(grid):
-    return np.cos(2 * math.pi * grid * STEP_PERIOD) ** 2
+def pair_average_weight(grid, period=STEP_PERIOD):
+    return np.cos(2 * math.pi * grid * period) ** 2
 
 
-def difference_variance(high, low, chop=False):
+def difference_variance(high, low, chop=False, period=STEP_PERIOD):
     frequency = high[0]
     if not np.array_equal(frequency, low[0]):
         raise BenchError("the two states of zero were run on different frequencies")
-    grid = integration_grid(frequency[0], frequency[-1])
+    grid = integration_grid(frequency[0], frequency[-1], period)
     power = (resample(frequency, high[1], grid) + resample(frequency, low[1], grid)) / 2
-    weight = difference_weight(grid) * (pair_difference_weight(grid) if chop else 1)
+    weight = difference_weight(grid, period) * (pair_difference_weight(grid, period) if chop else 1)
     return np.trapezoid(weight * power, grid)
 
 
-def ramp_variance(current, window, capacitance, chop=False):
+def ramp_variance(current, window, capacitance, chop=False, period=STEP_PERIOD):
     # Each step integrates the mirror current on the ramp capacitor from the release to the
     # crossing, a window of length W, and the two windows lie one step apart, so slow current
     # noise cancels in the difference like any other.
     frequency, power = current
-    grid = integration_grid(frequency[0], frequency[-1])
+    grid = integration_grid(frequency[0], frequency[-1], period)
     transfer = (np.sin(math.pi * grid * window) / (math.pi * grid)) ** 2
-    weight = transfer * difference_weight(grid) / capacitance**2
+    weight = transfer * difference_weight(grid, period) / capacitance**2
     if chop:
-        weight = weight * pair_difference_weight(grid)
+        weight = weight * pair_difference_weight(grid, period)
     return np.trapezoid(weight * resample(frequency, power, grid), grid)
 
 
@@ -124,12 +128,13 @@ def bridge_variance(bridge, chop=False):
 
 
 def read_ramp(path):
-    # the deck's transient on the extracted core prints the ramp's window and capacitance
+    # the deck's transients on the extracted core print the ramp's window in each mode and its capacitance
     if not path.is_file():
         raise BenchError(f"{path}: missing")
     text = path.read_text(errors="replace")
     found = {}
-    for name, low, high in (("window_us", 1.0, STEP_PERIOD * 1e6), ("ramp_capacitance_pf", 0.1, 100.0)):
+    for name, low, high in (("window_us", 1.0, STEP_PERIOD * 1e6), ("ramp_capacitance_pf", 0.1, 100.0),
+                            ("window_fine_us", 1.0, FINE_STEP_PERIOD * 1e6)):
         lines = re.findall(rf"(?m)^{name}\s*=\s*(.*?)\s*$", text)
         if len(lines) != 1:
             raise BenchError(f"{path}: expected one line {name} = value, found {len(lines)}")
@@ -140,7 +145,7 @@ def read_ramp(path):
         if not low < value < high:
             raise BenchError(f"{path}: {name} = {value} is outside {low} to {high}")
         found[name] = value
-    return found["window_us"] * 1e-6, found["ramp_capacitance_pf"] * 1e-12
+    return found["window_us"] * 1e-6, found["ramp_capacitance_pf"] * 1e-12, found["window_fine_us"] * 1e-6
 
 
 def preamp_gain(path):
@@ -169,8 +174,9 @@ def main():
     high = read_spectrum(folder / "noise_zero_high.dat")
     low = read_spectrum(folder / "noise_zero_low.dat")
     current = read_spectrum(folder / "ramp_current.dat")
+    slow_current = read_spectrum(folder / "ramp_current_slow.dat")
     bridge = bridge_power(read_spectrum(folder / "bridge_noisy.dat"), low)
-    window, capacitance = read_ramp(folder / "run.log")
+    window, capacitance, fine_window = read_ramp(folder / "run.log")
 
     parts = {
         "difference_uv": math.sqrt(difference_variance(high, low)) * 1e6,
@@ -184,6 +190,22 @@ def main():
         "chop_ktc_uv": math.sqrt(ktc_variance(temperature, capacitance, chop=True)) / gain * 1e6,
     }
     chopped["chop_uv"] = math.sqrt(sum(value**2 for value in chopped.values()))
+    # fine mode, with the slow mirror's current over its own window and steps 400 us apart
+    fine = {
+        "fine_difference_uv": math.sqrt(difference_variance(high, low, period=FINE_STEP_PERIOD)) * 1e6,
+        "fine_ramp_current_uv": math.sqrt(ramp_variance(slow_current, fine_window, capacitance,
+                                                        period=FINE_STEP_PERIOD)) / gain * 1e6,
+        "fine_ktc_uv": parts["ktc_uv"],
+    }
+    fine["fine_noise_uv"] = math.sqrt(sum(value**2 for value in fine.values()))
+    fine_chopped = {
+        "fine_chop_difference_uv": math.sqrt(difference_variance(high, low, chop=True,
+                                                                 period=FINE_STEP_PERIOD)) * 1e6,
+        "fine_chop_ramp_current_uv": math.sqrt(ramp_variance(slow_current, fine_window, capacitance, chop=True,
+                                                             period=FINE_STEP_PERIOD)) / gain * 1e6,
+        "fine_chop_ktc_uv": chopped["chop_ktc_uv"],
+    }
+    fine_chopped["fine_chop_uv"] = math.sqrt(sum(value**2 for value in fine_chopped.values()))
     sensor = {
         "bridge_uv": math.sqrt(bridge_variance(bridge)) * 1e6,
         "bridge_chop_uv": math.sqrt(bridge_variance(bridge, chop=True)) * 1e6,
@@ -197,6 +219,12 @@ def main():
     print("chop mode, after the pair (S(n) + S(n-1))/2, an estimate from .noise")
     for name, value in chopped.items():
         print(f"{name} = {value:.4g}")
+    print("fine mode, without and with chop, an estimate from .noise")
+    print(f"window_fine_us = {fine_window * 1e6:.4g}")
+    for name, value in list(fine.items()) + list(fine_chopped.items()):
+        print(f"{name} = {value:.4g}")
+    print(f"fine_noise_lsb = {fine['fine_noise_uv'] / FINE_LSB_UV:.4g}")
+    print(f"fine_chop_lsb = {fine_chopped['fine_chop_uv'] / FINE_LSB_UV:.4g}")
     print("the bridge's own noise, ahead of the swap and not in the figures above")
     for name, value in sensor.items():
         print(f"{name} = {value:.4g}")

@@ -103,10 +103,10 @@ def input_label(vin_mv):
     return f"{'m' if vin_mv < 0 else 'p'}{abs(vin_mv):g}".replace(".", "_")
 
 
-def run_conversion(vin_mv, folder, variables):
-    deck = substitute(CONVERSION_DECK.read_text(), variables)
+def run_conversion(vin_mv, folder, variables, template=None, figures=CONVERSION_FIGURES, prefix="conversion"):
+    deck = substitute((template or CONVERSION_DECK).read_text(), variables)
     deck = re.sub(r"^\.param vin_mv=.*$", f".param vin_mv={vin_mv:g}", deck, flags=re.MULTILINE)
-    name = f"conversion_{input_label(vin_mv)}"
+    name = f"{prefix}_{input_label(vin_mv)}"
     (folder / f"{name}.spice").write_text(deck)
     # ngspice's notes on stderr would split the printed lines on stdout, so they go to a file of their own
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
@@ -118,7 +118,7 @@ def run_conversion(vin_mv, folder, variables):
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log and {name}.err")
     if re.search(r"^\s*error", text + "\n" + notes, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"{name}: ngspice reported an error, see {name}.log and {name}.err")
-    return parse_printed(text, CONVERSION_FIGURES)
+    return parse_printed(text, figures)
 
 
 def build_logic(folder):

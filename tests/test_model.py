@@ -19,16 +19,18 @@ LEVEL_OFFSET = 0.02
 DELAY = 500e-9
 RELEASE_DELAY = 2e-9
 OFFSET = 0.5e-3
+FINE_DELAY_SHIFT = 1.5e-6
 
 
 def figure(value, unit):
     return {"value": value, "unit": unit, "bench": "test"}
 
 
-def parameters(bow=0.0, curvature=0.0, lag=0.0, residual=0.0):
+def parameters(bow=0.0, curvature=0.0, lag=0.0, residual=0.0, fine_slope=SLOPE / 4, fine_curvature=0.0):
     """A converter of 10 V/V, a 5 mV/us ramp and a comparator 20 mV off, with an optional
     quadratic term in the preamp (V/V^2) and in the ramp (V/s^2), and an optional offset of
-    the bridge step alone (V at the input)."""
+    the bridge step alone (V at the input). Fine mode counts 6144 clocks on a ramp of its own,
+    by default a quarter of the slope, and its comparator decides 1.5 us later."""
     inputs = [(index - 60) * 1e-4 for index in range(121)]
     levels = [(index - 10) * 0.01 for index in range(21)]
     return {
@@ -45,6 +47,11 @@ def parameters(bow=0.0, curvature=0.0, lag=0.0, residual=0.0):
             "ramp_slope": figure(SLOPE, "V/s"),
             "ramp_curvature": figure(curvature, "V/s2"),
             "first_step_lag": figure(lag, "s"),
+            "fine_count_clocks": figure(6144, "clocks"),
+            "fine_ramp_start": figure(-0.24, "V"),
+            "fine_ramp_slope": figure(fine_slope, "V/s"),
+            "fine_ramp_curvature": figure(fine_curvature, "V/s2"),
+            "fine_delay_shift": figure(FINE_DELAY_SHIFT, "s"),
         },
         "tables": {
             "preamp_transfer": {"x": inputs, "y": [GAIN * (x + residual) + bow * x * x for x in inputs],
@@ -350,3 +357,86 @@ def test_bench_fails_without_its_simulations(tmp_path, monkeypatch, capsys):
     assert bench.main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
     assert not (tmp_path / "inl.csv").exists()
+
+
+# fine mode
+# step 1: level 20.5 mV, 260.5 mV above the start at 1.25 mV/us is 208.4 us, flip 2.0 us later,
+# (2 ns + 210.4 us) / 62.5 ns = 3366.432, count 3367 + 2 - 1 = 3368
+
+def fine_converter(tmp_path, **options):
+    return model.Converter(model.load_parameters(written(tmp_path, parameters(**options))), fine=True)
+
+
+def test_fine_code_by_hand(tmp_path):
+    fine = fine_converter(tmp_path)
+    conversion = fine.convert(1e-3)
+    # +1 mV: level 30 mV, (0.27 V / 1250 V/s + 2.0 us + 2 ns) / 62.5 ns = 3488.032, count 3490
+    assert (conversion.first.count, conversion.second.count) == (3368, 3490)
+    assert conversion.code == 122
+    assert fine.count_difference(1e-3) == pytest.approx(0.0095 / 1250 / CLOCK, abs=1e-9)
+
+
+def test_fine_code_is_four_times_the_default(tmp_path):
+    default = converter(tmp_path)
+    fine = fine_converter(tmp_path)
+    for millivolts in (-4.0, -2.2, 0.7, 3.0, 4.0):
+        bridge = millivolts * 1e-3
+        assert fine.count_difference(bridge) == pytest.approx(4 * default.count_difference(bridge), abs=1e-6)
+        # each code is its difference quantised, within one count either way
+        assert abs(fine.code(bridge) - 4 * default.code(bridge)) <= 4 + 1
+
+
+def test_fine_linear_ramp_has_no_inl(tmp_path):
+    result = model.linearity(fine_converter(tmp_path))
+    assert result.inl_lsb < 0.01
+    assert result.counts_per_volt * 1e-3 == pytest.approx(128.0, rel=1e-6)
+    assert len(result.levels) > 1000
+
+
+def test_fine_ramp_curvature_reads_as_inl(tmp_path):
+    # the default mode's curvature test on a ramp four times slower: the same bow in seconds is
+    # four times as many counts, and a quarter of the slope squared gives the same bow in volts
+    curvature = 2e6 / 16
+    slope = SLOPE / 4
+    middle = (-slope + math.sqrt(slope**2 + 4 * curvature * 0.26)) / (2 * curvature)
+    local_slope = slope + 2 * curvature * middle
+    half_span = 0.04 / local_slope
+    inl = model.linearity(fine_converter(tmp_path, fine_curvature=curvature)).inl_lsb
+    assert inl == pytest.approx(curvature * half_span**2 / (local_slope * CLOCK), rel=0.03)
+    assert inl > 1
+
+
+def test_fine_difference_saturates_with_overrange(tmp_path):
+    fine = fine_converter(tmp_path)
+    # +20 mV: level 220 mV, flip at 370.0 us, count 5922 against 3368, a difference of 2554
+    high = fine.convert(20e-3)
+    assert high.second.count - high.first.count == 2554
+    assert (high.code, high.overrange) == (2047, True)
+    assert not high.second.overrange
+    low = fine.convert(-20e-3)
+    assert (low.code, low.overrange) == (-2048, True)
+    inside = fine.convert(4e-3)
+    assert not inside.overrange and 0 < inside.code < 2047
+
+
+def test_fine_pair_saturates_in_half_lsb(tmp_path):
+    fine = model.Converter(fine_converter(tmp_path).parameters, fine=True)
+    # +4 mV is about 512 counts, so the pair's sum is about 1024 half LSB and fits
+    pair = fine.convert_pair(4e-3)
+    assert not pair.overrange
+    assert pair.lsb == pytest.approx(4 * 128, abs=2)
+    # +9 mV sums to about 2304 half LSB, beyond the 12-bit code
+    over = fine.convert_pair(9e-3)
+    assert (over.code, over.overrange) == (2047, True)
+
+
+def test_fine_mode_needs_its_figures(tmp_path):
+    data = parameters()
+    del data["figures"]["fine_delay_shift"]
+    path = written(tmp_path, data)
+    assert model.Converter(model.load_parameters(path)).code(1e-3) == 31
+    with pytest.raises(model.ModelError, match="fine mode needs figures.fine_delay_shift"):
+        model.Converter(model.load_parameters(path), fine=True)
+    data = parameters(fine_slope=-1.0)
+    with pytest.raises(model.ModelError, match="fine_ramp_slope must be positive"):
+        model.load_parameters(written(tmp_path, data))

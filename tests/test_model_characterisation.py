@@ -13,6 +13,11 @@ from bidstep_model import characterisation as characterise
 START, SLOPE, CURVATURE = -0.24, 5000.0, 1e5
 OFFSET = 0.5e-3
 LAG = 10e-9
+# bench model_slow: the slow step at 0.245 of the slope and a curvature of its own, its
+# comparator 1.2 us slower, both balancing 100 mV above the pedestal
+SLOW_SLOPE, SLOW_CURVATURE = 0.245 * SLOPE, 2e4
+SLOW_LEVEL = 0.1
+SLOW_DELAYS = (450e-9, 1650e-9)
 
 
 def ramp(time):
@@ -21,6 +26,28 @@ def ramp(time):
 
 def decision(level):
     return (-SLOPE + math.sqrt(SLOPE**2 + 4 * CURVATURE * (level - START))) / (2 * CURVATURE)
+
+
+def time_to(level, start, slope, curvature):
+    return (-slope + math.sqrt(slope**2 + 4 * curvature * (level - start))) / (2 * curvature)
+
+
+def write_slow_run(folder, drop=None):
+    lines, times, values = [], [], []
+    for step, (slope, curvature) in enumerate(((SLOPE, CURVATURE), (SLOW_SLOPE, SLOW_CURVATURE)), start=1):
+        release = 20e-6 + (step - 1) * 120e-6
+        found = time_to(SLOW_LEVEL, START, slope, curvature)
+        printed = {"release": release, "level": SLOW_LEVEL, "decision_time": found,
+                   "comp_time": found + SLOW_DELAYS[step - 1]}
+        lines += [f"step_{step}_{key} = {value:.10e}" for key, value in printed.items()
+                  if f"step_{step}_{key}" != drop]
+        for index in range(400):
+            since = index * found / 400
+            times.append(release + since)
+            values.append(START + slope * since + curvature * since * since)
+    (folder / "slow.log").write_text("\n".join(lines) + "\n")
+    rows = ["time ramp"] + [f"{time:.12e} {value:.12e}" for time, value in zip(times, values)]
+    (folder / "slow.dat").write_text("\n".join(rows) + "\n")
 
 
 def write_runs(folder, drop=None):
@@ -49,6 +76,7 @@ def write_runs(folder, drop=None):
         (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
         rows = ["time ramp"] + [f"{time:.12e} {value:.12e}" for time, value in zip(times, values)]
         (folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+    write_slow_run(folder, drop)
     return folder
 
 
@@ -87,6 +115,65 @@ def test_known_runs_make_a_working_model(tmp_path):
     assert converter.count_difference(-1e-3) < 0
     lagging = model.Converter(model.load_parameters(path))
     assert lagging.count_difference(1e-3) == pytest.approx(converter.count_difference(1e-3) - LAG / 62.5e-9)
+
+
+def test_fine_ramp_from_known_runs(tmp_path):
+    data = characterise.analyse(write_runs(tmp_path), "tt", 12.0)
+    figures = {name: entry["value"] for name, entry in data["figures"].items()}
+    # the model's ramp is the default step's own, so the fine ramp is the slow step's
+    assert figures["fine_ramp_slope"] == pytest.approx(SLOW_SLOPE, rel=1e-6)
+    assert figures["fine_ramp_curvature"] == pytest.approx(SLOW_CURVATURE, rel=1e-3)
+    assert figures["fine_ramp_start"] == pytest.approx(START, abs=1e-9)
+    assert figures["fine_delay_shift"] == pytest.approx(1.2e-6, abs=1e-12)
+    assert figures["fine_count_clocks"] == 6144
+    ratio = ((SLOW_SLOPE + 2 * SLOW_CURVATURE * time_to(0.0, START, SLOW_SLOPE, SLOW_CURVATURE))
+             / (SLOPE + 2 * CURVATURE * time_to(0.0, START, SLOPE, CURVATURE)))
+    assert figures["split_ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert 0.2 < figures["split_ratio"] < 0.25
+    assert figures["slow_slope_change"] > 0
+
+    path = model.write_parameters(tmp_path / "parameters.json", data)
+    fine = model.Converter(model.load_parameters(path), fine=True)
+    # both steps of fine mode decide on the slow ramp, 1.2 us after the default comparator
+    expected = (time_to(0.03, START, SLOW_SLOPE, SLOW_CURVATURE)
+                - time_to(0.0205, START, SLOW_SLOPE, SLOW_CURVATURE)) / 62.5e-9
+    assert fine.count_difference(1e-3) == pytest.approx(expected, abs=1e-4)
+    assert fine.convert(0.0).first.flip_time == pytest.approx(
+        time_to(0.0205, START, SLOW_SLOPE, SLOW_CURVATURE) + 500e-9 + 1.2e-6, abs=1e-12)
+
+
+def test_fine_ramp_follows_the_model_where_the_benches_differ(tmp_path):
+    # a default step of model_slow twice as fast as the model's ramp halves the fine ramp's slope
+    write_runs(tmp_path)
+    log = tmp_path / "slow.log"
+    data = characterise.analyse(tmp_path, "tt", 12.0)
+    straight = data["figures"]["fine_ramp_slope"]["value"]
+    text = log.read_text()
+    found = time_to(SLOW_LEVEL, START, 2 * SLOPE, 4 * CURVATURE)
+    lines = [line for line in text.splitlines() if not line.startswith("step_1_")]
+    lines += [f"step_1_release = {20e-6:.10e}", f"step_1_level = {SLOW_LEVEL:.10e}",
+              f"step_1_decision_time = {found:.10e}", f"step_1_comp_time = {found + 450e-9:.10e}"]
+    log.write_text("\n".join(lines) + "\n")
+    ramp_file = tmp_path / "slow.dat"
+    rows = ramp_file.read_text().splitlines()
+    rows = rows[:1] + [f"{20e-6 + index * found / 400:.12e} "
+                       f"{START + 2 * SLOPE * (index * found / 400) + 4 * CURVATURE * (index * found / 400) ** 2:.12e}"
+                       for index in range(400)] + rows[401:]
+    ramp_file.write_text("\n".join(rows) + "\n")
+    halved = characterise.analyse(tmp_path, "tt", 12.0)["figures"]["fine_ramp_slope"]["value"]
+    assert halved == pytest.approx(straight / 2, rel=1e-3)
+
+
+def test_slow_run_without_samples_below_the_kick_fails(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "slow.log"
+    log.write_text(log.read_text().replace(f"step_2_level = {SLOW_LEVEL:.10e}", "step_2_level = -5.0000000000e-02"))
+    with pytest.raises(model.ModelError, match="slow.log: step 2 has 0 ramp samples"):
+        characterise.analyse(tmp_path, "tt", 12.0)
+    write_runs(tmp_path)
+    write_slow_run(tmp_path, drop="step_2_comp_time")
+    with pytest.raises(model.ModelError, match="slow.log: step_2_comp_time printed 0 times"):
+        characterise.analyse(tmp_path, "tt", 12.0)
 
 
 def test_missing_printed_figure_fails(tmp_path):

@@ -15,6 +15,8 @@ STEP_PERIOD = 112e-6
 # the window and capacitance that tests/cases/noise_white/run.log states
 WINDOW = 48e-6
 RAMP_CAPACITANCE = 8e-12
+FINE_WINDOW = 192e-6
+FINE_STEP_PERIOD = 400e-6
 BOLTZMANN = 1.380649e-23
 
 
@@ -59,15 +61,15 @@ def test_white_spectra():
     assert found["capacitance_pf"] == pytest.approx(8)
 
 
-def integral_of_cosines(terms, low, high):
+def integral_of_cosines(terms, low, high, period=STEP_PERIOD):
     """Integral over f of the sum of a cos(2 pi k f T) for the (k, a) in terms."""
     total = 0.0
     for k, a in terms:
         if k == 0:
             total += a * (high - low)
         else:
-            total += a * (math.sin(2 * math.pi * k * high * STEP_PERIOD)
-                          - math.sin(2 * math.pi * k * low * STEP_PERIOD)) / (2 * math.pi * k * STEP_PERIOD)
+            total += a * (math.sin(2 * math.pi * k * high * period)
+                          - math.sin(2 * math.pi * k * low * period)) / (2 * math.pi * k * period)
     return total
 
 
@@ -102,8 +104,9 @@ def test_bridge_below_the_converter_fails(tmp_path):
     assert "chop_uv" not in done.stdout
 
 
-def write_ramp(folder, window="4.800000e+01", capacitance="8.000000e+00"):
-    (folder / "run.log").write_text(f"window_us = {window}\nramp_capacitance_pf = {capacitance}\n")
+def write_ramp(folder, window="4.800000e+01", capacitance="8.000000e+00", fine_window="1.920000e+02"):
+    (folder / "run.log").write_text(f"window_us = {window}\nramp_capacitance_pf = {capacitance}\n"
+                                    f"window_fine_us = {fine_window}\n")
 
 
 def test_doubled_window(tmp_path):
@@ -130,8 +133,10 @@ def test_doubled_capacitance(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "ramp_capacitance_pf = 8.000000e+00\n",
-    "window_us = 4.800000e+01\n",
+    "ramp_capacitance_pf = 8.000000e+00\nwindow_fine_us = 1.920000e+02\n",
+    "window_us = 4.800000e+01\nwindow_fine_us = 1.920000e+02\n",
+    "window_us = 4.800000e+01\nramp_capacitance_pf = 8.000000e+00\n",
+    "window_us = 4.800000e+01\nramp_capacitance_pf = 8.000000e+00\nwindow_fine_us = 4.100000e+02\n",
     "window_us = 4.800000e+01\nwindow_us = 4.800000e+01\nramp_capacitance_pf = 8.000000e+00\n",
     "window_us = nan(ind)\nramp_capacitance_pf = 8.000000e+00\n",
     "window_us = 4.800000e+01\nramp_capacitance_pf = -8.000000e+00\n",
@@ -144,6 +149,48 @@ def test_garbled_ramp_fails(tmp_path, text):
     assert done.returncode != 0
     assert "run.log" in done.stderr
     assert "noise_uv" not in done.stdout
+
+
+def test_white_spectra_in_fine_mode():
+    found = figures(run_post(CASES / "noise_white").stdout)
+    low, high = 1.0, 1 / (4 * STEP_PERIOD)
+
+    # the same front end, differenced over steps 400 us apart: 4 sin^2(x) = 2 - 2 cos(2x)
+    weighted = integral_of_cosines([(0, 2.0), (1, -2.0)], low, high, FINE_STEP_PERIOD)
+    difference = math.sqrt((40e-9**2 + 20e-9**2) / 2 * weighted) * 1e6
+    assert found["fine_difference_uv"] == pytest.approx(difference, rel=0.01)
+
+    # a quarter of the mirror's noise current over four times the window: half the default figure
+    ramp = math.sqrt(2.5e-14**2 * FINE_WINDOW) / RAMP_CAPACITANCE / 10 * 1e6
+    assert found["fine_ramp_current_uv"] == pytest.approx(ramp, rel=0.01)
+    assert found["fine_ramp_current_uv"] == pytest.approx(found["ramp_current_uv"] / 2, rel=0.01)
+    assert found["fine_ktc_uv"] == pytest.approx(found["ktc_uv"], rel=1e-6)
+    total = math.sqrt(difference**2 + ramp**2 + found["ktc_uv"]**2)
+    assert found["fine_noise_uv"] == pytest.approx(total, rel=0.01)
+    assert found["fine_noise_lsb"] == pytest.approx(total / 7.8125, rel=0.01)
+    assert found["window_fine_us"] == pytest.approx(192)
+
+    # with chop, 4 sin^2(x) sin^2(2x) over the fine step, and half the current's and kT/C's power
+    weighted = integral_of_cosines([(0, 1.0), (1, -0.5), (2, -1.0), (3, 0.5)], low, high, FINE_STEP_PERIOD)
+    chopped = math.sqrt((40e-9**2 + 20e-9**2) / 2 * weighted) * 1e6
+    assert found["fine_chop_difference_uv"] == pytest.approx(chopped, rel=0.01)
+    assert found["fine_chop_ramp_current_uv"] == pytest.approx(ramp / math.sqrt(2), rel=0.01)
+    chop_total = math.sqrt(chopped**2 + ramp**2 / 2 + found["ktc_uv"]**2 / 2)
+    assert found["fine_chop_lsb"] == pytest.approx(chop_total / 7.8125, rel=0.01)
+
+
+def test_fine_mode_takes_the_slow_mirror_current(tmp_path):
+    # a slow mirror as noisy as the default one doubles the fine ramp part, and the default mode's figures stay
+    base = figures(run_post(CASES / "noise_white").stdout)
+    folder = white_case(tmp_path)
+    shutil.copy(folder / "ramp_current.dat", folder / "ramp_current_slow.dat")
+    found = figures(run_post(folder).stdout)
+    assert found["fine_ramp_current_uv"] == pytest.approx(4 * base["fine_ramp_current_uv"], rel=0.01)
+    assert found["ramp_current_uv"] == pytest.approx(base["ramp_current_uv"], rel=1e-6)
+    (folder / "ramp_current_slow.dat").unlink()
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert "ramp_current_slow.dat: missing" in done.stderr
 
 
 def test_ktc_follows_temperature():

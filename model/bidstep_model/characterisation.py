@@ -16,6 +16,7 @@ from .parameters import Table, write_parameters
 ROOT = Path(__file__).resolve().parents[2]
 PREAMP_DECK = ROOT / "benches" / "model_preamp.spice"
 CORE_DECK = ROOT / "benches" / "model_core.spice"
+SLOW_DECK = ROOT / "benches" / "model_slow.spice"
 PARAMETER_FILE = "parameters.json"
 SHARED_FOLDER = "model_characterisation"
 
@@ -23,6 +24,7 @@ CLOCK_PERIOD = 62.5e-9
 COUNT_CLOCKS = 1536
 RESET_CLOCKS = 256
 STEP_CLOCKS = RESET_CLOCKS + COUNT_CLOCKS
+FINE_COUNT_CLOCKS = 6144
 SYNCHRONISER_CLOCKS = 2
 FIRST_EDGE = 32.25e-9
 FIRST_RELEASE_EDGE = 272
@@ -46,6 +48,14 @@ STEP_FIGURES = ("release_delay", "release", "preamp_settled", "preamp_decision",
 WAVEFORM_START = 8e-6
 WAVEFORM_GUARD = 10e-6
 WAVEFORM_SPACING = 0.25e-6
+
+# ramp of bench model_slow, one step in each mode with the balance near +100 mV
+# Both fits take the same levels, from below every decision of a conversion to where the
+# comparator's first stage starts to move ahead of its balance.
+SLOW_FIT_LOW = -0.08
+SLOW_KICK_GUARD = 0.05
+SLOW_FIT_POINTS = 200
+SLOW_FIGURES = ("release", "level", "decision_time", "comp_time")
 
 # comparator points closer than this in preamp output are one point, the step with zero high and
 # the step at 0 mV
@@ -131,6 +141,15 @@ def step_pwl(values):
 def transient_steps(inputs):
     """(zero, bridge mV) of every step: the discarded step, step 1 with zero high, then the inputs."""
     return [(False, inputs[0]), (True, inputs[0])] + [(False, value) for value in inputs]
+
+
+def slow_controls():
+    """Edge times of bench model_slow: step 1 in the default mode from edge 272, step 2 in slow mode."""
+    second = FIRST_RELEASE_EDGE + STEP_CLOCKS
+    return {"RELEASE_1": f"{clock_edge(FIRST_RELEASE_EDGE) + CONTROL_DELAY:.9e}",
+            "END_1": f"{clock_edge(FIRST_RELEASE_EDGE + COUNT_CLOCKS) + CONTROL_DELAY:.9e}",
+            "RELEASE_2": f"{clock_edge(second) + CONTROL_DELAY:.9e}",
+            "STOP_TIME": f"{clock_edge(second + FINE_COUNT_CLOCKS):.9e}"}
 
 
 def run_deck(name, template, variables, folder, spiceinit):
@@ -289,7 +308,62 @@ def core_results(run, inputs, folder):
     return steps[1:]
 
 
-def build_parameters(corner, preamp, steps, bench_names, cpu_seconds):
+def slow_results(run, folder):
+    """Printed figures and a quadratic fit of the ramp below the balance, for each step of model_slow."""
+    times, ramp = read_waveform(folder / f"{run.name}.dat")
+    steps = []
+    for index in (1, 2):
+        values = {name: printed(run, f"step_{index}_{name}") for name in SLOW_FIGURES}
+        top = values["level"] - SLOW_KICK_GUARD
+        end = values["release"] + values["decision_time"]
+        samples = [(time - values["release"], value) for time, value in zip(times, ramp)
+                   if values["release"] < time < end and SLOW_FIT_LOW <= value <= top]
+        if len(samples) < 10:
+            raise CharacterisationError(f"{run.log}: step {index} has {len(samples)} ramp samples from "
+                                        f"{SLOW_FIT_LOW * 1e3:g} mV to {top * 1e3:.1f} mV")
+        values["fit"] = fit_quadratic(samples)
+        values["fit_top"] = top
+        steps.append(values)
+    return steps
+
+
+def slope_at(level, ramp):
+    """dV/dt of a quadratic ramp where it reaches level."""
+    start, slope, curvature = ramp
+    return slope + 2 * curvature * ramp_time(level, *ramp)
+
+
+def fine_figures(ramp, levels, slow, bench, core):
+    """Fine mode's ramp: the model's ramp reaches each level later by the ratio of the times that the
+    slow and the default step of model_slow take to reach it, refitted as a quadratic over the levels
+    of the comparator's table."""
+    default, fine = slow[0]["fit"], slow[1]["fit"]
+    low, high = min(levels), max(levels)
+    points = []
+    for index in range(SLOW_FIT_POINTS + 1):
+        level = low + (high - low) * index / SLOW_FIT_POINTS
+        stretch = ramp_time(level, *fine) / ramp_time(level, *default)
+        points.append((ramp_time(level, *ramp) * stretch, level))
+    if any(not math.isfinite(time) or time <= 0 for time, _ in points):
+        raise CharacterisationError(f"{bench}: a ramp does not reach the comparator's levels")
+    start, slope, curvature = fit_quadratic(points)
+    ratio = slope_at(0.0, fine) / slope_at(0.0, default)
+    change = (slope_at(high, fine) - slope_at(low, fine)) / slope_at(0.0, fine)
+    delays = [step["comp_time"] - step["decision_time"] for step in slow]
+    return {
+        "fine_count_clocks": figure(FINE_COUNT_CLOCKS, "clocks", "rtl/bidstep_logic.sv"),
+        "fine_ramp_start": figure(start, "V", f"{core}, {bench}"),
+        "fine_ramp_slope": figure(slope, "V/s", f"{core}, {bench}"),
+        "fine_ramp_curvature": figure(curvature, "V/s2", f"{core}, {bench}"),
+        "fine_delay_shift": figure(delays[1] - delays[0], "s", bench),
+        "split_ratio": figure(ratio, "1", bench),
+        "slow_slope_change": figure(change, "1", bench),
+        "slow_waveform_slope": figure(slope_at(0.0, fine), "V/s", bench),
+        "slow_fit_top": figure(min(step["fit_top"] for step in slow), "V", bench),
+    }
+
+
+def build_parameters(corner, preamp, steps, bench_names, cpu_seconds, slow=None):
     transfer = Table(tuple(preamp["inputs"]), tuple(preamp["outputs"]))
     gain = transfer.slope_at(0.0)
     if gain <= 0:
@@ -343,6 +417,9 @@ def build_parameters(corner, preamp, steps, bench_names, cpu_seconds):
         "ramp_kick_time": figure(sum(kick) / len(kick), "s", core),
         "characterisation_cpu": figure(cpu_seconds, "s", "model"),
     }
+    if slow is not None:
+        figures.update(fine_figures((start, slope, curvature), [values[0] for _, values in comparator], slow,
+                                    bench_names["slow"], core))
     tables = {
         "preamp_transfer": table(preamp["inputs"], preamp["outputs"], "V", "V", pre,
                                  "out_p - out_n against the bridge differential, zero low, DC"),
@@ -385,7 +462,9 @@ def characterise(out_dir, jobs):
                              STOP_TIME=f"{clock_edge(release_edge(len(steps) - 1)) + 95.9e-6:.9e}",
                              RAMP_FILE=f"{name}.dat")
             core_jobs[name] = pool.submit(run_deck, name, CORE_DECK, variables, folder, settings["spiceinit"])
-        cpu_seconds = sum(job.result().cpu_seconds for job in [preamp_job, *core_jobs.values()])
+        slow_variables = dict(common, **nodes, **slow_controls(), RAMP_FILE="slow.dat")
+        slow_job = pool.submit(run_deck, "slow", SLOW_DECK, slow_variables, folder, settings["spiceinit"])
+        cpu_seconds = sum(job.result().cpu_seconds for job in [preamp_job, *core_jobs.values(), slow_job])
 
     return write_parameters(folder / PARAMETER_FILE, analyse(folder, settings["corner"], cpu_seconds))
 
@@ -400,6 +479,7 @@ def characterisation_key(settings):
     name the bench that wrote them)."""
     spiceinit = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     parts = [settings["corner"], repr(settings["supply"]), PREAMP_DECK.read_text(), CORE_DECK.read_text(),
+             SLOW_DECK.read_text(),
              Path(__file__).read_text(), spiceinit.read_text() if spiceinit.is_file() else "",
              uncommented(settings["header"]), uncommented(settings["netlist"])]
     digest = hashlib.sha256()
@@ -442,5 +522,6 @@ def analyse(folder, corner, cpu_seconds):
     preamp = preamp_results(read_log(folder, "preamp"))
     steps = [step for name, inputs in TRANSIENTS.items()
              for step in core_results(read_log(folder, name), inputs, folder)]
-    return build_parameters(corner, preamp, steps, {"preamp": PREAMP_DECK.name, "core": CORE_DECK.name},
-                            cpu_seconds)
+    slow = slow_results(read_log(folder, "slow"), folder)
+    return build_parameters(corner, preamp, steps, {"preamp": PREAMP_DECK.name, "core": CORE_DECK.name,
+                                                    "slow": SLOW_DECK.name}, cpu_seconds, slow)

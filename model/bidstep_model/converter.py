@@ -48,11 +48,18 @@ class Pair:
 CODE_MAX = 2047
 CODE_MIN = -2048
 
+# figures that the fine mode adds to the parameters
+FINE_FIGURES = ("fine_count_clocks", "fine_ramp_start", "fine_ramp_slope", "fine_ramp_curvature", "fine_delay_shift")
+
+
+def saturate(code):
+    return min(max(code, CODE_MIN), CODE_MAX)
+
 
 def chop_pair(previous, current):
     """S(n) + S(n-1) in half LSB, saturated to 12 bits as the logic gives it."""
     total = previous.signed_code + current.signed_code
-    code = min(max(total, CODE_MIN), CODE_MAX)
+    code = saturate(total)
     overrange = previous.overrange or current.overrange or code != total
     return Pair(code, overrange, previous, current)
 
@@ -84,11 +91,12 @@ def quantise(flip_time, release_delay, clock_period, synchroniser_clocks, count_
 
 
 class Converter:
-    def __init__(self, parameters, noise=False, seed=1, settled=False):
+    def __init__(self, parameters, noise=False, seed=1, settled=False, fine=False):
         self.parameters = parameters
         self.noise = noise
         self.seed = seed
         self.settled = settled
+        self.fine = fine
         self._random = random.Random(seed)
         figures = parameters.figures
         self.clock_period = figures["clock_period"]
@@ -100,9 +108,22 @@ class Converter:
         self.noise_rms = figures["preamp_noise"]
         self.ramp = (figures["ramp_start"], figures["ramp_slope"], figures["ramp_curvature"])
         self.first_step_lag = 0.0 if settled else figures["first_step_lag"]
+        self.delay_shift = 0.0
         self.preamp = parameters.tables["preamp_transfer"]
         self.level = parameters.tables["comparator_level"]
         self.delay = parameters.tables["comparator_delay"]
+
+        # fine mode: a quarter of the ramp current and four times the count window
+        # The lag of the first conversion after a restart is not characterised in fine mode, so the
+        # fine converter is the settled one.
+        if fine:
+            missing = [name for name in FINE_FIGURES if name not in figures]
+            if missing:
+                raise ModelError(f"{parameters.path or 'the parameters'}: fine mode needs figures.{missing[0]}")
+            self.count_clocks = int(figures["fine_count_clocks"])
+            self.ramp = (figures["fine_ramp_start"], figures["fine_ramp_slope"], figures["fine_ramp_curvature"])
+            self.delay_shift = figures["fine_delay_shift"]
+            self.first_step_lag = 0.0
 
     # preamp, noise referred to its input
     # The swap reverses the bridge ahead of the preamp, so the preamp's noise keeps its sign.
@@ -118,7 +139,7 @@ class Converter:
     def step(self, preamp_output, lag=0.0):
         level = self.level(preamp_output)
         decision = ramp_time(level, *self.ramp) + lag
-        flip = decision + self.delay(preamp_output)
+        flip = decision + self.delay(preamp_output) + self.delay_shift
         count, overrange = quantise(flip + self.comp_buffer_delay, self.release_delay, self.clock_period,
                                     self.synchroniser_clocks, self.count_clocks)
         return Step(preamp_output, level, decision, flip, count, overrange)
@@ -129,7 +150,11 @@ class Converter:
             raise ModelError(f"polarity {polarity!r} is neither 0 nor 1")
         first = self.step(self.preamp_output(bridge, zero=True), self.first_step_lag if lag is None else lag)
         second = self.step(self.preamp_output(bridge, zero=False, swap=polarity == 1))
-        return Conversion(second.count - first.count, first.overrange or second.overrange, first, second, polarity)
+        # a fine difference can reach +-6144, and the logic saturates the 12-bit code
+        difference = second.count - first.count
+        code = saturate(difference)
+        overrange = first.overrange or second.overrange or code != difference
+        return Conversion(code, overrange, first, second, polarity)
 
     def code(self, bridge):
         return self.convert(bridge).code
@@ -159,7 +184,7 @@ class Converter:
 
     def count_zero(self):
         """Clocks from release to the buffered comp edge with equal preamp outputs."""
-        step = Converter(self.parameters, settled=True).step(0.0)
+        step = Converter(self.parameters, settled=True, fine=self.fine).step(0.0)
         return (step.flip_time + self.comp_buffer_delay) / self.clock_period
 
 

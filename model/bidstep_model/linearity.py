@@ -25,7 +25,9 @@ class Linearity:
 
 
 def _noiseless(converter):
-    return Converter(converter.parameters) if converter.noise else converter
+    if not converter.noise:
+        return converter
+    return Converter(converter.parameters, settled=converter.settled, fine=converter.fine)
 
 
 def transition_levels(converter, low=-FULL_SCALE, high=FULL_SCALE, resolution=RESOLUTION):

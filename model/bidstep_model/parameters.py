@@ -144,6 +144,14 @@ def parse_parameters(data, path=None):
         raise ParameterError(f"{path}: field figures.preamp_noise must not be negative")
     if figures["ramp_slope"] <= 0:
         raise ParameterError(f"{path}: field figures.ramp_slope must be positive")
+
+    # fine mode's figures are optional, and checked when present
+    if "fine_count_clocks" in figures:
+        if figures["fine_count_clocks"] != int(figures["fine_count_clocks"]) or figures["fine_count_clocks"] < 1:
+            raise ParameterError(f"{path}: field figures.fine_count_clocks must be a whole positive count")
+        figures["fine_count_clocks"] = int(figures["fine_count_clocks"])
+    if figures.get("fine_ramp_slope", 1.0) <= 0:
+        raise ParameterError(f"{path}: field figures.fine_ramp_slope must be positive")
     return Parameters(data["corner"], figures, tables, Path(source) if source else None)
 
 
