@@ -16,10 +16,15 @@ RTL = ROOT / "rtl/bidstep_logic.sv"
 
 # analog models: gain in counts per mV from the code at +4 mV, clocks to the flip at zero
 # input from the extracted core, raw offset at either end of its spread
+# Fine mode quarters the ramp current, so its gain is four times larger, and so is its zero
+# count less the comparator's 56 clocks of delay.
 MODELS = {
-    "typical": {"GAIN": 31.75, "ZERO_COUNT": 827.5, "OFFSET_MV": 1.0, "SEED": 1},
-    "slow": {"GAIN": 40.0, "ZERO_COUNT": 1063.2, "OFFSET_MV": -1.0, "SEED": 2},
-    "fast": {"GAIN": 25.0, "ZERO_COUNT": 636.7, "OFFSET_MV": -1.0, "SEED": 3},
+    "typical": {"GAIN": 31.75, "ZERO_COUNT": 827.5, "FINE_GAIN": 127.0, "FINE_ZERO_COUNT": 3142.0,
+                "OFFSET_MV": 1.0, "SEED": 1},
+    "slow": {"GAIN": 40.0, "ZERO_COUNT": 1063.2, "FINE_GAIN": 160.0, "FINE_ZERO_COUNT": 4084.8,
+             "OFFSET_MV": -1.0, "SEED": 2},
+    "fast": {"GAIN": 25.0, "ZERO_COUNT": 636.7, "FINE_GAIN": 100.0, "FINE_ZERO_COUNT": 2378.8,
+             "OFFSET_MV": -1.0, "SEED": 3},
 }
 
 

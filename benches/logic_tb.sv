@@ -3,6 +3,8 @@
 module logic_tb #(
     parameter real GAIN = 31.75,        // counts per mV at the input
     parameter real ZERO_COUNT = 827.5,  // clocks from release to flip at zero input
+    parameter real FINE_GAIN = 127.0,   // the two above in fine mode
+    parameter real FINE_ZERO_COUNT = 3142.0,
     parameter real OFFSET_MV = 1.0,     // raw offset of preamp and comparator, input-referred
     parameter real JITTER = 0.1,        // rms, counts
     parameter int  SEED = 1
@@ -10,11 +12,13 @@ module logic_tb #(
 
   localparam int  RESET_CLOCKS = 256;
   localparam int  COUNT_CLOCKS = 1536;
+  localparam int  FINE_COUNT_CLOCKS = 6144;
   localparam int  STEP_CLOCKS = RESET_CLOCKS + COUNT_CLOCKS;
+  localparam int  FINE_STEP_CLOCKS = RESET_CLOCKS + FINE_COUNT_CLOCKS;
   localparam real PERIOD = 62.5;
   localparam int  COMPARATOR_CLOCKS = 56;
   localparam int  SWEEP = 16;
-  localparam int  TIMEOUT_CLOCKS = 200 * 2 * STEP_CLOCKS;
+  localparam int  TIMEOUT_CLOCKS = 300 * 2 * STEP_CLOCKS;
   localparam int  MESSAGES = 30;
 
   logic        clk = 1'b0;
@@ -22,7 +26,8 @@ module logic_tb #(
   logic        enable = 1'b0;
   logic        comp = 1'b0;
   logic        chop = 1'b0;
-  wire         zero, reset, ready, overrange, swap;
+  logic        fine = 1'b0;
+  wire         zero, reset, ready, overrange, swap, slow;
   wire  [11:0] code;
 
   int   failures = 0;
@@ -41,16 +46,19 @@ module logic_tb #(
   // Icarus 13's $isunknown gives 1 for some known concatenations of nets (12'h080 among
   // other bits), so the xor reduction is used. It is x for any x or z bit.
   function automatic logic outputs_unknown();
-    return (^{zero, reset, code, ready, overrange, swap}) === 1'bx;
+    return (^{zero, reset, code, ready, overrange, swap, slow}) === 1'bx;
   endfunction
 
   // analog model
-  // The comparator flips a set number of clocks after the ramp's release. The mux state
-  // and the input are read during the reset clocks, while the preamp settles. A high swap
-  // reverses the bridge ahead of the preamp, so the residual keeps its sign.
+  // The comparator flips a set number of clocks after the ramp's release. The mux state,
+  // the ramp current and the input are read during the reset clocks, while the preamp
+  // settles. A high swap reverses the bridge ahead of the preamp, so the residual keeps
+  // its sign. A high slow quarters the ramp current, so the gain and the ramp's part of
+  // the zero count are four times larger.
   real  vin_mv = 0.0;
   real  residual = 0.0;
   real  zero_count = ZERO_COUNT;
+  real  fine_zero_count = FINE_ZERO_COUNT;
   int   seed = SEED;
   real  jitter = 0.0;
   real  planned = 0.0;
@@ -62,11 +70,15 @@ module logic_tb #(
 
   // A flip is kept 1.25 ns away from a clock edge, where the count would hang on the
   // simulator's event order.
-  function automatic real flip_clocks(input logic zero_level, input logic swap_level);
+  function automatic real flip_clocks(input logic zero_level, input logic swap_level, input logic slow_level);
     real clocks;
     real fraction;
-    if (zero_level) clocks = zero_count + GAIN * OFFSET_MV + jitter;
-    else clocks = zero_count + GAIN * ((swap_level ? -vin_mv : vin_mv) + OFFSET_MV) + residual + jitter;
+    real start;
+    real gain;
+    start = slow_level ? fine_zero_count : zero_count;
+    gain = slow_level ? FINE_GAIN : GAIN;
+    if (zero_level) clocks = start + gain * OFFSET_MV + jitter;
+    else clocks = start + gain * ((swap_level ? -vin_mv : vin_mv) + OFFSET_MV) + residual + jitter;
     fraction = clocks - $floor(clocks);
     if (clocks >= 0.0 && fraction < 0.02) clocks += 0.02 - fraction;
     if (clocks >= 0.0 && fraction > 0.98) clocks -= fraction - 0.98;
@@ -80,7 +92,7 @@ module logic_tb #(
     if (reset === 1'b1) begin
       if (held == 0) jitter = JITTER * $dist_normal(seed, 0, 1000) / 1000.0;
       held++;
-      planned = flip_clocks(zero, swap);
+      planned = flip_clocks(zero, swap, slow);
       planned_zero = zero;
       comp = planned < 0.0 || comp && held <= COMPARATOR_CLOCKS;
     end else begin
@@ -102,35 +114,46 @@ module logic_tb #(
   // expected counts
   // The synchroniser adds two clocks to every count. They cancel in the code but set
   // the ends of the count window.
-  function automatic logic step_over(input real clocks);
-    return clocks < 0.0 || clocks >= COUNT_CLOCKS - 2;
+  function automatic logic step_over(input real clocks, input int window);
+    return clocks < 0.0 || clocks >= window - 2;
   endfunction
 
-  function automatic int step_count(input real clocks);
+  function automatic int step_count(input real clocks, input int window);
     if (clocks < 0.0) return 0;
-    if (clocks >= COUNT_CLOCKS - 2) return COUNT_CLOCKS;
+    if (clocks >= window - 2) return window;
     return $rtoi(clocks) + 2;
   endfunction
 
   // outputs never unknown once the reset has been asserted
-  always @(zero or reset or code or ready or overrange or swap)
+  always @(zero or reset or code or ready or overrange or swap or slow)
     if (armed && outputs_unknown())
-      fail($sformatf("unknown or floating output: zero %b reset %b code %h ready %b overrange %b swap %b",
-                     zero, reset, code, ready, overrange, swap));
+      fail($sformatf("unknown or floating output: zero %b reset %b code %h ready %b overrange %b swap %b slow %b",
+                     zero, reset, code, ready, overrange, swap, slow));
+
+  // slow switches the ramp current, so it may change only with the ramp held in reset
+  always @(slow) begin
+    #0.1;
+    if (armed && reset !== 1'b1) fail($sformatf("slow changed to %b with reset %b", slow, reset));
+  end
 
   // sequence and code checks, 1 ns after every rising edge
   // Steps are counted by the edges that assert reset, apart from the sequencer's own
-  // state. Step 0 after rst_n, enable or a new chop level is the discarded one. Conversion
-  // k holds steps 2k-1 and 2k, and its polarity in chop mode is 1 for even k.
+  // state. Step 0 after rst_n, enable or a new chop or fine level is the discarded one.
+  // Conversion k holds steps 2k-1 and 2k, and its polarity in chop mode is 1 for even k.
   int          step_index = 0;
   int          run = 0;
+  int          window;
   logic        running;
   logic        started = 1'b0;
   logic        restarted;
+  logic        starting;
   logic        chop_level;
   logic        chop_mode = 1'b0;
+  logic        fine_level;
+  logic        fine_mode = 1'b0;
   logic        reset_before = 1'b1;
   logic        zero_before = 1'b0;
+  logic        slow_before = 1'b0;
   logic [12:0] result_before = '0;
   logic        want_ready;
   logic        want_swap;
@@ -147,6 +170,7 @@ module logic_tb #(
   always @(posedge clk) begin
     running = rst_n === 1'b1 && enable === 1'b1;
     chop_level = chop;
+    fine_level = fine;
     #1;
     if (armed && outputs_unknown()) fail("unknown or floating output at a clock edge");
 
@@ -156,23 +180,29 @@ module logic_tb #(
       started = 1'b0;
       if (armed && (reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0 || swap !== 1'b0))
         fail($sformatf("idle logic gives reset %b zero %b ready %b swap %b", reset, zero, ready, swap));
+      if (armed && rst_n === 1'b1 && slow !== slow_before) fail("slow changed in idle");
     end else begin
       want_ready = 1'b0;
-      restarted = started && chop_level !== chop_mode;
-      if (!started || restarted) chop_mode = chop_level;
+      restarted = started && (chop_level !== chop_mode || fine_level !== fine_mode);
+      starting = !started || restarted;
+      if (starting) begin
+        chop_mode = chop_level;
+        fine_mode = fine_level;
+      end
       started = 1'b1;
+      window = fine_mode ? FINE_COUNT_CLOCKS : COUNT_CLOCKS;
 
       if (restarted) begin
         step_index = 0;
         run = 0;
-        if (reset !== 1'b1) fail("reset low after a new chop level");
+        if (reset !== 1'b1) fail("reset low after a new chop or fine level");
       end else if (reset && !reset_before) begin
-        if (run != COUNT_CLOCKS) fail($sformatf("%0d count clocks in step %0d", run, step_index));
+        if (run != window) fail($sformatf("%0d count clocks in step %0d", run, step_index));
         step_index++;
         run = 0;
         if (step_index >= 3 && step_index % 2 == 1) begin
-          difference = step_count(bridge_crossing) - step_count(zero_crossing);
-          conversion_over = step_over(zero_crossing) || step_over(bridge_crossing);
+          difference = step_count(bridge_crossing, window) - step_count(zero_crossing, window);
+          conversion_over = step_over(zero_crossing, window) || step_over(bridge_crossing, window);
           signed_difference = chop_mode && step_index % 4 == 1 ? -difference : difference;
           want_ready = !chop_mode || step_index >= 5;
           if (want_ready) begin
@@ -189,12 +219,15 @@ module logic_tb #(
         run = 0;
       end
       run++;
-      if (run == (reset ? RESET_CLOCKS : COUNT_CLOCKS) + 1)
+      if (run == (reset ? RESET_CLOCKS : window) + 1)
         fail($sformatf("reset stays %b past its clocks in step %0d", reset, step_index));
 
       if (zero !== (step_index % 2 == 1)) fail($sformatf("zero %b in step %0d", zero, step_index));
       if (zero !== zero_before && !(reset && !reset_before) && !restarted)
         fail("zero changed on an edge that did not assert reset");
+
+      if (slow !== fine_mode) fail($sformatf("slow %b in step %0d with fine %b", slow, step_index, fine_mode));
+      if (slow !== slow_before && !starting) fail("slow changed on an edge that did not start a discarded step");
 
       want_swap = chop_mode && step_index >= 1 && ((step_index + 1) / 2) % 2 == 0;
       if (swap !== want_swap)
@@ -215,12 +248,17 @@ module logic_tb #(
       fail("code or overrange changed without ready");
     reset_before  = reset;
     zero_before   = zero;
+    slow_before   = slow;
     result_before = {overrange, code};
   end
 
   // stimulus
   // The code must lie within 2 LSB of the model's gain. Whole counts and the jitter of
   // two flips account for 1.5 LSB at most.
+  function automatic real mode_gain();
+    return fine ? FINE_GAIN : GAIN;
+  endfunction
+
   task automatic measure(input real mv, output logic over);
     real error;
     vin_mv = mv;
@@ -228,7 +266,7 @@ module logic_tb #(
     #2;
     conversions++;
     over = overrange;
-    error = $itor($signed(code)) - GAIN * mv;
+    error = $itor($signed(code)) - mode_gain() * mv;
     if (overrange === 1'b0 && (error > 2.0 || error < -2.0))
       fail($sformatf("code %0d at %0.3f mV, %0.1f LSB from the gain", $signed(code), mv, error));
   endtask
@@ -248,7 +286,7 @@ module logic_tb #(
     #2;
     conversions++;
     over = overrange;
-    error = $itor($signed(code)) - GAIN * (mv + mv_before);
+    error = $itor($signed(code)) - mode_gain() * (mv + mv_before);
     if (overrange === 1'b0 && (error > 3.0 || error < -3.0))
       fail($sformatf("code %0d at %0.3f and %0.3f mV, %0.1f half LSB from the gain", $signed(code), mv,
                      mv_before, error));
@@ -271,14 +309,35 @@ module logic_tb #(
   // input that puts the bridge step's flip a given number of clocks after release
   function automatic real input_for(input real clocks, input logic swapped = 1'b0);
     real mv;
-    mv = (clocks - residual - zero_count) / GAIN - OFFSET_MV;
+    mv = (clocks - residual - (fine ? fine_zero_count : zero_count)) / mode_gain() - OFFSET_MV;
     return swapped ? -mv : mv;
   endfunction
 
   // zero count that puts the flip of step 1 a given number of clocks after release
-  function automatic real zero_count_for(input real clocks);
-    return clocks - GAIN * OFFSET_MV;
-  endfunction
+  task automatic place_zero(input real clocks);
+    if (fine) fine_zero_count = clocks - FINE_GAIN * OFFSET_MV;
+    else zero_count = clocks - GAIN * OFFSET_MV;
+  endtask
+
+  task automatic restore_zero();
+    zero_count = ZERO_COUNT;
+    fine_zero_count = FINE_ZERO_COUNT;
+  endtask
+
+  // a conversion whose difference does not fit the code, with both steps in the window
+  task automatic convert_saturated(input real zero_clocks, input real bridge_clocks);
+    logic [11:0] want;
+    want = bridge_clocks > zero_clocks ? 12'h7ff : 12'h800;
+    place_zero(zero_clocks);
+    vin_mv = input_for(bridge_clocks);
+    @(posedge ready);
+    #2;
+    conversions++;
+    if (overrange !== 1'b1 || code !== want)
+      fail($sformatf("flips at %0.1f and %0.1f clocks give code %0d, overrange %b", zero_clocks, bridge_clocks,
+                     $signed(code), overrange));
+    restore_zero();
+  endtask
 
   // clock edges from now to the first ready, counted 2 ns after each edge
   task automatic clocks_to_ready(input string when, input int want);
@@ -294,14 +353,14 @@ module logic_tb #(
 
   // chopped sums past one end of the code with every step in the window
   // The first pair holds the conversion before and is judged by the flip checks alone.
-  task automatic beyond_full_scale(input logic positive);
-    for (int conversion = 0; conversion < 3; conversion++) begin
+  task automatic beyond_full_scale(input logic positive, input real low, input real high, input int pairs);
+    for (int conversion = 0; conversion <= pairs; conversion++) begin
       if (swap ^ positive) begin
-        zero_count = zero_count_for(100.0);
-        vin_mv = input_for(1300.0, swap);
+        place_zero(low);
+        vin_mv = input_for(high, swap);
       end else begin
-        zero_count = zero_count_for(1300.0);
-        vin_mv = input_for(100.0, swap);
+        place_zero(high);
+        vin_mv = input_for(low, swap);
       end
       @(posedge ready);
       #2;
@@ -309,14 +368,14 @@ module logic_tb #(
       if (conversion > 0 && (overrange !== 1'b1 || code !== (positive ? 12'h7ff : 12'h800)))
         fail($sformatf("chopped sum past full scale gives code %0d, overrange %b", $signed(code), overrange));
     end
-    zero_count = ZERO_COUNT;
+    restore_zero();
   endtask
 
   task automatic check_held(input string when);
     #1;
-    if (outputs_unknown() || reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0 || swap !== 1'b0)
-      fail($sformatf("%s: zero %b reset %b code %h ready %b overrange %b swap %b",
-                     when, zero, reset, code, ready, overrange, swap));
+    if (outputs_unknown() || reset !== 1'b1 || zero !== 1'b0 || ready !== 1'b0 || swap !== 1'b0 || slow !== 1'b0)
+      fail($sformatf("%s: zero %b reset %b code %h ready %b overrange %b swap %b slow %b",
+                     when, zero, reset, code, ready, overrange, swap, slow));
   endtask
 
   // rst_n falls from x in the inactive region of time zero, when every flip-flop of the
@@ -357,9 +416,14 @@ module logic_tb #(
     convert(2.0, 1'b0);
 
     // enable low in step 2, then a discarded step again
+    // fine is pulsed while idle, where slow must hold
     repeat (RESET_CLOCKS + STEP_CLOCKS + 700) @(posedge clk);
     @(negedge clk) enable = 1'b0;
-    repeat (20) @(posedge clk);
+    repeat (5) @(posedge clk);
+    @(negedge clk) fine = 1'b1;
+    repeat (10) @(posedge clk);
+    @(negedge clk) fine = 1'b0;
+    repeat (5) @(posedge clk);
     @(negedge clk) enable = 1'b1;
     convert(3.0, 1'b0);
     convert(-3.0, 1'b0);
@@ -413,8 +477,8 @@ module logic_tb #(
     convert_pair(3.0, 3.0);
 
     // chopped sums past either end
-    beyond_full_scale(1'b1);
-    beyond_full_scale(1'b0);
+    beyond_full_scale(1'b1, 100.0, 1300.0, 2);
+    beyond_full_scale(1'b0, 100.0, 1300.0, 2);
     skip_pair(1.0);
     convert_pair(1.0, 1.0);
 
@@ -454,6 +518,66 @@ module logic_tb #(
     clocks_to_ready("rst_n in chop mode", 5 * STEP_CLOCKS + 1);
     convert_pair(0.5, -1.0);
     convert_pair(-2.0, 0.5);
+
+    // fine on and chop off together in step 2, then a discarded step and a whole fine conversion
+    residual = 0.0;
+    vin_mv = 1.0;
+    repeat (RESET_CLOCKS + STEP_CLOCKS + 700) @(posedge clk);
+    @(negedge clk) begin
+      chop = 1'b0;
+      fine = 1'b1;
+    end
+    clocks_to_ready("fine on and chop off in step 2", 3 * FINE_STEP_CLOCKS + 1);
+
+    // fine codes
+    convert(4.0, 1'b0);
+    convert(-4.0, 1'b0);
+    convert(1.75, 1'b0);
+
+    // ends of the fine window, with step 1 moved up so that the difference fits the code
+    place_zero(4500.0);
+    convert(input_for(FINE_COUNT_CLOCKS - 2.5), 1'b0);
+    convert(input_for(FINE_COUNT_CLOCKS - 1.5), 1'b1);
+    restore_zero();
+
+    // differences of 2415 either way with both steps in the window
+    convert_saturated(3133.5, 5548.5);
+    convert_saturated(5548.5, 3133.5);
+
+    // fine off in step 2, then a discarded step and a whole default conversion
+    repeat (RESET_CLOCKS + FINE_STEP_CLOCKS + 3000) @(posedge clk);
+    @(negedge clk) fine = 1'b0;
+    clocks_to_ready("fine off in step 2", 3 * STEP_CLOCKS + 1);
+    convert(-1.5, 1'b0);
+
+    // fine on in the reset clocks of step 1
+    vin_mv = 2.5;
+    repeat (100) @(posedge clk);
+    @(negedge clk) fine = 1'b1;
+    clocks_to_ready("fine on in step 1", 3 * FINE_STEP_CLOCKS + 1);
+
+    // rst_n between clock edges in step 2 of a fine conversion
+    repeat (RESET_CLOCKS + FINE_STEP_CLOCKS + 4000) @(posedge clk);
+    #31.2 rst_n = 1'b0;
+    check_held("rst_n in fine mode");
+    repeat (10) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    clocks_to_ready("rst_n in fine mode", 3 * FINE_STEP_CLOCKS + 1);
+
+    // chop on in step 2 of a fine conversion, then a discarded step and a full fine pair
+    residual = 3.3;
+    vin_mv = 0.75;
+    repeat (RESET_CLOCKS + FINE_STEP_CLOCKS + 2000) @(posedge clk);
+    @(negedge clk) chop = 1'b1;
+    clocks_to_ready("chop on in fine mode", 5 * FINE_STEP_CLOCKS + 1);
+    convert_pair(-3.5, 0.75);
+    convert_pair(2.25, -3.5);
+
+    // chopped fine sums past either end
+    // The negative differences do not fit the code alone, the positive ones only as a sum.
+    // The pair that holds one of each must fit and be exact.
+    beyond_full_scale(1'b0, 500.0, 4000.0, 1);
+    beyond_full_scale(1'b1, 1500.0, 3200.0, 1);
 
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);

@@ -91,27 +91,38 @@ Pins
      - input
      - high selects chop mode, timed like ``enable``. A change while enabled
        restarts with one discarded step
+   * - fine
+     - input
+     - high selects fine mode, timed and sampled like ``chop``. A change while
+       enabled restarts with one discarded step
    * - zero, reset
      - output
      - to the analog part, through a buffer of at least the drive of
        sky130_fd_sc_hd__buf_2
    * - code[11:0]
      - output
-     - count2 − count1, two's complement, valid from ``ready``. In chop
-       mode the sum of the last two chopped results in half LSBs,
-       saturated at +2047 and −2048
+     - count2 − count1, two's complement, valid from ``ready``, saturated
+       at +2047 and −2048. In chop mode the sum of the last two chopped
+       results in half LSBs. In fine mode in fine LSBs (7.8125 uV)
    * - ready
      - output
      - high for one clock when ``code`` is new
    * - overrange
      - output
-     - set with ``code`` when a step saw no crossing in 1536 counts or saw
-       ``comp`` high at its first count. In chop mode also for either
-       conversion of the pair and for a sum that does not fit
+     - set with ``code`` when a step saw no crossing in 1536 counts (6144
+       in fine mode) or saw ``comp`` high at its first count, or when the
+       result does not fit the code. In chop mode also for either
+       conversion of the pair
    * - swap
      - output
      - to the input mux, high reverses the bridge in step 2 of every second
        chopped conversion, through a buffer like ``zero``
+   * - slow
+     - output
+     - to the slope core, high in fine mode quarters the ramp current,
+       through a buffer like ``zero``. It changes only on the edge that
+       asserts ``reset`` at the start of a discarded step, and ``rst_n``
+       clears it
 
 Operating conditions
 --------------------
@@ -528,6 +539,39 @@ limit at every corner and three of the six mismatch samples at ss read
 above it. Later pairs difference conversions whose settling has decayed. A
 system that needs the first pair within a few hundredths of an LSB should
 discard it.
+
+Fine mode
+---------
+
+With ``fine`` high the ramp current is divided by 4 and each step counts
+6144 clocks after its 256 reset clocks, so the LSB is 7.8125 uV at the input.
+``fine`` is sampled at the start of each conversion like ``chop``, and both
+modes can be combined.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - fine mode
+     - fine and chop mode
+   * - ``code``
+     - D(n), in fine LSB (+4 mV reads about 512)
+     - S(n) + S(n−1), in half fine LSB
+   * - range of ``code``
+     - −2048 to +2047, saturated, with ``overrange``
+     - −2048 to +2047, saturated, with ``overrange``
+   * - ``overrange``
+     - a step without a crossing in 6144 counts, or a difference that does
+       not fit (it can reach ±6144)
+     - a step of either conversion of the pair without a crossing, or a
+       sum that does not fit
+   * - first ``ready`` after ``enable``, ``rst_n`` or a change of ``chop``
+       or ``fine``
+     - 19201 clocks (1.2 ms)
+     - 32001 clocks (2.0 ms), after the first full pair
+   * - rate
+     - 1250 S/s
+     - 1250 S/s, each pair overlapping the one before
 
 Power
 -----

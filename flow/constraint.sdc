@@ -17,8 +17,8 @@ set_load 0.01 [all_outputs]
 # port budgets
 # rst_n is asserted asynchronously, but its release is timed as recovery and removal against clk.
 # Synthesis recodes step as one-hot, and a release seen by its registers on different edges leaves no valid state.
-set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports {enable rst_n chop}]
-set_input_delay -clock clk -min 1.0 [get_ports {enable rst_n chop}]
+set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports {enable rst_n chop fine}]
+set_input_delay -clock clk -min 1.0 [get_ports {enable rst_n chop fine}]
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -2,19 +2,22 @@
 
 module bidstep_logic #(
     parameter int RESET_CLOCKS = 256,
-    parameter int COUNT_CLOCKS = 1536
+    parameter int COUNT_CLOCKS = 1536,
+    parameter int FINE_COUNT_CLOCKS = 6144
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
     input  logic        comp,
     input  logic        chop,
+    input  logic        fine,
     output logic        zero,
     output logic        reset,
     output logic [11:0] code,
     output logic        ready,
     output logic        overrange,
-    output logic        swap
+    output logic        swap,
+    output logic        slow
 );
 
   typedef enum logic [1:0] {
@@ -26,22 +29,23 @@ module bidstep_logic #(
 
   step_t       step;
   logic        counting;
-  logic [10:0] clocks;
-  logic [10:0] count;
-  logic [10:0] code1;
+  logic [12:0] clocks;
+  logic [12:0] count;
+  logic [12:0] code1;
   logic        crossed;
   logic        over1;
   logic        over;
   logic [1:0]  comp_sync;
   logic        chopped;
   logic        paired;
-  logic [11:0] previous;
+  logic [13:0] previous;
   logic        previous_over;
 
   wire comp_seen = comp_sync[1];
-  wire last_reset = !counting && clocks == 11'(RESET_CLOCKS - 1);
-  wire last_count = counting && clocks == 11'(COUNT_CLOCKS - 1);
-  wire restart = step != IDLE && chop != chopped;
+  wire [12:0] window = slow ? 13'(FINE_COUNT_CLOCKS) : 13'(COUNT_CLOCKS);
+  wire last_reset = !counting && clocks == 13'(RESET_CLOCKS - 1);
+  wire last_count = counting && clocks == window - 13'd1;
+  wire restart = step != IDLE && (chop != chopped || fine != slow);
 
   // two-stage synchroniser, same latency in both steps
   always_ff @(posedge clk or negedge rst_n)
@@ -51,13 +55,15 @@ module bidstep_logic #(
   // step sequencer
   // After idle a discarded step with the bridge connected runs first, so that step 1
   // starts after a ramp dump and a zero edge exactly as it does in continuous operation.
-  // A new chop level restarts the same way.
+  // A new chop or fine level restarts the same way. slow changes only here, on the edge
+  // that asserts reset, so the ramp current never switches during a count.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step     <= IDLE;
       counting <= 1'b0;
       clocks   <= '0;
       chopped  <= 1'b0;
+      slow     <= 1'b0;
     end else if (!enable) begin
       step     <= IDLE;
       counting <= 1'b0;
@@ -67,6 +73,7 @@ module bidstep_logic #(
       counting <= 1'b0;
       clocks   <= '0;
       chopped  <= chop;
+      slow     <= fine;
     end else if (last_reset) begin
       counting <= 1'b1;
       clocks   <= '0;
@@ -76,7 +83,7 @@ module bidstep_logic #(
       if (step == STEP1) step <= STEP2;
       else step <= STEP1;
     end else begin
-      clocks <= clocks + 11'd1;
+      clocks <= clocks + 13'd1;
     end
 
   // ramp and mux controls
@@ -113,26 +120,28 @@ module bidstep_logic #(
         crossed <= 1'b1;
         over    <= clocks == '0;
       end else if (last_count) begin
-        count <= 11'(COUNT_CLOCKS);
+        count <= window;
         over  <= 1'b1;
       end else begin
-        count <= count + 11'd1;
+        count <= count + 13'd1;
       end
     end
 
   // step results
   wire step_done = last_count && !restart;
-  wire [10:0] step_count = crossed || comp_seen ? count : 11'(COUNT_CLOCKS);
+  wire [12:0] step_count = crossed || comp_seen ? count : window;
   wire step_over = crossed ? over : comp_seen ? clocks == '0 : 1'b1;
 
   // conversion result, negated for a swapped bridge
   // In chop mode the previous conversion's result is added, so the code is the pair's
   // mean in half LSBs and the bridge-step residual cancels.
-  wire [11:0] difference = {1'b0, step_count} - {1'b0, code1};
-  wire [11:0] signed_difference = swap ? -difference : difference;
-  wire [12:0] sum = {signed_difference[11], signed_difference}
-                  + (chopped ? {previous[11], previous} : 13'd0);
-  wire        sum_over = sum[12] != sum[11];
+  // A fine difference reaches 6144 either way and a chopped fine sum twice that, so the
+  // sum is kept whole and saturated into the 12-bit code.
+  wire [13:0] difference = {1'b0, step_count} - {1'b0, code1};
+  wire [13:0] signed_difference = swap ? -difference : difference;
+  wire [14:0] sum = {signed_difference[13], signed_difference}
+                  + (chopped ? {previous[13], previous} : 15'd0);
+  wire        sum_over = sum[14:11] != {4{sum[11]}};
   wire        conversion_over = over1 || step_over;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -157,7 +166,7 @@ module bidstep_logic #(
         previous_over <= conversion_over;
         paired        <= 1'b1;
         if (!chopped || paired) begin
-          code      <= sum_over ? {sum[12], {11{!sum[12]}}} : sum[11:0];
+          code      <= sum_over ? {sum[14], {11{!sum[14]}}} : sum[11:0];
           overrange <= conversion_over || chopped && previous_over || sum_over;
           ready     <= 1'b1;
         end

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl/bidstep_logic.sv"
-CHOP_SIGN_DROPPED = ROOT / "tests/faults/logic_chop_sign_dropped.patch"
+LOGIC_FAULTS = sorted((ROOT / "tests/faults").glob("logic_*.patch"))
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic_bench.py")
 logic_bench = importlib.util.module_from_spec(spec)
@@ -83,16 +83,29 @@ def test_first_chopped_conversion_ready_fails(tmp_path):
 
 def test_chopped_sum_wraps_fails(tmp_path):
     # deliberate test bug: the chopped sum wraps in place of saturating
-    wrong = wrong_copy(tmp_path, "code      <= sum_over ? {sum[12], {11{!sum[12]}}} : sum[11:0];",
+    wrong = wrong_copy(tmp_path, "code      <= sum_over ? {sum[14], {11{!sum[14]}}} : sum[11:0];",
                        "code      <= sum[11:0];")
     assert typical_failures(wrong, tmp_path / "work") > 0
 
 
-def test_chop_sign_fault_applies_and_fails(tmp_path):
+def test_fine_change_ignored_fails(tmp_path):
+    # deliberate test bug: a new fine level neither restarts nor reaches slow
+    wrong = wrong_copy(tmp_path, "(chop != chopped || fine != slow)", "chop != chopped")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+def test_sum_fit_at_default_width_fails(tmp_path):
+    # deliberate test bug: the fit check of the default mode, blind to fine sums past 6143
+    wrong = wrong_copy(tmp_path, "sum_over = sum[14:11] != {4{sum[11]}};", "sum_over = sum[12] != sum[11];")
+    assert typical_failures(wrong, tmp_path / "work") > 0
+
+
+@pytest.mark.parametrize("patch", LOGIC_FAULTS, ids=lambda path: path.stem)
+def test_logic_fault_applies_and_fails(tmp_path, patch):
     copy = tmp_path / "tree"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(RTL, copy / "rtl")
-    applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(CHOP_SIGN_DROPPED)], cwd=copy,
+    applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert "offset" not in applied.stdout and "fuzz" not in applied.stdout

@@ -218,7 +218,7 @@ converter's benches simulate each one as extracted from its layout.
 | bias | spice/bias.spice | layout/bias.tcl | signoff/bias.toml | vdd vss vset ipre icmp iramp |
 | slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | layout/slope_core.tcl with comparator.tcl, ramp.tcl, pedestal.tcl | signoff/slope_core.toml | vdd vss vref out_p out_n iramp icmp reset vset comp |
 | bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | | signoff/bidstep.toml | vdd vss vref bridge_p bridge_n zero swap reset comp |
-| bidstep_logic | rtl/bidstep_logic.sv | OpenROAD flow, flow/ | signoff/bidstep.toml | clk rst_n enable comp chop zero reset code[11:0] ready overrange swap |
+| bidstep_logic | rtl/bidstep_logic.sv | OpenROAD flow, flow/ | signoff/bidstep.toml | clk rst_n enable comp chop fine zero reset code[11:0] ready overrange swap slow |
 
 ``bidstep_analog`` is not drawn as one cell. Its estimated wire loads in
 ``spice/bidstep_top.spice`` sit only on the nets between the blocks, where
