@@ -30,7 +30,7 @@ vipre ipre_bias ipre 0
 vicmp icmp_bias icmp 0
 viramp iramp iramp_bias 0
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
-xcore vdd 0 vref out_p out_n iramp icmp reset vset comp slope_core
+xcore vdd 0 vref out_p out_n iramp icmp reset vset comp 0 slope_core
 
 * estimated wire loads
 cw_ipre ipre 0 20f

@@ -26,7 +26,7 @@ xbias vdd 0 vset ipre icmp_bias iramp bias
 vicmp_meter icmp_bias icmp 0
 xpre vdd 0 in_p in_n preamp_p preamp_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
-xramp vdd 0 iramp reset reset_level ramp_held ramp
+xramp vdd 0 iramp reset reset_level ramp_held 0 ramp
 
 * preamp outputs from bench sources
 * The common mode follows the preamp's load drop, 0.5 V at 27 C and PTAT.

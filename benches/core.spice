@@ -28,7 +28,7 @@ rreset reset_source reset_drive 50
 xbuf_reset reset_drive 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 
 * device under test, comparator output into a kit buffer
-xcore vdd 0 vref out_p out_n iramp icmp reset vset comp slope_core
+xcore vdd 0 vref out_p out_n iramp icmp reset vset comp 0 slope_core
 xbuf_comp comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
 * estimated wire loads between the blocks

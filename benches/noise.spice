@@ -41,7 +41,7 @@ xbias vdd 0 vset ipre icmp iramp bias
 xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
-xramp vdd 0 iramp reset reset_level mirror ramp
+xramp vdd 0 iramp reset reset_level mirror 0 ramp
 xcomp vdd 0 out_p out_n ramp pedestal icmp comp comparator
 
 * estimated wire loads
@@ -70,7 +70,7 @@ xpre_w vdd 0 bridge_p_w bridge_n_w out_p_w out_n_w ipre_w preamp
 vreset_w reset_w_source 0 pulse({vdd} 0 16u 2n 2n 1 2)
 rreset_w reset_w_source reset_w_drive 50
 xbuf_reset_w reset_w_drive 0 0 vdd vdd reset_w sky130_fd_sc_hd__buf_2
-xcore vdd 0 vref_w out_p_w out_n_w iramp_w icmp_w reset_w vset_w comp_w slope_core
+xcore vdd 0 vref_w out_p_w out_n_w iramp_w icmp_w reset_w vset_w comp_w 0 slope_core
 cw_out_p_w out_p_w 0 15f
 cw_out_n_w out_n_w 0 15f
 cw_ipre_w ipre_w 0 20f

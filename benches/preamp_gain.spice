@@ -34,7 +34,7 @@ vipre ipre_bias ipre 0
 * device under test between the mux and the core's comparator
 xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
-xcore vdd 0 vref out_p out_n iramp icmp reset vset comp slope_core
+xcore vdd 0 vref out_p out_n iramp icmp reset vset comp 0 slope_core
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ vicmp icmp_bias icmp 0
 xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
-xramp vdd 0 iramp reset reset_level ramp ramp
+xramp vdd 0 iramp reset reset_level ramp 0 ramp
 xcomp vdd 0 out_p out_n pedestal pedestal icmp comp comparator
 
 .control

@@ -33,7 +33,7 @@ vtest inject 0 dc 0 ac 1
 
 * real loads
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
-xcore vdd 0 vref out_p out_n iramp icmp reset vset comp slope_core
+xcore vdd 0 vref out_p out_n iramp icmp reset vset comp 0 slope_core
 
 * estimated wire loads
 cw_ipre ipre 0 20f
