@@ -1094,3 +1094,189 @@ copy). The patch of bias_no_kick still applied, but with fuzz and an offset
 of six lines, and it was made again against today's layout script with the
 same changed lines. ``tests/test_faults.py`` now applies every fault patch
 to the tree as a dry run and fails on any hunk that needs fuzz or an offset.
+
+Ramp current divided by four for fine mode
+------------------------------------------
+
+``slow`` divides the ramp current by 4 at the mirror's output, so the
+mirror's input, its filtered gate and its current stay the same in both
+modes. The output is four equal branches of 1:100. Each branch is a stack of
+twenty units (w = 0.42, l = 12.8, each in its own well with the body on its
+source) with a cascode of its own (w = 0.42, l = 2), and it reaches the ramp
+node through one pfet switch and vss through another. Branch 0's switches
+have their gates tied to vss and vdd. In branches 1 to 3 the switch to the
+ramp takes ``slow`` on its gate and the switch to vss its inverse, from an
+inverter in the cell. The five input units, the input cascode, the cascode
+bias resistor and the gate filter are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch switch
+     - gate
+     - on when
+   * - branch 0 to the ramp
+     - vss
+     - always
+   * - branch 0 to vss
+     - vdd
+     - never
+   * - branches 1 to 3 to the ramp
+     - ``slow``
+     - ``slow`` low
+   * - branches 1 to 3 to vss
+     - inverse of ``slow``
+     - ``slow`` high
+
+A pfet_01v8_lvt of w = 0.42 at a few nA has an Early voltage of about 3.5 V
+at l = 1, 6.5 V at l = 2 and 8 V at l = 4. Today's single cascode split into
+four on the stack's one drain would therefore let the ramp's voltage move
+branch 0's share in slow mode. Three topologies were compared:
+
+.. list-table::
+   :header-rows: 1
+
+   * - topology
+     - result
+     - run
+   * - one stack, four split cascodes (l = 8), each with an upper cascode (l = 4) biased from a split of the cascode resistor
+     - current change across the fine window 0.44% at ss at best, because at 1.62 V and −40 °C the stack, two weak-inversion devices and the window's top at 1.055 V do not fit
+     - hand DC runs with ideal switch drive, schematic
+   * - four stacks of five units at 1:100 with twenty input units
+     - noise at ff 10.14 uV against 9.56 uV (ramp current 6.20 against 5.21 uV), over the 10 uV stretch limit
+     - bench noise, ``--schematic``
+   * - four stacks of twenty units with the input unchanged (built)
+     - current change across the fine window 0.044% at ss, noise at ff 9.37 uV (ramp current 4.85 uV)
+     - bench ramp_block and bench noise, ``--schematic``
+
+Each branch of the built topology runs at the input's current density over
+four times today's length, so the four together have today's thermal noise
+and less 1/f noise, and no branch's current depends on what the others drive.
+The units are 7% longer than the input units (12.8 against 12 um) because a
+stack of twenty runs strong by that much. Cascode lengths of 1 to 8 um were
+tried, and l = 2 gave the highest output resistance at ss.
+
+The 80 units are drawn in ten columns of ten right of the ramp cell's vdd
+trunk, in the part of the cell that the core places over the comparator, so
+the core keeps its width. Branch b takes columns 1 + b and 8 − b, which gives
+all four branches one centroid, and columns 0 and 9 are dummies with every
+terminal on vdd. Every column is wired alike and every unit has the same
+orientation. Each branch's cascode and two switches share one well over its
+second column. The core's channel grew by 2 um for the ``slow`` track.
+
+Figures of the default mode before and after, bench ramp_block (schematic
+ramp) and the core's row core_count (``signoff run`` of slope_core,
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slope (mV/us)
+     - line error (mV)
+     - rout (MΩ)
+     - core_count
+   * - tt
+     - 5.298 → 5.303
+     - 0.390 → 0.343
+     - 9303 → 14766
+     - 823.7 → 826.9
+   * - ss
+     - 4.119 → 4.122
+     - 0.552 → 0.500
+     - 4169 → 7169
+     - 1057.4 → 1061.0
+   * - ff
+     - 6.843 → 6.833
+     - 0.332 → 0.318
+     - 12615 → 19172
+     - 635.4 → 639.9
+
+Figures of slow mode. The ratio is the slow mode's output current over the
+default mode's (ramp_block, schematic) and its slope over the default mode's
+between the pedestal − 80 mV and + 95 mV (hand run of the extracted core
+with ``slow`` from a kit buffer). The current change is the mirror's output
+current across that window in the DC sweep of ramp_block, slow mode and
+default mode, and it is what the split can move. The filt shift is the
+mirror gate's difference between the modes in ramp_block's DC sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ratio, schematic
+     - ratio, extracted
+     - current change, slow / default
+     - filt shift
+   * - tt
+     - 0.2500
+     - 0.2501
+     - −0.027% / −0.021%
+     - below 10 uV
+   * - ss
+     - 0.2500
+     - 0.2499
+     - −0.044% / −0.038%
+     - below 10 uV
+   * - ff
+     - 0.2500
+     - 0.2501
+     - −0.021% / −0.016%
+     - below 10 uV
+
+The slope change across the same window in a transient also holds the ramp
+node's capacitance, and most of that change comes from the comparator's input
+as the ramp approaches its balance. With the balance 200 mV above the
+pedestal it reads +0.41%, +0.49% and +0.37% in slow mode at tt, ss and ff
+(ramp_block with ``slow=1``, schematic), and +0.38% in the default mode at
+ss with the same input (hand run). On the extracted core the slow and the
+default mode read +0.38% and +0.33% at tt, +0.45% and +0.34% at ss, and
++0.33% and +0.30% at ff. With the comparator's input moved off the ramp node
+the slow mode reads −0.05%, −0.08% and −0.04% (hand runs of ramp_block,
+schematic). In slow mode ramp_block puts 20 mV on the preamp so that the
+comparator's balance lies outside the window, because a 10 mV input puts it
+5 mV past the window's top, where the slow ramp lets the comparator's first
+stage respond and the slope change reads −0.43% at ss.
+
+While the ramp is held in reset its current flows into the pedestal
+divider's reset tap, so in slow mode the tap takes 33 nA less. On the
+extracted core vset then sits 1.05 mV lower at tt, and the V-to-I moves the
+mirror gate by 0.49 mV (0.38 and 0.57 mV at ss and ff), within the 1 mV that
+the mode change allows.
+
+The off switches leak about 1e-21 A at ff and 85 °C with their gates at vdd,
+and 6e-17 A at 1.62 V and 85 °C (hand operating points).
+
+Noise at ff, bench noise (``signoff sim``, schematic ramp, extracted core for
+the window):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - ramp_current_uv
+     - 5.119
+     - 4.758
+   * - noise_uv
+     - 9.467
+     - 9.271
+   * - chop_uv
+     - 6.778
+     - 6.627
+   * - ramp current density at 1 kHz
+     - 181 fA/√Hz
+     - 172 fA/√Hz
+   * - ramp current density at 100 kHz
+     - 46 fA/√Hz
+     - 58 fA/√Hz
+
+Bench vtoi_loop reads a phase margin of 70.2°, 74.2° and 67.8° and bench
+startup 5.93, 7.31 and 4.62 us at tt, ss and ff, as before.
+
+At the crossings with 1.62 V and 85 °C both the old and the new mirror leave
+saturation near the window's top (rout about 100 MΩ at pedestal + 70 mV). The
+new stacks' 80 wells load the branch drains once the cascodes do so, and
+ramp_block's line error there grows from 0.21 to 1.07 mV (ff_hot_low_supply)
+and from 0.17 to 0.76 mV (ss_hot_low_rc), default mode, schematic.

@@ -1,8 +1,10 @@
 proc draw_ramp {} {
+    global ramp_main_width
     load ramp -silent
 
     set width 174.5
     set height 217.2
+    set ramp_main_width $width
     set via1 {{x y} {
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
         rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -117,46 +119,31 @@ proc draw_ramp {} {
     rect via2 [expr {$ramp_right - 1.46}] [expr {$ry + 0.5}] [expr {$ramp_right - 0.96}] [expr {$ramp_top - 0.5}]
     set vss_x [expr {$ramp_right - 0.46}]
 
-    # mirror column, input and output units interleaved
+    # mirror input column
     set xcol 118.5
     set ycol 170.08
-    foreach track {l1 l2 l3 r1 r2 r3} offset {-0.7 -1.5 -2.3 15.4 16.2 17.0} {
+    foreach track {l2 l3 r3} offset {-1.5 -2.3 17.0} {
         set $track [expr {$xcol + $offset}]
     }
     set vdd_x [expr {$width - 2.0}]
-    set column {in0 out0 out1 in1 out2 in2 in3 out3 out4 in4}
-    for {set k 0} {$k < 10} {incr k} {
-        set name [lindex $column $k]
+    for {set k 0} {$k < 5} {incr k} {
         set y [expr {$ycol + $k * 3.9}]
-        set input [string match in* $name]
-        set length [expr {$input ? 12 : 12.65}]
-        lassign [device $name sky130_fd_pr__pfet_01v8_lvt $xcol $y [list w 0.42 l $length]] x1 y1 x2 y2
+        lassign [device in$k sky130_fd_pr__pfet_01v8_lvt $xcol $y {w 0.42 l 12}] x1 y1 x2 y2
         set pad($k) [expr {$y + 1.305}]
         set gate($k) [expr {$y + 0.775}]
 
         # body on source
-        if {$name in {out1 out3}} {
-            rect li [expr {$x1 + 0.18}] [expr {$y + 1.075}] [expr {$x1 + 0.92}] [expr {$y + 1.535}]
-        } else {
-            rect li [expr {$x2 - 0.92}] [expr {$y + 1.075}] [expr {$x2 - 0.18}] [expr {$y + 1.535}]
-        }
+        rect li [expr {$x2 - 0.92}] [expr {$y + 1.075}] [expr {$x2 - 0.18}] [expr {$y + 1.535}]
 
-        set left [expr {$input ? $l2 : $l1}]
-        rect metal1 [expr {$left - 0.2}] [expr {$y + 1.095}] [expr {$x1 + 0.95}] [expr {$y + 1.515}]
-        apply $via1 $left $pad($k)
-        set right [expr {$name in {out1 out2 out3 out4} ? $r1 : $vdd_x}]
-        rect metal1 [expr {$x2 - 0.95}] [expr {$y + 1.095}] [expr {$right + 0.2}] [expr {$y + 1.515}]
-        apply $via1 $right $pad($k)
-        if {$input} {
-            rect metal1 [expr {$l3 - 0.2}] [expr {$y + 0.66}] [expr {$x1 + 1.0}] [expr {$y + 0.89}]
-            apply $via1 $l3 $gate($k)
-        } else {
-            rect metal1 [expr {$x2 - 1.0}] [expr {$y + 0.66}] [expr {$r2 + 0.2}] [expr {$y + 0.89}]
-            apply $via1 $r2 $gate($k)
-        }
+        rect metal1 [expr {$l2 - 0.2}] [expr {$y + 1.095}] [expr {$x1 + 0.95}] [expr {$y + 1.515}]
+        apply $via1 $l2 $pad($k)
+        rect metal1 [expr {$x2 - 0.95}] [expr {$y + 1.095}] [expr {$vdd_x + 0.2}] [expr {$y + 1.515}]
+        apply $via1 $vdd_x $pad($k)
+        rect metal1 [expr {$l3 - 0.2}] [expr {$y + 0.66}] [expr {$x1 + 1.0}] [expr {$y + 0.89}]
+        apply $via1 $l3 $gate($k)
     }
 
-    # cascodes, wells merged with the end input units
+    # input cascode, well merged with the first input unit
     set y [expr {$ycol - 12.69}]
     device casin sky130_fd_pr__pfet_01v8_lvt $xcol $y {w 10.5 l 1}
     rect li [expr {$xcol + 1.0}] [expr {$ycol - 0.35}] [expr {$xcol + 2.0}] [expr {$ycol + 0.35}]
@@ -170,17 +157,6 @@ proc draw_ramp {} {
     rect metal1 [expr {$xcol + 1.0}] [expr {$y + 0.66}] [expr {$r3 + 0.2}] [expr {$y + 0.89}]
     apply $via1 $r3 [expr {$y + 0.775}]
     set casin_y $y
-
-    set y [expr {$ycol + 37.71}]
-    device casout sky130_fd_pr__pfet_01v8_lvt $xcol $y {w 0.42 l 1}
-    rect li [expr {$xcol + 1.0}] [expr {$y - 0.35}] [expr {$xcol + 2.0}] [expr {$y + 0.35}]
-    set casout_source [expr {$y + 1.305}]
-    rect metal1 [expr {$l1 - 0.2}] [expr {$y + 1.095}] [expr {$xcol + 0.95}] [expr {$y + 1.515}]
-    apply $via1 $l1 $casout_source
-    rect metal1 [expr {$xcol + 2.01}] [expr {$y + 1.095}] [expr {$xcol + 2.6}] [expr {$y + 1.515}]
-    apply $via1 [expr {$xcol + 2.35}] $casout_source
-    rect metal1 [expr {$xcol + 1.0}] [expr {$y + 1.72}] [expr {$r3 + 0.2}] [expr {$y + 1.95}]
-    apply $via1 $r3 [expr {$y + 1.835}]
 
     # cascode bias resistor, 19.16 um fingers for an extracted l = 150
     lassign [device rcas sky130_fd_pr__res_high_po_0p35 [expr {$xcol + 2}] [expr {$casin_y - 23.42}] {l 19.16 nx 8 snake 1}] x1 y1 x2 y2
@@ -199,16 +175,20 @@ proc draw_ramp {} {
     rect metal1 [expr {$vss_x - 0.16}] [expr {$y - 0.03}] [expr {$x1 + 0.41}] [expr {$y + 0.2}]
     apply $via1 $vss_x [expr {$y + 0.085}]
 
+    # lines to the output array, on metal1 under the vdd trunk, lowest first
+    set line_y [dict create]
+    foreach net {vdd iramp out slow fast vss} {
+        dict set line_y $net [expr {112.0 + 0.9 * [dict size $line_y]}]
+    }
+
     # tracks beside the column
-    foreach {track y1 y2} [list \
-            $l1 $pad(1) $pad(2) $l1 $pad(4) $pad(7) $l1 $pad(8) $casout_source \
-            $r1 $pad(2) $pad(4) $r1 $pad(7) $pad(8) \
-            $l2 $casin_drain $pad(9) $l3 [expr {$gate_y - 0.27}] $gate(9) \
-            $r2 [expr {$filt_y - 0.27}] $gate(8) $r3 $rcas_y $height] {
+    foreach {track y1 y2} [list $l2 $casin_drain $pad(4) $l3 [expr {$gate_y - 0.27}] $gate(4) \
+            $r3 [dict get $line_y iramp] $height] {
         rect metal2 [expr {$track - 0.2}] [expr {$y1 - 0.13}] [expr {$track + 0.2}] [expr {min($y2 + 0.13, $height)}]
     }
+    apply $via1 $r3 [dict get $line_y iramp]
     rect metal2 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.4}] [expr {$l3 + 0.2}] [expr {$gate_y + 0.4}]
-    rect metal2 [expr {$filt_x - 0.16}] [expr {$filt_y - 0.4}] [expr {$r2 + 0.2}] [expr {$filt_y + 0.4}]
+    rect metal2 [expr {$filt_x - 0.16}] [expr {$filt_y - 0.4}] [expr {$fx - 0.6}] [expr {$filt_y + 0.4}]
 
     # reset switch, with start and reset up to their pins
     set out_y 211.25
@@ -229,15 +209,35 @@ proc draw_ramp {} {
     rect metal2 [expr {$x - 0.5}] [expr {$out_y - 0.25}] [expr {$x + 0.5}] $height
     set switch_x $x
 
-    # ramp plates down to metal2 and over to the switch and cascode
+    # ramp plates down to metal2 at the switch and to metal1 at the out line
     set x [expr {$ramp_right + 0.6}]
-    rect metal4 $x [expr {$ry + 33.7}] [expr {$x + 1.0}] [expr {$out_y + 1.05}]
+    set y [dict get $line_y out]
+    rect metal4 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$out_y + 1.05}]
     rect metal3 $x [expr {$out_y - 0.95}] [expr {$x + 1.0}] [expr {$out_y + 1.05}]
     rect metal2 $x [expr {$out_y - 0.95}] [expr {$x + 1.0}] [expr {$out_y + 0.25}]
     rect via2 [expr {$x + 0.25}] [expr {$out_y - 0.7}] [expr {$x + 0.75}] [expr {$out_y - 0.2}]
     rect via3 [expr {$x + 0.25}] [expr {$out_y + 0.3}] [expr {$x + 0.75}] [expr {$out_y + 0.8}]
-    rect metal2 $x [expr {$out_y - 0.25}] [expr {$xcol + 2.55}] [expr {$out_y + 0.25}]
-    rect metal2 [expr {$xcol + 2.15}] [expr {$casout_source - 0.13}] [expr {$xcol + 2.55}] [expr {$out_y + 0.25}]
+    rect metal2 $x [expr {$out_y - 0.25}] [expr {$switch_x + 2.0}] [expr {$out_y + 0.25}]
+    rect metal3 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 1.8}]
+    rect metal2 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via2 [expr {$x + 0.25}] [expr {$y + 0.3}] [expr {$x + 0.75}] [expr {$y + 0.8}]
+    rect via3 [expr {$x + 0.25}] [expr {$y + 1.05}] [expr {$x + 0.75}] [expr {$y + 1.55}]
+    apply $via1 [expr {$x + 0.5}] $y
+    set out_x [expr {$x + 0.5}]
+
+    # slow from its pin down to its line
+    set slow_x 150.0
+    rect metal2 [expr {$slow_x - 0.2}] [expr {[dict get $line_y slow] - 0.13}] [expr {$slow_x + 0.2}] $height
+    apply $via1 $slow_x [dict get $line_y slow]
+
+    # line entries: vss rail, iramp track, ramp plates, slow drop, vdd trunk
+    set entry [dict create vss [expr {$vss_x - 0.2}] iramp [expr {$r3 - 0.2}] out [expr {$out_x - 0.16}] \
+        slow [expr {$slow_x - 0.2}] vdd [expr {$width - 4.0}]]
+    apply $via1 $vss_x [dict get $line_y vss]
+    apply $via1 $vdd_x [dict get $line_y vdd]
+
+    # the filter's metal4 strap between its rows 2 and 3 carries filt to the array
+    draw_branches $width $line_y $entry [expr {$fx + 3 * 26.86 + 12.7}] [expr {$fy + 2 * 27.0 + 25.8}]
 
     # pins
     pin vss metal2 0 [expr {$height - 2}] 4 $height
@@ -246,5 +246,202 @@ proc draw_ramp {} {
         pin $name metal2 $x [expr {$height - 1.5}] [expr {$x + 1.0}] $height
     }
     pin iramp metal2 [expr {$r3 - 0.5}] [expr {$height - 1.5}] [expr {$r3 + 0.5}] $height
+    pin slow metal2 [expr {$slow_x - 0.5}] [expr {$height - 1.5}] [expr {$slow_x + 0.5}] $height
     pin vdd metal2 [expr {$width - 4}] [expr {$height - 2}] $width $height
+}
+
+# mirror output array right of the vdd trunk, in the part of the cell that the core places
+# over the comparator
+# Branch b takes columns 1 + b and 8 - b, so the four branches share one centroid, and columns
+# 0 and 9 are dummies. Rows run downwards. Every column is wired alike as a serpentine, with row
+# 9 going down to its branch's link line and row 0 up, to vdd in columns 1 to 4 and to the
+# cascode in columns 5 to 8.
+proc draw_branches {width line_y entry filt_x filt_y} {
+    set via1 {{x y} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }}
+    set via2 {{x y} {
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }}
+    set track {{x y1 y2} {
+        rect metal2 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.13}]
+    }}
+    set mcon {{x1 y1 x2 y2} {
+        rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+        rect mcon $x1 $y1 $x2 $y2
+    }}
+
+    set pitch 17.6
+    set rows 10
+    set top 99.48
+    for {set i 0} {$i < 10} {incr i} {
+        set column_x($i) [expr {$width + 6.0 + $i * $pitch}]
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set row_y($r) [expr {$top - $r * 3.9}]
+        set pad($r) [expr {$row_y($r) + 1.305}]
+        set gate($r) [expr {$row_y($r) + 0.775}]
+    }
+    set link_y [expr {$row_y(9) - 1.0}]
+    set filt_line [expr {$link_y - 3.6}]
+
+    # units and their strips
+    for {set i 0} {$i < 10} {incr i} {
+        set x $column_x($i)
+        set left [expr {$x - 0.7}]
+        set right [expr {$x + 15.4}]
+        set filt [expr {$x - 1.5}]
+        set dummy [expr {$i in {0 9}}]
+        set branch [expr {$i <= 4 ? $i - 1 : 8 - $i}]
+        for {set r 0} {$r < $rows} {incr r} {
+            set y $row_y($r)
+            if {$dummy} {
+                set name dummy${i}_$r
+            } else {
+                set unit [expr {$i <= 4 ? $r : 19 - $r}]
+                set name out${branch}_$unit
+            }
+            lassign [device $name sky130_fd_pr__pfet_01v8_lvt $x $y {w 0.42 l 12.8}] x1 y1 x2 y2
+
+            # body on source, and a dummy's terminals and body on one plate at vdd
+            if {$dummy || $unit % 2 == 0} {
+                rect li [expr {$x1 + 0.18}] [expr {$y + 1.075}] [expr {$x1 + 0.92}] [expr {$y + 1.535}]
+            } else {
+                rect li [expr {$x2 - 0.92}] [expr {$y + 1.075}] [expr {$x2 - 0.18}] [expr {$y + 1.535}]
+            }
+            rect metal1 [expr {$left - 0.2}] [expr {$y + 1.095}] [expr {$x1 + 0.95}] [expr {$y + 1.515}]
+            apply $via1 $left $pad($r)
+            if {$dummy} {
+                rect metal1 [expr {$x1 + 0.72}] [expr {$y + 0.66}] [expr {$x2 - 0.72}] [expr {$y + 1.515}]
+                continue
+            }
+            rect metal1 [expr {$x2 - 0.95}] [expr {$y + 1.095}] [expr {$right + 0.2}] [expr {$y + 1.515}]
+            apply $via1 $right $pad($r)
+            rect metal1 [expr {$filt - 0.2}] [expr {$y + 0.66}] [expr {$x1 + 1.0}] [expr {$y + 0.89}]
+            apply $via1 $filt $gate($r)
+        }
+        if {$dummy} {
+            apply $track $left $pad(9) [dict get $line_y vdd]
+            apply $via1 $left [dict get $line_y vdd]
+            continue
+        }
+
+        # links, filt and the row 9 exit
+        for {set r 0} {$r < $rows - 1} {incr r} {
+            apply $track [expr {$r % 2 ? $left : $right}] $pad($r) $pad([expr {$r + 1}])
+        }
+        apply $track $filt $filt_line $gate(0)
+        apply $via2 $filt $filt_line
+        set y [expr {$link_y - 0.8 * $branch}]
+        apply $track $left $pad(9) $y
+        apply $via2 $left $y
+        lappend link_ends($branch) $left
+        if {$i <= 4} {
+            apply $track $left $pad(0) [dict get $line_y vdd]
+            apply $via1 $left [dict get $line_y vdd]
+        }
+    }
+
+    # link lines and the filt line
+    foreach branch {0 1 2 3} {
+        set y [expr {$link_y - 0.8 * $branch}]
+        lassign $link_ends($branch) x1 x2
+        rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    }
+    set x [expr {$column_x(0) - 3.5}]
+    rect metal4 $filt_x $filt_y [expr {$x + 1.0}] [expr {$filt_y + 0.8}]
+    rect metal4 $x [expr {$filt_line - 0.5}] [expr {$x + 1.0}] [expr {$filt_y + 0.8}]
+    rect metal3 $x [expr {$filt_line - 0.5}] [expr {$column_x(8) - 1.3}] [expr {$filt_line + 0.5}]
+    rect via3 [expr {$x + 0.25}] [expr {$filt_line - 0.25}] [expr {$x + 0.75}] [expr {$filt_line + 0.25}]
+
+    # cascode, steering switch and dump switch of each branch stacked in one well over its
+    # last column, every branch wired alike; branch 0 has its switch gates on vss and vdd
+    set base [expr {$row_y(0) + 2.61 + 1.29}]
+    for {set i 5} {$i <= 8} {incr i} {
+        set branch [expr {8 - $i}]
+        set x $column_x($i)
+        set y $base
+        foreach name [list casout$branch steer$branch dump$branch] length {2 1 1} {
+            lassign [device $name sky130_fd_pr__pfet_01v8_lvt $x $y [list w 0.42 l $length]] x1 y1 x2 y2
+            set stack_pad($name) [expr {$y + 1.305}]
+            set stack_gate($name) [expr {$y + 0.775}]
+            rect metal1 [expr {$x2 - 0.95}] [expr {$y + 1.095}] [expr {$x + 4.8}] [expr {$y + 1.515}]
+            apply $via1 [expr {$x + 4.6}] $stack_pad($name)
+            if {$name ne "casout$branch"} {
+                rect li [expr {$x + 1.0}] [expr {$y - 0.35}] [expr {$x + 2.0}] [expr {$y + 0.35}]
+            }
+            set y [expr {$y + 2.61}]
+        }
+        apply $track [expr {$x + 4.6}] $stack_pad(casout$branch) $stack_pad(dump$branch)
+
+        # body to the vdd line from the top of the ring
+        set y [expr {$y - 0.35}]
+        apply $mcon [expr {$x + 1.0}] $y [expr {$x + 1.9}] [expr {$y + 0.17}]
+        rect metal1 [expr {$x + 0.94}] $y [expr {$x + 1.96}] [expr {[dict get $line_y vdd] + 0.2}]
+
+        # terminals to their tracks left of the stack and up to the lines
+        set gate_on [expr {$branch ? "slow" : "vss"}]
+        set gate_off [expr {$branch ? "fast" : "vdd"}]
+        set left [expr {$x - 0.7}]
+        apply $track $left $pad(0) $stack_pad(casout$branch)
+        set terminals [list \
+            casout$branch pad 0.7 {} \
+            casout$branch gate 1.5 iramp \
+            steer$branch pad 0.7 out \
+            steer$branch gate 2.3 $gate_on \
+            dump$branch gate 3.1 $gate_off \
+            dump$branch pad 3.9 vss]
+        foreach {name kind offset net} $terminals {
+            set track_x [expr {$x - $offset}]
+            if {$kind eq "pad"} {
+                set y $stack_pad($name)
+                rect metal1 [expr {$track_x - 0.2}] [expr {$y - 0.21}] [expr {$x + 0.95}] [expr {$y + 0.21}]
+            } else {
+                set y $stack_gate($name)
+                rect metal1 [expr {$track_x - 0.2}] [expr {$y - 0.115}] [expr {$x + 1.0}] [expr {$y + 0.115}]
+            }
+            apply $via1 $track_x $y
+            if {$net ne ""} {
+                apply $track $track_x $y [dict get $line_y $net]
+                apply $via1 $track_x [dict get $line_y $net]
+                dict lappend reach $net $track_x
+            }
+        }
+    }
+
+    # inverter for the dump gates, over column 1
+    set x [expr {$column_x(1) + 3.0}]
+    set y $base
+    foreach name {invp invn} type {sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8} w {0.84 0.42} source {vdd vss} {
+        lassign [device $name $type $x $y [list w $w l 0.15 topc 0]] x1 y1 x2 y2
+        set pad_y [expr {$y + 1.26}]
+        rect li [expr {$x1 + 0.18}] [expr {$y + 1.075}] [expr {$x1 + 0.92}] [expr {$y + 1.455}]
+        rect metal1 [expr {$x - 0.9}] [expr {$pad_y - 0.21}] [expr {$x + 0.95}] [expr {$pad_y + 0.21}]
+        rect metal1 [expr {$x - 1.7}] [expr {$y + 0.66}] [expr {$x + 1.2}] [expr {$y + 0.89}]
+        rect metal1 [expr {$x + 1.16}] [expr {$pad_y - 0.21}] [expr {$x + 2.95}] [expr {$pad_y + 0.21}]
+        foreach track_x [list [expr {$x - 0.7}] [expr {$x - 1.5}] [expr {$x + 2.75}]] \
+                track_y [list $pad_y [expr {$y + 0.775}] $pad_y] net [list $source slow fast] {
+            apply $via1 $track_x $track_y
+            apply $track $track_x $track_y [dict get $line_y $net]
+            apply $via1 $track_x [dict get $line_y $net]
+            dict lappend reach $net $track_x
+        }
+        set x [expr {$x + 7.0}]
+    }
+
+    # lines from their entries to the last track that takes them
+    dict lappend reach vdd [expr {$column_x(9) - 0.7}]
+    dict for {net y} $line_y {
+        set xs [dict get $reach $net]
+        if {[dict exists $entry $net]} {
+            lappend xs [dict get $entry $net]
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    }
 }

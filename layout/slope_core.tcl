@@ -31,14 +31,16 @@ proc placed_pins {cell x y turned} {
 }
 
 # floorplan, pedestal below the channel, comparator and turned ramp above it
-# The comparator sits 14 um in, so that no pin of its row lies over a pedestal pin.
+# The comparator sits 14 um in, so that no pin of its row lies over a pedestal pin. The ramp's
+# mirror array reaches back from its main part over the comparator, clear of its top.
 set gap 3.0
-set channel 30.0
+set channel 32.0
 set comparator_x 14.0
 lassign [placed_pins pedestal 0 0 0] pedestal_width pedestal_height pedestal_pins
 set row [expr {$pedestal_height + $channel}]
 lassign [placed_pins comparator $comparator_x $row 0] comparator_width comparator_height comparator_pins
-set ramp_x [expr {$comparator_x + $comparator_width + $gap}]
+lassign [placed_pins ramp 0 0 1] ramp_width
+set ramp_x [expr {$comparator_x + $comparator_width + $gap + $ramp_main_width - $ramp_width}]
 lassign [placed_pins ramp $ramp_x $row 1] ramp_width ramp_height ramp_pins
 set core_width [expr {max($ramp_x + $ramp_width, $pedestal_width)}]
 set core_height [expr {$row + max($comparator_height, $ramp_height)}]
@@ -66,6 +68,7 @@ set nets {
     reset_level {{pedestal reset_level} {ramp start}} {}
     reset       {{ramp reset}} right
     iramp       {{ramp iramp}} right
+    slow        {{ramp slow}} right
     vdd         {{comparator vdd} {ramp vdd}} right
 }
 set margin 6.0

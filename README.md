@@ -216,7 +216,7 @@ converter's benches simulate each one as extracted from its layout.
 | input_mux | spice/input_mux.spice | layout/input_mux.tcl | signoff/input_mux.toml | vdd vss bridge_p bridge_n in_p in_n zero swap |
 | preamp | spice/preamp.spice | layout/preamp.tcl | signoff/preamp.toml | vdd vss in_p in_n out_p out_n ipre |
 | bias | spice/bias.spice | layout/bias.tcl | signoff/bias.toml | vdd vss vset ipre icmp iramp |
-| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | layout/slope_core.tcl with comparator.tcl, ramp.tcl, pedestal.tcl | signoff/slope_core.toml | vdd vss vref out_p out_n iramp icmp reset vset comp |
+| slope_core | spice/slope_core.spice with ramp.spice, pedestal.spice, comparator.spice | layout/slope_core.tcl with comparator.tcl, ramp.tcl, pedestal.tcl | signoff/slope_core.toml | vdd vss vref out_p out_n iramp icmp reset vset comp slow |
 | bidstep_analog | spice/bidstep_top.spice, the analog top level, and spice/bidstep_analog.spice, which includes it with every cell | | signoff/bidstep.toml | vdd vss vref bridge_p bridge_n zero swap reset comp |
 | bidstep_logic | rtl/bidstep_logic.sv | OpenROAD flow, flow/ | signoff/bidstep.toml | clk rst_n enable comp chop zero reset code[11:0] ready overrange swap |
 
@@ -236,11 +236,11 @@ and every port is a metal pin in the block's top cell. The pictures in
 
 | block | size | area (``BLOCK.area_um2`` of its sign-off) |
 |---|---|---|
-| slope_core | 431.8 × 365.2 um | 157,693 um² |
+| slope_core | 431.8 × 367.2 um | 158,557 um² |
 | preamp | 210.9 × 148.8 um | 31,388 um² |
 | bias | 121.9 × 130.9 um | 15,954 um² |
 | input_mux | 20.5 × 54.4 um | 1,114 um² |
-| all four | | 206,149 um² |
+| all four | | 207,013 um² |
 
 ### slope_core
 
@@ -249,13 +249,14 @@ and every port is a metal pin in the block's top cell. The pictures in
 The core's three parts are subcells drawn by ``layout/comparator.tcl``,
 ``layout/ramp.tcl`` and ``layout/pedestal.tcl``. The pedestal divider lies
 below a routing channel that carries one metal1 track a net, and the
-comparator and the ramp, turned by 180°, lie above it. Every port is a
-metal1 pin at the channel's left or right end.
+comparator and the ramp, turned by 180°, lie above it. The ramp's mirror
+output array reaches back over the comparator. Every port is a metal1 pin at
+the channel's left or right end.
 
 | part | size | matching |
 |---|---|---|
 | comparator | 228 × 88 um | pairs A and B each as A B B A halves in one row with end dummies; tails and cascodes in common-centroid rows with end dummies; mirror loads interleaved in their own n-well ring |
-| ramp | 175 × 217 um | 16 ramp MIM units as a 4 × 4 array inside a ring of 20 dummies; mirror input and output units interleaved, each output unit in its own well; gate filter resistors and capacitors away from the comparator |
+| ramp | 354 × 217 um | 16 ramp MIM units as a 4 × 4 array inside a ring of 20 dummies; mirror input units in one column; the 80 output units in ten columns of ten, each branch in two columns placed symmetrically about the centre (columns 1 + b and 8 − b for branch b), every unit in its own well and in the same orientation, a dummy column at each end; each branch's cascode and two switches stacked in one well over its second column; gate filter resistors and capacitors away from the comparator |
 | pedestal | 336 × 109 um | ten divider units side by side with a dummy at each end, under the first of twelve columns of 25 um MIM units (48 units) |
 
 ### preamp
@@ -460,7 +461,7 @@ start-up bench runs the extracted bias. Each block's own bench feeds it from
 the other blocks as schematic. The core bench feeds
 the core from the preamp with a balanced bridge, the bias as schematic, vref
 through 200 Ω and reset from a kit buffer. Block benches that are not part of
-the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block``,
+the sign-off are ``bias_block``, ``preamp_block``, ``ramp_block`` (``--at slow=1`` runs it in slow mode, over a fine step of 6144 counts),
 ``comparator_transfer``, ``powerup``, ``mux_charge`` (the kick of zero's
 fall on the preamp's inputs in both swap states) and ``convert`` (one
 conversion at +4 mV for ``make``), listed with the crossings and the chop
