@@ -4,7 +4,8 @@ bidstep conversion in fine mode, the first after the discarded step, with each s
 .include $ROOT/spice/bidstep_top.spice
 .include $ROOT/benches/converter_harness.spice
 .model bidstep_logic d_cosim simulation="ivlng" sim_args=["$LOGIC_IMAGE"]
-.param vin_mv=0 fine=1
+.param fine=1
+.param vin_mv=0
 
 .control
 set num_threads=1

@@ -41,7 +41,8 @@ xbias vdd 0 vset ipre icmp iramp bias
 xmux vdd 0 bridge_p bridge_n in_p in_n zero 0 input_mux
 xpre vdd 0 in_p in_n out_p out_n ipre preamp
 xdivider vref 0 vset reset_level pedestal pedestal
-xramp vdd 0 iramp reset reset_level mirror 0 ramp
+vslow slow 0 0
+xramp vdd 0 iramp reset reset_level mirror slow ramp
 xcomp vdd 0 out_p out_n ramp pedestal icmp comp comparator
 
 * estimated wire loads
@@ -177,6 +178,18 @@ foreach state 0 1
     let density = onoise_spectrum
     wrdata ramp_current.dat density
 
+    * the same in slow mode, for the fine mode's estimate
+    alter vslow dc = $vdd_level
+    op
+    let mirror_slow_na = i(vramp_meter)*1e9
+    print mirror_slow_na
+    set mirror_slow = $&mirror_slow_na
+    noise v(sense) vsig dec 40 1 100meg
+    setplot previous
+    let density = onoise_spectrum
+    wrdata ramp_current_slow.dat density
+    alter vslow dc = 0
+
     * the bridge's own noise, for the chop estimate, from a run with the arms noisy
     alter rtop_p noisy = 1
     alter rbot_p noisy = 1
@@ -214,7 +227,12 @@ meas tran ramp_early find v(xcore.ramp) at=$&early
 meas tran ramp_late find v(xcore.ramp) at=$&late
 let window_us = window*1e6
 let ramp_capacitance_pf = $mirror*1e-9 * (late - early) / (ramp_late - ramp_early) * 1e12
-print window_us ramp_capacitance_pf
+
+* fine mode's window, the same rise at the slow mirror's current
+* It is scaled by the two currents read above, in place of a transient four times as long,
+* which would take about a CPU minute more at each corner.
+let window_fine_us = window_us * $mirror / $mirror_slow
+print window_us ramp_capacitance_pf window_fine_us
 * CPU seconds of this run, for the README's table
 shell $ROOT/benches/cpu_seconds.sh
 .endc
