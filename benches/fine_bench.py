@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -65,10 +64,7 @@ def main(argv=None):
     parser.add_argument("--model", action="store_true", help="compare with the model in fine mode")
     options = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        variables = {"ROOT": str(ROOT),
-                     "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
-                     "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
+        folder, variables = transfer.run_settings()
     except KeyError as missing:
         print(f"fine: environment variable {missing} is not set", file=sys.stderr)
         return 2

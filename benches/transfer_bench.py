@@ -137,12 +137,18 @@ def model_results(parameter_file):
                 "count_difference": converter.count_difference(x * 1e-3)} for x in INPUTS_MV}
 
 
+def run_settings():
+    """The run folder and the deck variables from the sign-off's environment."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    variables = {"ROOT": str(ROOT),
+                 "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
+                 "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
+    return folder, variables
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        variables = {"ROOT": str(ROOT),
-                     "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
-                     "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"]}
+        folder, variables = run_settings()
     except KeyError as missing:
         print(f"transfer: environment variable {missing} is not set", file=sys.stderr)
         return 2
