@@ -1280,3 +1280,17 @@ saturation near the window's top (rout about 100 MΩ at pedestal + 70 mV). The
 new stacks' 80 wells load the branch drains once the cascodes do so, and
 ramp_block's line error there grows from 0.21 to 1.07 mV (ff_hot_low_supply)
 and from 0.17 to 0.76 mV (ss_hot_low_rc), default mode, schematic.
+
+The split costs simulation time wherever the ramp is simulated. The extracted
+core holds 192 transistors in place of 84 (172 devices and the 20 dummies),
+and a hand run of bench core at tt solves 1476 equations in place of 856 over
+the same 5679 time points and 11689 iterations, in 10.3 to 10.8 s against
+3.8 to 5.5 s. With the schematic ramp, bench comparator_transfer took 35.5
+minutes at tt against 16.3 (hand runs, same figures to six digits), so its
+time-out in ``benches/extra_runs.toml`` is now 20 minutes, and bench
+raw_offset took 8.9 to 11.3 s a sample at tt against 3.9 to 6.0 s (three
+samples each). Runs on the shared machine vary by about 20%. Two of those
+three samples read other offsets than before with the same seed (−0.27 and
+1.24 mV against −0.43 and 0.51 mV), probably because the ramp's added
+devices take their place in the mismatch draws, so the raw_offset row's
+samples will not repeat those of the last CI run.
