@@ -1287,7 +1287,7 @@ and a hand run of bench core at tt solves 1476 equations in place of 856 over
 the same 5679 time points and 11689 iterations, in 10.3 to 10.8 s against
 3.8 to 5.5 s. With the schematic ramp, bench comparator_transfer took 35.5
 minutes at tt against 16.3 (hand runs, same figures to six digits), so its
-time-out in ``benches/extra_runs.toml`` is now 20 minutes, and bench
+time-out in ``benches/extra_runs.toml`` is now 60 minutes, and bench
 raw_offset took 8.9 to 11.3 s a sample at tt against 3.9 to 6.0 s (three
 samples each). Runs on the shared machine vary by about 20%. Two of those
 three samples read other offsets than before with the same seed (−0.27 and
