@@ -9,7 +9,7 @@ bidstep conversion at full scale
 .control
 set num_threads=1
 save v(ready_v) v(over_v) v(zero_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
-tran 20n 340u
+tran 20n 340u 0 5n
 
 * code at the first ready, after the discarded step
 meas tran tread when v(ready_v)=0.5 fall=1

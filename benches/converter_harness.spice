@@ -32,11 +32,21 @@ vstep_n bridge_n arm_n pwl(0 0 {step_start} 0 {step_start+1u} {-step_mv*0.5m})
 vreference vref_src 0 pwl(0 {powerup_us > 0 ? 0 : vref} {max(powerup_us, 1m)*1u} {vref})
 rreference vref_src vref_ip 200
 
-* 16 MHz clock with 2 ns edges through 50 ohm
-* The clock reaches the logic alone, so it takes no kit buffer. A buffer on it costs
-* three quarters of the run time and drives nothing analog.
-vclock clock_src 0 pulse(0 {vdd} 31.25n 2n 2n 29.25n 62.5n)
-rclock clock_src clock_pin 50
+* 16 MHz clock, a digital oscillator that rises at 31.25 ns and every 62.5 ns after
+* The clock reaches the logic alone and drives nothing analog, so it stays digital. An analog
+* pulse through an input bridge made the solver resolve every edge, about 23 points a clock
+* period. The decks' transients take at most 5 ns a step instead: a digital edge costs the analog
+* one point at its time, and a step that the solver rejects after the co-simulated logic has
+* taken an edge leaves the logic ahead of the analog, which Icarus reports as a time reversal.
+* 5 ns steps gave no such report where 10 and 20 ns did (design notes, section Digital clock).
+vclock_rate clock_rate 0 0
+aclock clock_rate clk clock16
+.model clock16 d_osc(cntl_array=[-1 1] freq_array=[16meg 16meg] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p)
+
+* KLU factors the converter's matrix in about 60% of the time of ngspice's default solver,
+* with the same results (it breaks .noise, which no deck with this harness runs)
+.options klu
 
 * reset, enable and mode from the bench
 vrstn rstn_src 0 pwl(0 0 {powerup_us*1u + 0.5u} 0 {powerup_us*1u + 0.502u} {vdd})
@@ -66,7 +76,7 @@ xbuf_slow slow_drv 0 0 vdd_logic vdd_logic slow_ip sky130_fd_sc_hd__buf_2
 xbuf_comp comp_ip 0 0 vdd_logic vdd_logic comp_buf sky130_fd_sc_hd__buf_2
 
 * logic
-ain [clock_pin rstn_src enable_src comp_buf chop_src fine_src] [clk rst_n enable comp chop fine] to_logic
+ain [rstn_src enable_src comp_buf chop_src fine_src] [rst_n enable comp chop fine] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [clk rst_n enable comp chop fine] [zero reset c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ready over swap slow] bidstep_logic
 aout [zero reset swap slow] [zero_drv reset_drv swap_drv slow_drv] from_logic

@@ -13,7 +13,7 @@ save v(ready_v) v(over_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(slow_ip)
 save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
 
 * the discarded step and one conversion of 256 + 6144 clocks a step
-tran 20n 1202u
+tran 20n 1202u 0 5n
 
 meas tran supply_start avg v(vdd_ip) from=1u to=2u
 let half = supply_start / 2

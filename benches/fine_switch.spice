@@ -15,7 +15,7 @@ bidstep: the conversions after fine rises and after it falls, against the settle
 .control
 set num_threads=1
 save v(ready_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(slow_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
-tran 20n 4948u
+tran 20n 4948u 0 5n
 
 meas tran supply_start avg v(vdd_ip) from=1u to=2u
 let half = supply_start / 2

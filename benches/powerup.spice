@@ -11,7 +11,7 @@ set num_threads=1
 save v(ready_v) v(over_v) v(comp_ip) v(reset_ip) v(vdd_ip) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
 
 * discarded step from rst_n at 10.5 us, then eight conversions
-tran 20n 1920u
+tran 20n 1920u 0 5n
 let half = vdd_ip[length(vdd_ip) - 1] / 2
 let bus = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11)
 let clock = 62.5e-9

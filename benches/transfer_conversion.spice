@@ -10,7 +10,7 @@ bidstep conversion for the transfer bench, with each step's count from the flip 
 set num_threads=1
 save v(ready_v) v(over_v) v(comp_ip) v(vdd_ip) v(reset_ip) v(vref_src) i(vanalog) i(vreference)
 save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11)
-tran 20n 340u
+tran 20n 340u 0 5n
 
 * code at the first ready, after the discarded step
 meas tran tread when v(ready_v)=0.5 fall=1
