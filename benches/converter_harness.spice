@@ -45,7 +45,8 @@ aclock clock_rate clk clock16
 + rise_delay=1p fall_delay=1p)
 
 * KLU factors the converter's matrix in about 60% of the time of ngspice's default solver,
-* with the same results (it breaks .noise, which no deck with this harness runs)
+* and a conversion's count difference came out the same to four digits (it breaks .noise,
+* which no deck with this harness runs)
 .options klu
 
 * reset, enable and mode from the bench

@@ -39,6 +39,26 @@ def write_inl(path, result):
                              f"{result.deviations[code]:.4f}"])
 
 
+def fine_figures(parameters, folder):
+    """The fine mode's figures, settled and in fine LSB, with its transfer and INL files."""
+    fine = model.Converter(parameters, fine=True)
+    result = model.linearity(fine)
+    write_transfer(folder / "fine_transfer.csv", fine, result)
+    write_inl(folder / "fine_inl.csv", result)
+    figures = parameters.figures
+    return {
+        "fine_code": fine.code(FULL_SCALE),
+        "fine_inl_lsb": result.inl_lsb,
+        "fine_inl_worst_mv": result.worst_level * 1e3,
+        "fine_gain_counts_per_mv": result.counts_per_volt * 1e-3,
+        "fine_count_zero": fine.count_zero(),
+        "fine_chop_code_lsb": fine.convert_pair(FULL_SCALE).lsb,
+        "split_ratio": figures["split_ratio"],
+        "slow_slope_change": figures["slow_slope_change"],
+        "fine_ramp_slope_mv_per_us": figures["fine_ramp_slope"] * 1e-3,
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -57,10 +77,6 @@ def main():
         result = model.linearity(converter)
         write_transfer(folder / "transfer.csv", converter, result)
         write_inl(folder / "inl.csv", result)
-        fine = model.Converter(parameters, fine=True)
-        fine_result = model.linearity(fine)
-        write_transfer(folder / "fine_transfer.csv", fine, fine_result)
-        write_inl(folder / "fine_inl.csv", fine_result)
         figures = parameters.figures
         printed = {
             "inl_lsb": result.inl_lsb,
@@ -74,16 +90,6 @@ def main():
             "first_step_lag_counts": figures["first_step_lag"] / figures["clock_period"],
             # chop mode, a settled pair at +4 mV
             "chop_code_lsb": settled.convert_pair(FULL_SCALE).lsb,
-            # fine mode, settled, in fine LSB
-            "fine_code": fine.code(FULL_SCALE),
-            "fine_inl_lsb": fine_result.inl_lsb,
-            "fine_inl_worst_mv": fine_result.worst_level * 1e3,
-            "fine_gain_counts_per_mv": fine_result.counts_per_volt * 1e-3,
-            "fine_count_zero": fine.count_zero(),
-            "fine_chop_code_lsb": fine.convert_pair(FULL_SCALE).lsb,
-            "split_ratio": figures["split_ratio"],
-            "slow_slope_change": figures["slow_slope_change"],
-            "fine_ramp_slope_mv_per_us": figures["fine_ramp_slope"] * 1e-3,
             "characterisation_cpu_s": figures["characterisation_cpu"],
             # time this bench spent running the shared characterisation or waiting for it,
             # near zero when bench transfer had already run it
@@ -92,6 +98,13 @@ def main():
     except model.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+
+    # The fine mode has parameters of its own from bench model_slow. Without them its figures are
+    # left out, so that its rows read no value and fail, while the default mode's are printed.
+    try:
+        printed.update(fine_figures(parameters, folder))
+    except model.ModelError as error:
+        print(f"model: fine mode left out: {error}", file=sys.stderr)
 
     print(f"model of corner {parameters.corner}, INL from the transition level of every code within +-4 mV, "
           "in each mode's own LSB")

@@ -37,6 +37,11 @@ xdut vdd_ip 0 vref_ip bridge_p bridge_n zero_ip swap_ip reset_ip comp_ip slow_ip
 * reset asserted in the operating point, as the logic holds it while rst_n is low
 .ic v(reset_ip)={vdd}
 
+* KLU factors the matrix of the extracted analog in about 60% of the time of ngspice's default
+* solver; at tt the model's INL read 0.14275 LSB against 0.14286 and its fine INL 0.5688 fine LSB
+* against 0.5692 (bench model, signoff sim, against the CI run with the default solver)
+.options klu
+
 .control
 set num_threads=1
 set numdgt=10

@@ -39,6 +39,10 @@ xdivider vref 0 vset reset_level pedestal pedestal
 xramp vdd 0 iramp reset reset_level ramp 0 ramp
 xcomp vdd 0 out_p out_n pedestal pedestal icmp comp comparator
 
+* KLU: a sample at ss took 14.1 s of CPU against 17.9 s with ngspice's default solver and read
+* the same offset (hand run of the CI run's deck)
+.options klu
+
 .control
 set num_threads=1
 save v(comp) v(vdd) i(vipre) i(vicmp)

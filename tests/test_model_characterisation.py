@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -164,16 +165,84 @@ def test_fine_ramp_follows_the_model_where_the_benches_differ(tmp_path):
     assert halved == pytest.approx(straight / 2, rel=1e-3)
 
 
-def test_slow_run_without_samples_below_the_kick_fails(tmp_path):
+def fine_left_out(folder, reason, slow_error=None):
+    """Parameters analysed from folder leave the fine mode out, say why, and still convert."""
+    data = characterise.analyse(folder, "tt", 12.0, slow_error)
+    assert not any(name.startswith("fine_") or name == "split_ratio" for name in data["figures"])
+    assert re.search(reason, data["unavailable"]["fine"])
+    parameters = model.load_parameters(model.write_parameters(folder / "parameters.json", data))
+    assert model.Converter(parameters, settled=True).code(1e-3) > 0
+    with pytest.raises(model.ModelError, match="fine mode needs figures.fine_count_clocks; "
+                                               f"its characterisation failed: .*{reason}"):
+        model.Converter(parameters, fine=True)
+    return parameters
+
+
+def test_slow_run_without_samples_below_the_kick_leaves_fine_out(tmp_path):
     write_runs(tmp_path)
     log = tmp_path / "slow.log"
     log.write_text(log.read_text().replace(f"step_2_level = {SLOW_LEVEL:.10e}", "step_2_level = -5.0000000000e-02"))
-    with pytest.raises(model.ModelError, match="slow.log: step 2 has 0 ramp samples"):
-        characterise.analyse(tmp_path, "tt", 12.0)
+    fine_left_out(tmp_path, "slow.log: step 2 has 0 ramp samples")
     write_runs(tmp_path)
     write_slow_run(tmp_path, drop="step_2_comp_time")
-    with pytest.raises(model.ModelError, match="slow.log: step_2_comp_time printed 0 times"):
-        characterise.analyse(tmp_path, "tt", 12.0)
+    fine_left_out(tmp_path, "slow.log: step_2_comp_time printed 0 times")
+    write_runs(tmp_path)
+    (tmp_path / "slow.log").unlink()
+    fine_left_out(tmp_path, "slow.log: cannot be read")
+
+
+def test_failed_slow_run_leaves_fine_out_with_its_reason(tmp_path):
+    # the run's own error stands even where an older slow log could be read
+    write_runs(tmp_path)
+    fine_left_out(tmp_path, "ngspice exited with 1", slow_error="slow.spice: ngspice exited with 1")
+
+
+def test_default_figures_are_still_checked_without_the_slow_run(tmp_path):
+    write_runs(tmp_path, drop="step_3_level")
+    with pytest.raises(model.ModelError, match=r"core_a\.log: step_3_level printed 0 times"):
+        characterise.analyse(tmp_path, "tt", 12.0, "slow.spice: ngspice exited with 1")
+
+
+def test_garbled_unavailable_field_fails(tmp_path):
+    data = characterise.analyse(write_runs(tmp_path), "tt", 12.0)
+    for garbled in ("fine", {"fine": ""}, {"fine": 3}):
+        data["unavailable"] = garbled
+        with pytest.raises(model.ModelError, match="field unavailable must map each mode to its reason"):
+            model.write_parameters(tmp_path / "parameters.json", data)
+
+
+def run_model_bench(folder, parameter_file, monkeypatch, capsys):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(model_bench.model, "shared_folder", lambda path: path)
+    monkeypatch.setattr(model_bench.model, "characterise_shared", lambda path, jobs: parameter_file)
+    status = model_bench.main()
+    return status, capsys.readouterr()
+
+
+def test_model_bench_prints_both_modes(tmp_path, monkeypatch, capsys):
+    data = characterise.analyse(write_runs(tmp_path), "tt", 12.0)
+    path = model.write_parameters(tmp_path / "parameters.json", data)
+    status, printed = run_model_bench(tmp_path, path, monkeypatch, capsys)
+    assert status == 0
+    assert re.search(r"^inl_lsb = ", printed.out, re.MULTILINE)
+    assert re.search(r"^fine_code = ", printed.out, re.MULTILINE)
+    assert (tmp_path / "fine_inl.csv").is_file()
+
+
+def test_model_bench_leaves_out_the_fine_figures_it_has_no_parameters_for(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path)
+    (tmp_path / "slow.log").unlink()
+    data = characterise.analyse(tmp_path, "tt", 12.0)
+    path = model.write_parameters(tmp_path / "parameters.json", data)
+    status, printed = run_model_bench(tmp_path, path, monkeypatch, capsys)
+    # the default mode's figures are printed, the fine mode's are missing, so that its rows fail
+    assert status == 0
+    assert re.search(r"^inl_lsb = ", printed.out, re.MULTILINE)
+    assert "fine_" not in printed.out and "split_ratio" not in printed.out
+    assert "fine mode left out" in printed.err and "slow.log: cannot be read" in printed.err
+    assert not (tmp_path / "fine_inl.csv").exists()
 
 
 def test_missing_printed_figure_fails(tmp_path):

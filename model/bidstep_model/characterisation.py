@@ -464,9 +464,16 @@ def characterise(out_dir, jobs):
             core_jobs[name] = pool.submit(run_deck, name, CORE_DECK, variables, folder, settings["spiceinit"])
         slow_variables = dict(common, **nodes, **slow_controls(), RAMP_FILE="slow.dat")
         slow_job = pool.submit(run_deck, "slow", SLOW_DECK, slow_variables, folder, settings["spiceinit"])
-        cpu_seconds = sum(job.result().cpu_seconds for job in [preamp_job, *core_jobs.values(), slow_job])
+        cpu_seconds = sum(job.result().cpu_seconds for job in [preamp_job, *core_jobs.values()])
+        # A slow step that cannot run leaves the fine mode without parameters and the default
+        # mode with its own; the reason is kept, and the fine mode's figures are then missing.
+        try:
+            cpu_seconds += slow_job.result().cpu_seconds
+            slow_error = None
+        except CharacterisationError as error:
+            slow_error = str(error)
 
-    return write_parameters(folder / PARAMETER_FILE, analyse(folder, settings["corner"], cpu_seconds))
+    return write_parameters(folder / PARAMETER_FILE, analyse(folder, settings["corner"], cpu_seconds, slow_error))
 
 
 def uncommented(path):
@@ -516,12 +523,25 @@ def characterise_shared(shared_dir, jobs):
         return characterise(shared / key, jobs)
 
 
-def analyse(folder, corner, cpu_seconds):
-    """Parameters of one corner from the logs and ramp files of its runs in folder."""
+def analyse(folder, corner, cpu_seconds, slow_error=None):
+    """Parameters of one corner from the logs and ramp files of its runs in folder.
+
+    The default mode needs the preamp and core runs. The fine mode needs the slow run too; when it
+    failed (slow_error) or cannot be read, the parameters leave the fine mode out and say why under
+    "unavailable".
+    """
     folder = Path(folder)
     preamp = preamp_results(read_log(folder, "preamp"))
     steps = [step for name, inputs in TRANSIENTS.items()
              for step in core_results(read_log(folder, name), inputs, folder)]
-    slow = slow_results(read_log(folder, "slow"), folder)
-    return build_parameters(corner, preamp, steps, {"preamp": PREAMP_DECK.name, "core": CORE_DECK.name,
+    slow = None
+    if slow_error is None:
+        try:
+            slow = slow_results(read_log(folder, "slow"), folder)
+        except CharacterisationError as error:
+            slow_error = str(error)
+    data = build_parameters(corner, preamp, steps, {"preamp": PREAMP_DECK.name, "core": CORE_DECK.name,
                                                     "slow": SLOW_DECK.name}, cpu_seconds, slow)
+    if slow_error is not None:
+        data["unavailable"] = {"fine": slow_error}
+    return data

@@ -119,7 +119,9 @@ class Converter:
         if fine:
             missing = [name for name in FINE_FIGURES if name not in figures]
             if missing:
-                raise ModelError(f"{parameters.path or 'the parameters'}: fine mode needs figures.{missing[0]}")
+                reason = parameters.unavailable.get("fine")
+                raise ModelError(f"{parameters.path or 'the parameters'}: fine mode needs figures.{missing[0]}"
+                                 + (f"; its characterisation failed: {reason}" if reason else ""))
             self.count_clocks = int(figures["fine_count_clocks"])
             self.ramp = (figures["fine_ramp_start"], figures["fine_ramp_slope"], figures["fine_ramp_curvature"])
             self.delay_shift = figures["fine_delay_shift"]

@@ -1,7 +1,7 @@
 import bisect
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import ParameterError
@@ -51,6 +51,8 @@ class Parameters:
     figures: dict
     tables: dict
     path: Path | None = None
+    # modes that the characterisation could not give, with the reason
+    unavailable: dict = field(default_factory=dict)
 
 
 def _number(value, path, field):
@@ -152,7 +154,11 @@ def parse_parameters(data, path=None):
         figures["fine_count_clocks"] = int(figures["fine_count_clocks"])
     if figures.get("fine_ramp_slope", 1.0) <= 0:
         raise ParameterError(f"{path}: field figures.fine_ramp_slope must be positive")
-    return Parameters(data["corner"], figures, tables, Path(source) if source else None)
+    unavailable = data.get("unavailable", {})
+    if not isinstance(unavailable, dict) or not all(isinstance(key, str) and isinstance(value, str) and value
+                                                    for key, value in unavailable.items()):
+        raise ParameterError(f"{path}: field unavailable must map each mode to its reason")
+    return Parameters(data["corner"], figures, tables, Path(source) if source else None, dict(unavailable))
 
 
 def load_parameters(path):
