@@ -179,7 +179,7 @@ Timing
      - conversions that end less than 1.7 ms after the supply ramp starts
        must be discarded
    * - count at zero input, release to flip
-     - 823.7 (tt), 1057.4 (ss), 635.4 (ff) counts of 1536 (row core_count
+     - 826.9 (tt), 1061.0 (ss), 639.9 (ff) counts of 1536 (row core_count
        of ``signoff/slope_core.toml``, CI run, extracted core)
 
 ``zero`` is high for every clock of step 1 and low for every clock of step 2,
@@ -189,7 +189,8 @@ every step. The discarded step after ``enable`` or ``rst_n`` makes the first
 conversion start from the same state as every later one.
 
 The power-up time comes from ``make powerup`` at ss with every block
-extracted: a 10 us supply ramp, then conversions at 0 mV. The ramp mirror's
+extracted, run before the ramp's output was split for the fine mode and not
+run since: a 10 us supply ramp, then conversions at 0 mV. The ramp mirror's
 gate filter (120 us) starts with the mirror off, and the analog residual falls
 below 0.5 LSB from the conversion that ends 1.69 ms after the ramp starts. The
 system must ignore codes before then, or hold ``enable`` low until then.
@@ -210,15 +211,15 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - source
    * - code at +4 mV
      - 76.8 to 179.2 LSB
-     - 101
-     - 129
-     - 161
+     - 102
+     - 130
+     - 162
      - CI run, bench transfer, extracted
    * - gain, code(+3 mV) − code(−3 mV)
      - 115.2 to 268.8 LSB
-     - 153
-     - 194
-     - 242
+     - 154
+     - 195
+     - 244
      - CI run, bench transfer, extracted
    * - residual offset, largest \|code\| at 0 mV over the first two
        conversions
@@ -230,44 +231,44 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
    * - analog residual at 0 mV, first conversion
      -
      - −0.13 LSB
+     - −0.13 LSB
      - −0.12 LSB
-     - −0.11 LSB
      - CI run, bench zero, extracted
    * - code shift under 20 mVpp supply ripple, 1 MHz and 1.00446 MHz
      - ≤ 1 LSB
      - 0
      - 0
-     - 1
+     - 0
      - CI run, bench zero, extracted
    * - raw offset before subtraction, input-referred, 30 samples a corner
      - ±3 mV
-     - −0.53 mV
+     - −0.67 mV
      -
-     - 1.15 mV
+     - 1.26 mV
      - CI run, bench raw_offset, drawn front end
    * - noise after the difference, input-referred, estimate from ``.noise``
      - ≤ 16 uV
-     - 7.6 uV
-     - 8.2 uV
-     - 9.5 uV
+     - 7.4 uV
+     - 8.0 uV
+     - 9.3 uV
      - CI run, bench noise, drawn front end
    * - INL over ±4 mV
      - ≤ 1 LSB
      - 0.104 LSB
-     - 0.149 LSB
-     - 0.202 LSB
+     - 0.143 LSB
+     - 0.203 LSB
      - CI run, bench model, model with parameters from the extracted blocks
    * - model against transistors at −3, 0 and +3 mV
      - ≤ 1 LSB
      - 0
-     - 1
+     - 0
      - 1
      - CI run, bench transfer, model against the extracted blocks
    * - model against transistors, unquantised counts, largest difference
      - the project's goal, ≤ 0.25 LSB
-     - 0.053 LSB
+     - 0.067 LSB
      - 0.091 LSB
-     - 0.149 LSB
+     - 0.116 LSB
      - CI run, bench transfer, model against the extracted blocks
    * - analog power from vdd
      - ≤ 200 uW
@@ -294,12 +295,12 @@ Error budget
 
 The code is ``count2 − count1``. Its errors, part by part, at tt, ss and ff.
 
-**Offset.** The raw offset of the preamp and comparator, up to 1.15 mV at the
-input over the mismatch samples (about 37 LSB), is in both steps and cancels
+**Offset.** The raw offset of the preamp and comparator, up to 1.26 mV at the
+input over the mismatch samples (about 40 LSB), is in both steps and cancels
 in the difference. What is left is the analog residual, step 2's count from
 the ramp's release to the flip less step 1's, in counts with fractions:
-−0.12, −0.13 and −0.11 LSB at tt, ss and ff for the first conversion after
-enable and −0.03, −0.04 and −0.02 LSB for the second (CI run, bench zero,
+−0.13, −0.13 and −0.12 LSB at tt, ss and ff for the first conversion after
+enable and −0.03, −0.04 and −0.03 LSB for the second (CI run, bench zero,
 extracted, no mismatch). The two counts are each rounded up to a clock edge, so the code
 at 0 mV is the residual plus a quantisation error between −1 and +1 LSB, and
 reads −1, 0 or +1 with the flips' phase against the clock.
@@ -321,21 +322,21 @@ ramp's slope times the 62.5 ns clock:
      - 10.121
    * - comparator level slope, ramp − pedestal per preamp output, as the
        endpoint gain gives it with the other two parts
-     - 1.008
-     - 1.006
+     - 1.009
+     - 1.007
      - 1.010
    * - ramp slope, mV/us
-     - 5.010
-     - 3.918
-     - 6.428
+     - 4.991
+     - 3.906
+     - 6.387
    * - gain, codes per mV, of the endpoint line
-     - 32.33
-     - 40.38
-     - 25.43
+     - 32.47
+     - 40.55
+     - 25.62
    * - gain error against 32 codes per mV
-     - +1.0%
-     - +26.2%
-     - −20.5%
+     - +1.5%
+     - +26.7%
+     - −19.9%
 
 The preamp's gain is set mostly by its load and degeneration resistors and
 holds within 1.8% of 10 over the corners. The ramp's current is vset, 0.4 of the reference, over a
@@ -345,7 +346,7 @@ gain's spread, which the specification allows (76.8 to 179.2 codes at
 +4 mV). The gain is not trimmed.
 
 **INL.** From the model with its noise off, the largest deviation of a code's
-transition from the endpoint line over ±4 mV is 0.15, 0.20 and 0.10 LSB at
+transition from the endpoint line over ±4 mV is 0.14, 0.20 and 0.10 LSB at
 tt, ss and ff (CI run, bench model, extracted). Most of it comes from the
 comparator's level table: with that table made straight the INL falls to
 0.05 LSB at ss. The ramp's curvature adds about 0.03 LSB and the preamp
@@ -371,25 +372,25 @@ the same bench's transient of the extracted core):
      - 5.30 uV
      - 7.14 uV
    * - ramp current, integrated over the ramp's window
-     - 4.88 uV
-     - 4.77 uV
-     - 5.12 uV
+     - 4.54 uV
+     - 4.45 uV
+     - 4.76 uV
    * - kT/C of the ramp's reset
-     - 3.07 uV
-     - 2.62 uV
-     - 3.53 uV
+     - 3.06 uV
+     - 2.61 uV
+     - 3.51 uV
    * - total (row noise, ≤ 16 uV; stretch row noise_stretch ≤ 10 uV)
-     - 8.20 uV
-     - 7.59 uV
-     - 9.47 uV
+     - 8.00 uV
+     - 7.39 uV
+     - 9.27 uV
    * - the ramp's window, from its release to its crossing at zero input
-     - 47.6 us
-     - 60.8 us
-     - 37.1 us
+     - 47.8 us
+     - 61.0 us
+     - 37.4 us
    * - the ramp node's capacitance, mirror current over the ramp's slope
-     - 8.71 pF
-     - 9.73 pF
-     - 7.76 pF
+     - 8.77 pF
+     - 9.78 pF
+     - 7.82 pF
 
 .. image:: plots/noise.png
 
@@ -401,8 +402,9 @@ largest at every corner. Its main source was the comparator's tail units,
 whose noise reaches the input through the degeneration between the split
 tails; the shorter degeneration of the third attempt at the stretch limit
 took ff from 11.3 to 9.95 uV with the ramp's window and capacitance then
-fixed at 48 us and 8 pF, and 9.47 uV with both from the circuit, which meets
-the stretch limit of 10 uV at every corner (design notes, sections Noise stretch
+fixed at 48 us and 8 pF, and 9.47 uV with both from the circuit before the
+ramp's output was split, 9.27 uV since, which meets the stretch limit of
+10 uV at every corner (design notes, sections Noise stretch
 attempt, Second noise stretch attempt and Third noise stretch attempt).
 
 Offset before and after subtraction
@@ -413,13 +415,13 @@ Offset before and after subtraction
 The raw offset is the input-referred offset of the preamp and comparator
 together, before the subtraction, from the DC bench raw_offset (CI run,
 extracted mux, preamp and bias with the slope core as schematic, 30 mismatch
-samples a corner). It spans −0.48 to 1.14 mV at tt, −0.53 to 1.15 mV at ss
-and −0.51 to 1.15 mV at ff, about 37 LSB at its largest. After the
+samples a corner). It spans −0.60 to 1.24 mV at tt, −0.67 to 1.26 mV at ss
+and −0.57 to 1.23 mV at ff, about 40 LSB at its largest. After the
 subtraction the largest \|code\| at 0 mV over the first two conversions after
 enable is 0 at tt, ss and ff (CI run, bench zero, extracted, without
 mismatch). The analog residual, step 2's count from the ramp's release to the
-flip less step 1's, is −0.12, −0.13 and −0.11 LSB for the first conversion
-and −0.03, −0.04 and −0.02 LSB for the second. A code of ±1 at
+flip less step 1's, is −0.13, −0.13 and −0.12 LSB for the first conversion
+and −0.03, −0.04 and −0.03 LSB for the second. A code of ±1 at
 0 mV therefore comes from where the two flips fall between clock edges, not
 from the analog part.
 
@@ -475,8 +477,8 @@ restarts with one discarded step and a new first pair.
      - 4464 S/s
      - 4464 S/s, each pair overlapping the one before
    * - noise, estimate from ``.noise``
-     - 8.2 uV at tt (7.6 to 9.5 uV)
-     - 5.9 uV at tt (5.4 to 6.8 uV)
+     - 8.0 uV at tt (7.4 to 9.3 uV)
+     - 5.7 uV at tt (5.3 to 6.6 uV)
 
 The figures below come from bench chop, one transient at ss in the CI run:
 the first pair at 0 mV, then the bridge stepped to +4 mV during step 1 of the
@@ -496,34 +498,35 @@ counts with fractions. ``make chop`` runs the same bench at tt and ff, and
      - source
    * - analog residual of the first pair at 0 mV
      - ≤ 0.05 LSB
-     - 0.046
-     - 0.049
      - 0.048
-     - ss CI run, bench chop; tt and ff ``make chop``; extracted
+     - 0.047
+     - (0.049)
+     - ss CI run, bench chop; tt and ff ``make chop``, whose ff run was
+       void (a time reversal of the co-simulated logic); extracted
    * - the same over six mismatch samples
      -
      -
      - 0.046 to 0.051
      -
-     - ``make chop-mismatch``, extracted
+     - ``make chop-mismatch``, before the ramp's split; extracted
    * - code at +4 mV, chop mode (default mode)
      - 76.8 to 179.2 LSB
-     - 129.5 (129)
-     - 161.5 (161)
-     - 101.5 (101)
+     - 130.0 (130)
+     - 162.5 (162)
+     - (102.5) (102)
      - ss CI run, bench chop; tt and ff ``make chop``; default mode CI
        run, bench transfer; extracted
    * - model's code at +4 mV, chop mode
      - 76.8 to 179.2 LSB
-     - 129.5
-     - 161.5
-     - 101.5
+     - 130.0
+     - 162.5
+     - 102.5
      - CI run, bench model, model with parameters from the extracted blocks
    * - noise after the pair, estimate from ``.noise`` (default mode)
      - goal ≤ 7.5 uV
-     - 5.88 (8.20)
-     - 5.45 (7.59)
-     - 6.78 (9.47)
+     - 5.73 (8.00)
+     - 5.29 (7.39)
+     - 6.63 (9.27)
      - CI run, bench noise, drawn front end
    * - the bridge's own noise, after the pair (in one conversion)
      -
@@ -534,7 +537,7 @@ counts with fractions. ``make chop`` runs the same bench at tt and ff, and
 
 The first pair after ``enable`` keeps half the difference between the
 residuals of its two conversions, because the ramp mirror's filtered gate
-is still settling then (−0.12 and −0.03 LSB at tt), so it sits near the
+is still settling then (−0.13 and −0.03 LSB at tt), so it sits near the
 limit at every corner and three of the six mismatch samples at ss read
 above it. Later pairs difference conversions whose settling has decayed. A
 system that needs the first pair within a few hundredths of an LSB should
@@ -573,6 +576,118 @@ modes can be combined.
      - 1250 S/s
      - 1250 S/s, each pair overlapping the one before
 
+The division is made at the ramp mirror's output: its four equal branches
+all drive the ramp in the default mode, and in fine mode three of them are
+steered to vss, so the mirror's input, its filtered gate and its current are
+the same in both modes and a change of mode leaves no settling behind
+(``slow``, driven by the logic, selects the branches). With a quarter of
+the slope each crossing takes four times the counts, so the code at +4 mV is
+about four times the default mode's, and the window of 6144 counts keeps the
+default mode's input range of its 1536 counts. ``code`` saturates at ±2047
+fine LSB, about ±16 mV at typical gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit, the project's own
+     - tt
+     - ss
+     - ff
+     - source
+   * - code at +4 mV, first conversion after one discarded step
+     - 307.2 to 716.8 fine LSB
+     - 519
+     - 649
+     - 410
+     - ss CI run, bench fine; tt and ff ``make fine``; extracted
+   * - model's code at +4 mV
+     - 307.2 to 716.8 fine LSB
+     - 519
+     - 648
+     - 408
+     - CI run, bench model, model with parameters from the extracted blocks
+   * - INL over ±4 mV, model
+     - ≤ 1 fine LSB
+     - 0.569
+     - 0.891
+     - 0.409
+     - CI run, bench model
+   * - code at 0 mV, first conversion after one discarded step (analog
+       residual)
+     - ≤ 1 fine LSB
+     - 0 (0.10)
+     - 1 (0.21)
+     - 0 (0.03)
+     - ``make fine-zero``, extracted
+   * - ramp current in fine mode over the default mode's, model bench
+     -
+     - 0.2502
+     - 0.2501
+     - 0.2503
+     - CI run, bench model (its slow-mode ramp bench)
+   * - noise, estimate from ``.noise`` (after the chop pair)
+     - goal ≤ 1 fine LSB
+     - 1.17 (0.85)
+     - 1.13 (0.82)
+     - 1.30 (0.93)
+     - CI run, bench noise, drawn front end
+
+The noise in fine mode lands above 1 fine LSB without chop, at 1.13 to
+1.30 fine LSB rms (8.8 to 10.2 uV) over the corners, and below it with chop,
+at 0.82 to 0.93 fine LSB. Ten bits are therefore real only with chop on, or
+with a little averaging: without chop a code's rms noise is slightly more
+than one of its steps. In microvolts the fine mode is noisier than the
+default mode (9.14 against 8.00 uV at tt), mostly through the ramp's
+current: in slow mode it comes from one branch of four, and its noise reads
+6.24 against 4.54 uV input-referred at tt. The estimate weights bench
+noise's ``.noise`` densities by the fine mode's transfer, with its steps
+400 us apart and its window scaled from the default mode's by the two
+currents.
+
+The first three conversions after ``fine`` rises read within 1 fine LSB of
+the settled fine code, and the first three after it falls within 1 LSB of
+the default code before it rose (``make fine-switch`` at ss, +3 mV: 487,
+486, 486 against 486, and 121, 121, 121 against 121). The model's codes at
+−3 and +3 mV lie 1 fine LSB from the transistors' at tt (``make
+fine-agreement``). INL is the model's, from its transition levels over
+±4 mV, as in the default mode; at ss it is 0.89 fine LSB, 0.22 LSB of the
+default mode.
+
+.. list-table:: The four modes
+   :header-rows: 1
+
+   * - mode
+     - ``fine``, ``chop``
+     - rate
+     - LSB at the input
+     - +4 mV reads
+     - noise at tt, estimate from ``.noise``
+   * - default
+     - 0, 0
+     - 4464 S/s
+     - 31.25 uV
+     - about 128
+     - 8.00 uV, 0.26 LSB
+   * - chop
+     - 0, 1
+     - 4464 S/s
+     - 31.25 uV (code in half LSB)
+     - about 256
+     - 5.73 uV, 0.18 LSB
+   * - fine
+     - 1, 0
+     - 1250 S/s
+     - 7.8125 uV
+     - about 512
+     - 9.14 uV, 1.17 fine LSB
+   * - fine with chop
+     - 1, 1
+     - 1250 S/s
+     - 7.8125 uV (code in half fine LSB)
+     - about 1024
+     - 6.61 uV, 0.85 fine LSB
+
 Power
 -----
 
@@ -594,8 +709,8 @@ sign-off reports it (``BLOCK.area_um2`` of ``signoff run`` of
      - size
      - area
    * - slope_core
-     - 431.8 × 365.2 um
-     - 157,693 um²
+     - 431.8 × 367.2 um
+     - 158,557 um²
    * - preamp
      - 210.9 × 148.8 um
      - 31,388 um²
@@ -607,11 +722,11 @@ sign-off reports it (``BLOCK.area_um2`` of ``signoff run`` of
      - 1,114 um²
    * - analog blocks together
      -
-     - 206,149 um²
+     - 207,013 um²
    * - bidstep_logic
      - routed, OpenROAD flow on sky130hd, bench flow of the CI run
-     - 5,552 um² of cells (774, taps included) in a core of 15,828 um²,
-       die 18,135 um²
+     - 6,279 um² of cells (882, taps included) in a core of 17,964 um²,
+       die 20,428 um²
 
 The blocks are placed by the integrator, so the analog part's own area is
 the sum above plus the wiring between the blocks, whose loads the benches

@@ -1294,3 +1294,282 @@ three samples read other offsets than before with the same seed (−0.27 and
 1.24 mV against −0.43 and 0.51 mV), probably because the ramp's added
 devices take their place in the mismatch draws, so the raw_offset row's
 samples will not repeat those of the last CI run.
+
+Digital clock in the converter benches
+--------------------------------------
+
+With the ramp split into four branches every whole-converter transient cost
+more than twice as much: bench zero took 25.8 CPU minutes at tt and bench
+chop 24.0 at ss (``signoff sim``, extracted blocks), against 11.2 and 10.7
+in the README's last CI run before the split, and bench transfer 42.1
+minutes at tt against 20.0. That would have put ``.ci/run`` near 270 CPU
+minutes. Hand runs of the transfer bench's 0 mV conversion at tt (340 us,
+ngspice's ``acct`` figures, on a loaded machine) show where it went:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - equations
+     - time points
+     - CPU
+   * - core before the split, analog clock
+     - 1539
+     - 128,090
+     - 237.5 s
+   * - core with the split, analog clock
+     - 2195
+     - 128,091
+     - 404 s (device loading 250 s, factoring 88 s)
+   * - the same with KLU
+     - 2195
+     - 128,094
+     - 322 s (factoring 51 s), the same figures
+   * - digital clock, steps up to 20 ns
+     - 2195
+     - 17,561
+     - 49 s
+
+The split adds 108 transistors (80 stack units, 20 dummies and the cascodes,
+switches and inverter), about three equations each. The time points are set
+by the harness's clock: an analog pulse with 2 ns edges puts four
+breakpoints into every 62.5 ns period, and ngspice restarts each breakpoint
+with a tenth of the step before it, so a period took about 23 points. The
+clock reaches only the co-simulated logic and drives nothing analog, so the
+harness now makes it with a digital oscillator (``d_osc``), and each edge
+costs the analog one point at its time. The harness also selects KLU.
+
+A digital edge brought a fault of its own. The logic is called at an edge
+before the solver has accepted the analog point there, and when the solver
+rejects that step Icarus cannot go back; ngspice's shim reports "time
+reversal" on stderr, and the sign-off counts the run as failed (bench zero
+at tt: 12 reports, no value). With steps of up to 20 ns the rejected steps
+ending on an edge lay one clock after each ``ready``, where the comparator
+falls as the ramp is reset, and at the first edge. The decks that use the
+harness now limit the step to 5 ns. Hand runs of bench zero's deck at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock, largest step, method
+     - reports
+     - CPU
+     - first, second, coherent ripple, opposite ripple (LSB)
+   * - analog, 20 ns, trapezoidal (``signoff sim``)
+     - 0
+     - 25.8 min
+     - −0.123, −0.032, −0.037, −0.318
+   * - digital, 20 ns, trapezoidal (``signoff sim``)
+     - 12
+     - 3.5 min
+     - −0.120, −0.032, −0.155, −0.307
+   * - digital, 10 ns, Gear
+     - 2
+     - 6.4 min
+     - −0.123, −0.030, −0.056, −0.266
+   * - digital, 5 ns, Gear
+     - 0
+     - 11.2 min
+     - −0.126, −0.032, −0.058, −0.275
+   * - digital, 5 ns, trapezoidal
+     - 0
+     - 11.6 min
+     - −0.125, −0.030, −0.101, −0.320
+   * - digital, 2.5 ns, trapezoidal
+     - 0
+     - 20.3 min
+     - −0.126, −0.032, −0.104, −0.315
+
+Every code was 0 and every ripple shift 0. The clean residuals agree within
+0.004 LSB. The residual under coherent ripple depends on the integration:
+the trapezoidal runs agree at 5 and 2.5 ns, Gear reads 0.04 LSB less, and
+the analog clock's run, whose breakpoints restarted the integration at first
+order twice a period, 0.06 LSB less. It is a fraction of a count either way,
+and the row supply_ripple reads the code. A clock 1 ns later (rising at
+32.25 ns, as the analog pulse crossed its threshold) gave the same figures
+to four digits.
+
+With the digital clock, 5 ns steps and KLU (``signoff sim``, extracted,
+against the analog clock's runs above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU
+     - figures
+   * - transfer at tt
+     - 16.9 min against 42.1
+     - fractions at −3, 0, +3 and +4 mV −97.683, −0.126, 97.229, 129.63
+       against −97.674, −0.123, 97.238, 129.64; codes equal;
+       agreement_fraction 0.091 against 0.100
+   * - chop at ss
+     - 8.1 min against 24.0
+     - chop_residual 0.0472 against 0.0456 LSB, chop_function 162.5 both
+   * - fine at ss
+     - 9.1 min against 28.4
+     - code 649 both, fraction 648.72 against 648.75
+
+The 5 ns bound is an observation, not a guarantee. ``make chop`` at ff
+reported one time reversal, at 785.094 us, the edge one clock after the
+third conversion's ``ready``, where the solver rejected a step of 0.57 ns as
+the comparator fell after the ramp's reset; the sign-off voided that run (it
+had printed a first pair's residual of 0.0488 LSB and a code of 102.5).
+Bench chop at tt, the CI run's benches at every corner and the fine mode's
+make targets reported none. A rejected step ending on an edge can
+happen wherever the analog moves fast across an edge, so a run either
+reports it and fails or shows none; a clock scheme that never gives the
+logic an edge before the analog point is accepted was not found here. The
+runs are deterministic, so the CI run's benches give the same result on
+every run of the same netlists.
+
+Fine mode's model and benches
+-----------------------------
+
+The model's fine mode needs the ramp's time to each comparator level at a
+quarter of the current. Bench model_slow (``benches/model_slow.spice``, in
+the characterisation at each corner) runs the extracted analog top level at
++10 mV through one default step and then, with ``slow`` raised at the end of
+its count, one step of 6144 counts. Each step's ramp − pedestal is fitted as
+a quadratic from −80 mV to 50 mV below the balance, where the comparator's
+input stage has not yet pulled on the ramp. The fine ramp is the model's own
+ramp stretched level by level by the ratio of the two fitted times,
+t_fine(L) = t(L) · T_slow(L)/T_default(L), and refitted as a quadratic over
+the levels of the comparator's table, so the fine model keeps every effect
+that the default model's characterisation holds (the decision locus, the
+kick of pair B) and takes from the slow step only what the split changes.
+The comparator's delay in slow mode differs by ``fine_delay_shift`` (151 ns
+at tt). The fine model is settled: ``slow`` leaves the mirror's gate where it
+was, so a change of mode adds no first-step lag, which bench fine_switch
+checks on the transistors.
+
+Bench noise gets the ramp current's noise in slow mode from a second
+``.noise`` run of the held mirror with ``slow`` high, and the fine window by
+scaling the default mode's window from its transient with the two mirror
+currents (``window_fine_us``), in place of a transient of 6144 counts. The
+slow mode's current noise is 6.24 uV input-referred at tt against 4.54 uV in
+the default mode, because the three steered branches no longer average with
+branch 0.
+
+Two bench faults were found by running them. Bench fine first wrote
+``.param vin_mv=0 fine=1`` on one line, and the bench's replacement of the
+``vin_mv`` line dropped ``fine=1``, so its first runs converted in the
+default mode (code 130 at +4 mV); ``fine`` has its own line now. Bench
+fine_agreement was first given ``--inputs -3,3``, which Python's argument
+parser reads as an option; it is ``--inputs=-3,3`` now.
+
+The first CI run with the digital clock failed one planted fault,
+preamp_load_long. With both preamp loads long the preamp's gain doubles,
+and at ss bench model_slow's +10 mV puts the comparator's balance past the
+window of its default step ("the comparator's first stage does not balance
+in step 1"). The whole characterisation failed, so row inl had no value at
+ss, and at tt and ff the INL stayed within 1 LSB, so no item went from pass
+to fail. The characterisation now keeps the default mode when the slow
+deck fails or cannot be read, and records why under ``unavailable`` in the
+parameter file; bench model then prints the default mode's figures and
+leaves the fine mode's out, with the reason on stderr, so that the fine
+rows read no value and fail in such a run. A ``signoff run --only faults``
+with this change read INL 0.906, 4.42 and 1.001 LSB at tt, ss and ff on
+the patched copy, so the fault is caught at ss and, barely, at ff (it was
+caught at tt and ss at 1.003 and 4.43 LSB before the split).
+
+Results of the fine mode's make targets (``signoff sim`` of
+``benches/extra_runs.toml``, every block extracted, with the digital clock):
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - corner
+     - figures
+     - limit
+   * - ``make fine``
+     - tt, ff
+     - code at +4 mV 519 (519.15 counts from the flip times) and 410 (409.44)
+     - 307.2 to 716.8
+   * - ``make fine-zero``
+     - tt, ss, ff
+     - code at 0 mV 0, 1 and 0; analog residual 0.101, 0.214 and 0.032 fine LSB
+     - 1 fine LSB each
+   * - ``make fine-agreement``
+     - tt
+     - transistors −390 (−390.23) and 390 (389.56) at −3 and +3 mV, model
+       −389 (−389.65) and 389 (389.05): codes 1 fine LSB apart, fractions
+       0.58 fine LSB (0.15 LSB of the default mode)
+     - 1 fine LSB, the default mode's row model_agreement scaled
+   * - ``make fine-switch``
+     - ss
+     - at +3 mV: default conversions 122 and 121 (121.47, 121.55); after
+       ``fine`` rises 487, 486, 486 and 486 (487.04, 486.69, 486.69,
+       486.69); after it falls 121, 121 and 121 (121.28, 121.50, 121.57).
+       The first three fine conversions lie within 1 fine LSB of the fourth
+       (0.36 from the flip times), and the three default ones within 0 of
+       the second before the rise (0.27 from the flip times)
+     - 1 LSB of each mode
+
+The code of 1 at ss comes from where the two flips fall between clock edges;
+the residual is 0.21 fine LSB. The fine mode's residual at 0 mV is positive
+at every corner, where the default mode's first conversion reads −0.11 to
+−0.13 LSB (−0.4 to −0.5 fine LSB); its cause was not traced. The model's
+span from −3 to +3 mV is 0.14% smaller than the transistors' at tt, so its
+codes agree within 1 fine LSB; no row bounds the fine mode's agreement.
+
+CPU of the fine mode
+--------------------
+
+The fine mode's plan allows it 25 more CPU minutes of ``.ci/run`` than the
+126.7 of the last CI run before it, and the whole run at most 180. Runs of
+``time .ci/run`` on a clean clone with an empty HOME, on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU minutes
+     - wall
+     - note
+   * - last CI run before the fine mode
+     - 126.7
+     - 1485 s
+     - README of that run
+   * - fine mode with the analog clock, estimate
+     - about 270
+     -
+     - from ``signoff sim`` of benches zero (25.8 min at tt), chop (24.0 at
+       ss), transfer (42.1 at tt) and fine (28.4 at ss); not run whole
+   * - attempt 1: digital clock, 5 ns steps and KLU in the converter
+       benches
+     - 188.1
+     - 2394 s
+     - failed the planted fault preamp_load_long (section Fine mode's model
+       and benches), which then did not run its ss characterisation
+   * - attempt 2: KLU also in the model's transients and bench raw_offset,
+       and the fault's characterisation run through at ss
+     - 176.1
+     - 2182 s
+     - every configuration SIGNOFF PASS; README's CPU table
+
+The fine mode therefore adds 49.4 CPU minutes, about twice what its plan
+allows, while the whole run stays within 180; the item stands in
+``signoff/pending`` under the project's own key fine_mode_cpu. What is
+left over the earlier run, from the per-bench table: the model's
+characterisation (439 to 462 s a corner against 205 to 209, and again in
+the fault), bench raw_offset (14.7 minutes against 5.1), bench fine (8.9)
+and bench noise (4.8 against 1.6).
+
+Two attempts are recorded here; the third, not made in this work, would
+cut the extracted core's devices, which every characterisation and
+conversion pays for:
+
+- the 80 mirror units at l = 12.8 could be 52 at the kit's longest bin
+  (13 units of l = 19.7 a branch), 28 transistors fewer, with the stack's
+  strength measured again for the ratio;
+- the 20 dummy units extract as transistors with every terminal on vdd; a
+  hand run of the transfer bench's 0 mV conversion with them taken out of
+  the extracted netlist took 7.1 minutes of CPU against 7.8 (analog clock,
+  default solver), so drawing them as poly over well without diffusion
+  would save about 9% of every simulation of the core;
+- bench raw_offset runs dynamic gmin stepping at every one of its 18
+  operating points a sample, and a sample at ss took 14.1 s with the split
+  ramp against 3.2 s with the old one (KLU both, hand runs of the CI run's
+  deck); the ramp's output stacks only load the bias there.

@@ -52,35 +52,40 @@ preamp and core as their loads ("bias schematic").
 
 | row | limit | netlist | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | extracted | 129 | 161 | 101 |
+| function_tt, function: code at +4 mV | 76.8 to 179.2 LSB | extracted | 130 | 162 | 102 |
 | residual_offset: largest \|code\| at 0 mV, first two conversions | ≤ 1 LSB | extracted | 0 | 0 | 0 |
-| analog residual of the first and second conversion, not a row | | extracted | −0.12, −0.03 | −0.13, −0.04 | −0.11, −0.02 |
-| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted | 194 | 242 | 153 |
-| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 0 | 1 |
+| analog residual of the first and second conversion, not a row | | extracted | −0.13, −0.03 | −0.13, −0.04 | −0.12, −0.03 |
+| gain: code(+3 mV) − code(−3 mV) | 115.2 to 268.8 LSB | extracted | 195 | 244 | 154 |
+| supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 0 | 0 |
 | power: analog power from VDD, over the 0 mV conversion | ≤ 200 uW | extracted | 98.7 | | |
-| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.48 to 1.14 | −0.53 to 1.15 | −0.51 to 1.15 |
-| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.20 | 7.59 | 9.47 |
-| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.20 | 7.59 | 9.47 |
-| the ramp's window and capacitance in the noise estimate, not a row | | extracted core | 47.6 us, 8.71 pF | 60.8 us, 9.73 pF | 37.1 us, 7.76 pF |
+| raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.60 to 1.24 | −0.67 to 1.26 | −0.57 to 1.23 |
+| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.00 | 7.39 | 9.27 |
+| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.00 | 7.39 | 9.27 |
+| the ramp's window and capacitance in the noise estimate, not a row | | extracted core | 47.8 us, 8.77 pF | 61.0 us, 9.78 pF | 37.4 us, 7.82 pF |
 | vtoi_stability: phase margin | ≥ 45° | bias schematic | 70.2 | 74.2 | 67.8 |
 | bias_startup: 1 us supply ramp | ≤ 20 us | extracted bias, preamp and core | 5.9 | 7.3 | 4.6 |
 | bias_startup: 1 ms supply ramp | ≤ 20 us | extracted bias, preamp and core | 0 | 0 | 0 |
-| inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted | 0.149 | 0.202 | 0.104 |
-| inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted | 0.149 | 0.202 | 0.104 |
-| model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted | 1 | 0 | 0 |
-| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted | 0.091 | 0.149 | 0.053 |
-| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted | 0.018 | 0.002 | 0.019 |
-| chop_residual, the project's own: chop mode, analog residual of the first pair at 0 mV | ≤ 0.05 LSB | extracted | | 0.049 | |
-| chop_function, the project's own: chop mode, code at +4 mV of the pair after the bridge steps | 76.8 to 179.2 LSB | extracted | | 161.5 | |
-| chop_model, the project's own: chop mode, model's code at +4 mV | 76.8 to 179.2 LSB | model, from extracted | 129.5 | 161.5 | 101.5 |
-| chop_noise, the project's own: chop mode, noise after the pair, estimate from ``.noise`` | goal ≤ 7.5 uV | extracted, core schematic | 5.88 | 5.45 | 6.78 |
+| inl: INL over ±4 mV | ≤ 1 LSB | model, from extracted | 0.143 | 0.203 | 0.104 |
+| inl_stretch | ≤ 0.5 LSB (stretch) | model, from extracted | 0.143 | 0.203 | 0.104 |
+| model_agreement: largest \|model code − transistor code\| at −3, 0 and +3 mV | ≤ 1 LSB | model and extracted | 0 | 1 | 0 |
+| agreement_fraction, the project's own: unquantised counts, largest difference | goal ≤ 0.25 LSB | model and extracted | 0.091 | 0.116 | 0.067 |
+| agreement_even, the project's own: difference of the even parts | goal ≤ 0.25 LSB | model and extracted | 0.028 | 0.016 | 0.030 |
+| chop_residual, the project's own: chop mode, analog residual of the first pair at 0 mV | ≤ 0.05 LSB | extracted | | 0.047 | |
+| chop_function, the project's own: chop mode, code at +4 mV of the pair after the bridge steps | 76.8 to 179.2 LSB | extracted | | 162.5 | |
+| chop_model, the project's own: chop mode, model's code at +4 mV | 76.8 to 179.2 LSB | model, from extracted | 130.0 | 162.5 | 102.5 |
+| chop_noise, the project's own: chop mode, noise after the pair, estimate from ``.noise`` | goal ≤ 7.5 uV | extracted, core schematic | 5.73 | 5.29 | 6.63 |
+| fine_function, the project's own: fine mode, code at +4 mV of the first conversion after one discarded step | 307.2 to 716.8 fine LSB | extracted | | 649 | |
+| fine_model, the project's own: fine mode, model's code at +4 mV | 307.2 to 716.8 fine LSB | model, from extracted | 519 | 648 | 408 |
+| fine_inl, the project's own: fine mode, INL over ±4 mV on the model | ≤ 1 fine LSB | model, from extracted | 0.569 | 0.891 | 0.409 |
+| fine_noise, the project's own: fine mode, noise after the difference, estimate from ``.noise`` | ≤ 1 fine LSB (stretch) | extracted, core schematic | 1.17 | 1.13 | 1.30 (missed) |
+| fine_noise_chop, the project's own: fine mode with chop, after the pair | ≤ 1 fine LSB (stretch) | extracted, core schematic | 0.85 | 0.82 | 0.93 |
 
 Each drawn block's own configuration simulates one row on the block alone,
 extracted, fed by the other blocks as schematic:
 
 | configuration | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| signoff/slope_core.toml | core_count: clocks from release to flip at zero input | 314 to 1222 | 823.7 | 1057.4 | 635.4 |
+| signoff/slope_core.toml | core_count: clocks from release to flip at zero input | 314 to 1222 | 826.9 | 1061.0 | 639.9 |
 | signoff/preamp.toml | preamp_gain, the project's own | 8 to 12 | 10.04 | 9.83 | 10.12 |
 | signoff/bias.toml | iramp, the project's own | 875 to 1375 nA | 1094.0 | 960.2 | 1258.8 |
 | signoff/input_mux.toml | mux_ron, the project's own | ≤ 2000 Ω | 112.7 | 1604.4 | 44.1 |
@@ -92,13 +97,14 @@ and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5% derate.
 | row | limit | netlist | figure | slow | fast |
 |---|---|---|---|---|---|
 | logic_bench: failed checks of the logic testbench | 0 | RTL in Icarus | 0 | | |
-| logic_setup_slack | ≥ 0 ns | routed logic | 46.24 ns | 46.24 ns | 48.72 ns |
-| logic_hold_slack | ≥ 0 ns | routed logic | 0.145 ns | 0.598 ns | 0.145 ns |
+| logic_setup_slack | ≥ 0 ns | routed logic | 45.77 ns | 45.77 ns | 48.69 ns |
+| logic_hold_slack | ≥ 0 ns | routed logic | 0.156 ns | 0.627 ns | 0.156 ns |
 | logic_route: routing violations | 0 | routed logic | 0 | | |
 
-The routed logic takes 5,552 um² of standard cells (774 cells, taps
-included) in a core of 15,828 um² and a die of 18,135 um², from the flow
-bench's own metrics.
+The routed logic takes 6,279 um² of standard cells (882 cells, taps
+included) in a core of 17,964 um² and a die of 20,428 um², from the flow
+bench's own metrics; the fine mode's wider counter and window added 108
+cells.
 
 The analog residual is step 2's count from the ramp's release to the
 comparator's flip less step 1's, in counts with fractions, from the flip
@@ -107,20 +113,19 @@ comes only from where the two flips fall between clock edges. Bench zero
 runs its two clean conversions and then one under each ripple in one
 transient, each ripple on for its own conversion only. Ripple of 20 mVpp at
 1.00446 MHz, whose phases at the two crossings are opposite, moves the
-analog residual from the second clean conversion's by 0.00, 0.29 and
-0.17 LSB at tt, ss and ff, and at ff the code to −1. At 1 MHz, with the same
-phase at both crossings, it moves by 0.04, 0.02 and 0.02 LSB. The earlier
-bench read larger moves at 1 MHz (−0.13 to −0.34 LSB at ss) from a 10 mV step
-of the supply's average that its ripple source put in (design notes, section
-Ripple gated on for its conversion). The model agreement of 1 at tt is
-a rounding: at −3 mV the transistors give −97.24 counts and the model
-−97.26, which fall on either side of a code's edge.
+analog residual from the second clean conversion's by 0.28, 0.07 and
+0.12 LSB at tt, ss and ff. At 1 MHz, with the same phase at both crossings,
+it moves by 0.07, 0.03 and 0.00 LSB. These ripple figures depend on the
+simulator's integration by a few hundredths of an LSB (design notes, section
+Digital clock in the converter benches). The model agreement of 1 at ss is a
+rounding: at +3 mV the transistors give 121.47 counts and the model 121.35,
+which fall on either side of a code's edge.
 
-The raw offset's 30 samples span −0.53 to 1.15 mV at their widest, against
-−0.95 to 1.26 mV in the run before the mux's straight gates got their
-drivers. No device of the preamp or the comparator changed; the mux's added
-devices change the netlist over which the fixed seeds draw, and this was not
-traced further.
+The raw offset's 30 samples span −0.67 to 1.26 mV at their widest, against
+−0.53 to 1.15 mV in the run before the ramp was split. No device of the
+preamp or the comparator changed; the ramp's added devices change the
+netlist over which the fixed seeds draw (design notes, section Ramp current
+divided by four for fine mode), and this was not traced further.
 
 The chop rows run on the whole extracted converter at ss alone, where the
 counts are the most and the headroom the least. ``make chop`` runs the same
@@ -129,33 +134,34 @@ samples at ss, outside CI, with every block extracted:
 
 | run | analog residual of the first pair | code at +4 mV |
 |---|---|---|
-| make chop, tt | 0.046 LSB | 129.5 |
-| make chop, ff | 0.048 LSB | 101.5 |
-| make chop-mismatch, ss, six samples | 0.046 to 0.051 LSB, three samples above 0.05 | 153.0 to 166.5 |
+| make chop, tt | 0.048 LSB | 130.0 |
+| make chop, ff | void: the run reported a time reversal of the co-simulated logic (it printed 0.0488 LSB) | (102.5) |
+| make chop-mismatch, ss, six samples, before the ramp's split and the digital clock | 0.046 to 0.051 LSB, three samples above 0.05 | 153.0 to 166.5 |
 
 The first pair after ``enable`` keeps half the difference between the
 residuals of its two conversions while the ramp mirror's gate settles
 (design notes, section First pair after enable).
 
-Every configuration ended in ``SIGNOFF PASS``, and ``signoff/pending`` holds
-no row.
+Every configuration ended in ``SIGNOFF PASS``. ``signoff/pending`` holds no
+row of the sign-off; it holds one open item of the project's own, the CPU
+that the fine mode added (section CPU).
 
 ### CPU
 
-The same CI run took 1485 s of wall time and 126.7 CPU minutes (``time
-.ci/run``: 7497.4 s user and 107.8 s system) on 8 cores (AMD EPYC, one
+The same CI run took 2182 s of wall time and 176.1 CPU minutes (``time
+.ci/run``: 10436.6 s user and 132.2 s system) on 8 cores (AMD EPYC, one
 thread a core). ``make test`` times each ``signoff run`` with bash's
 ``time`` (user and system, with every process it waited for):
 
 | configuration | CPU minutes | wall |
 |---|---|---|
-| signoff/slope_core.toml | 1.0 | 32 s |
-| signoff/preamp.toml | 0.3 | 12 s |
-| signoff/bias.toml | 0.2 | 4 s |
-| signoff/input_mux.toml | 0.2 | 4 s |
-| signoff/bidstep.toml | 123.8 | 1370 s |
+| signoff/slope_core.toml | 1.8 | 51 s |
+| signoff/preamp.toml | 0.6 | 19 s |
+| signoff/bias.toml | 0.3 | 6 s |
+| signoff/input_mux.toml | 0.8 | 22 s |
+| signoff/bidstep.toml | 169.5 | 1884 s |
 
-The tools, the build and pytest took the remaining 1.2 CPU minutes. Each
+The tools, the build and pytest took the remaining 3.1 CPU minutes. Each
 bench prints its own CPU seconds (section Benches), and ``make cpu-table``
 sums them for each bench and corner, mismatch samples and swept supply ramps
 included. From that run, in CPU minutes (the output of ``make cpu-table``,
@@ -163,42 +169,59 @@ sorted by CPU, with notes in brackets):
 
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| bidstep: transfer | 20.0 | 20.1 | 20.2 | 60.3 |
-| bidstep: zero | 11.2 | 11.2 | 11.4 | 33.8 |
-| bidstep: chop (ss only) | | 10.7 | | 10.7 |
-| bidstep: model, fault preamp_load_long | 2.6 | 2.7 | 2.7 | 7.9 |
-| bidstep: raw_offset (30 samples) | 1.7 | 2.0 | 1.3 | 5.1 |
-| bidstep: flow (no corner) | 2.8 | | | 2.8 |
-| bidstep: noise | 0.5 | 0.6 | 0.5 | 1.6 |
-| bidstep: startup (1 us and 1 ms supply ramps) | 0.1 | 0.1 | 0.1 | 0.2 |
-| bidstep: startup, fault bias_no_kick | 0.1 | 0.0 | 0.1 | 0.2 |
-| bidstep: logic (no corner) | 0.2 | | | 0.2 |
-| bidstep: logic, fault chop_sign_dropped | 0.2 | | | 0.2 |
-| bidstep: logic, fault logic_operands_swapped | 0.2 | | | 0.2 |
-| bidstep: model | 0.0 | 0.0 | 0.0 | 0.0 |
-| bidstep: vtoi_loop | 0.0 | 0.0 | 0.0 | 0.0 |
-| slope_core: core | 0.1 | 0.1 | 0.1 | 0.2 |
+| bidstep: transfer (with the model's characterisation) | 25.8 | 26.4 | 26.4 | 78.6 |
+| bidstep: zero | 10.8 | 10.2 | 10.8 | 31.8 |
+| bidstep: model, fault preamp_load_long | 5.0 | 5.6 | 4.9 | 15.4 |
+| bidstep: raw_offset (30 samples) | 4.4 | 8.1 | 2.2 | 14.7 |
+| bidstep: fine (ss only) | | 8.9 | | 8.9 |
+| bidstep: chop (ss only) | | 7.7 | | 7.7 |
+| bidstep: noise | 1.2 | 2.5 | 1.1 | 4.8 |
+| bidstep: flow (no corner) | 3.7 | | | 3.7 |
+| input_mux: mux_resistance | 0.2 | 0.3 | 0.1 | 0.6 |
+| bidstep: startup (1 us and 1 ms supply ramps) | 0.2 | 0.2 | 0.2 | 0.5 |
+| bidstep: logic (no corner) | 0.5 | | | 0.5 |
+| slope_core: core | 0.2 | 0.2 | 0.2 | 0.5 |
+| bidstep: logic, fault chop_sign_dropped | 0.4 | | | 0.4 |
+| bidstep: logic, fault fine_wrap | 0.4 | | | 0.4 |
+| bidstep: logic, fault logic_operands_swapped | 0.4 | | | 0.4 |
+| bidstep: startup, fault bias_no_kick | 0.1 | 0.1 | 0.1 | 0.4 |
 | bias: bias_current | 0.0 | 0.0 | 0.0 | 0.1 |
-| input_mux: mux_resistance | 0.0 | 0.0 | 0.0 | 0.1 |
-| preamp: preamp_gain | 0.0 | 0.0 | 0.0 | 0.0 |
-| all benches | | | | 123.5 |
+| bidstep: vtoi_loop | 0.0 | 0.0 | 0.0 | 0.1 |
+| preamp: preamp_gain | 0.0 | 0.1 | 0.0 | 0.1 |
+| bidstep: model | 0.0 | 0.0 | 0.0 | 0.0 |
+| all benches | | | | 169.6 |
 
-The last CI run before the chop mode took 115.7 CPU minutes, 11.0 fewer;
-bench chop took 10.7 of them.
+The last CI run before the fine mode took 126.7 CPU minutes, so the fine
+mode added 49.4, against at most 25 that its plan allows; the whole run
+stays within 180. The ramp's split output made every simulation of the
+extracted core about 1.7 times as costly (192 transistors in the core in
+place of 84), which the converter benches' digital clock more than took
+back (bench zero 31.8 minutes against 33.8, bench chop 7.7 against 10.7).
+What is left is the model's characterisation (about 7.5 minutes a corner in
+place of 3.5, with bench model_slow, and again in the fault
+preamp_load_long), bench raw_offset (14.7 against 5.1, whose operating
+points step through the 80 new mirror units in weak inversion), bench fine
+(8.9) and bench noise (4.8 against 1.6). Machine load moves these figures:
+the same characterisation at tt took 357 s in a ``signoff sim`` of bench
+model on a less loaded machine, against 439 s in this run. The
+attempts and the next steps are in the design notes, section CPU of the
+fine mode.
 
 Benches model and transfer need the same model characterisation at each
 corner, so they share it: the first to ask runs it, and the other waits for
 it or finds its parameters ready. In this run bench transfer asked first at
-every corner, so its minutes hold the characterisation (205 to 209 s of CPU a
+every corner, so its minutes hold the characterisation (439 to 462 s of CPU a
 corner) and bench model's hold only the INL computation. The planted fault preamp_load_long
 changes the netlist, so its bench model characterises afresh. The rest of
 the sign-off's time is its own checks (DRC, LVS and extraction of each
-block) and the fault runs' rebuilds. What each change to the benches saved
-is in the design notes, section CPU of the sign-off for two cores.
+block) and the fault runs' rebuilds. What each earlier change to the benches
+saved is in the design notes, section CPU of the sign-off for two cores.
 
 Two runs are kept outside CI, each with every block extracted (its
 cells.spice lists input_mux, preamp, bias and slope_core as extracted by
-Magic). ``make powerup`` at ss converts 0 mV after a 10 us supply ramp: the
+Magic); both were run before the ramp's output was split, and not since.
+The fine mode's make targets are recorded in the design notes, section Fine
+mode's model and benches. ``make powerup`` at ss converts 0 mV after a 10 us supply ramp: the
 conversions ending 0.80 to 1.92 ms after the ramp starts read −83, −20, −6,
 −2, −1 and 0, and the analog residual is below 0.5 LSB from the one ending at
 1.69 ms (section Timing). ``make crossings`` runs each block's shortest bench
@@ -358,13 +381,42 @@ change of ``chop`` while enabled ends the conversion in progress without
 | ``code`` | D(n) in LSB | S(n) + S(n−1) in half LSB, one bit below the binary point, saturated at +2047 and −2048 |
 | first ``ready`` after ``enable``, ``rst_n`` or a change of ``chop`` | 336 us | 560 us, after the first full pair |
 | rate | 4464 S/s | 4464 S/s, each pair overlapping the one before |
-| code at +4 mV, ss (CI run, extracted) | 161 | 161.5 |
-| analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | −0.049 LSB |
-| noise, estimate from ``.noise``, tt / ss / ff (CI run) | 8.20 / 7.59 / 9.47 uV | 5.88 / 5.45 / 6.78 uV |
+| code at +4 mV, ss (CI run, extracted) | 162 | 162.5 |
+| analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | 0.047 LSB |
+| noise, estimate from ``.noise``, tt / ss / ff (CI run) | 8.00 / 7.39 / 9.27 uV | 5.73 / 5.29 / 6.63 uV |
 
 The datasheet's section Chop mode has the rest of its figures, and the design
-notes the choice of the half-LSB bit and the first pair's residual. The
-fine mode and power-down of the plan are not built.
+notes the choice of the half-LSB bit and the first pair's residual.
+
+With ``fine`` high each step counts 6144 clocks in place of 1536 and the
+logic raises ``slow``, which steers three of the ramp mirror's four equal
+output branches to vss, so the ramp runs at a quarter of its slope and the
+LSB is 7.8125 uV: ±4 mV reads about ±512. The mirror's input, its filtered
+gate and its current stay the same in both modes, so a change of mode leaves
+no settling behind (finding F2 of the design review). ``fine`` is sampled at
+the start of each conversion like ``chop``, a change while enabled restarts
+with one discarded step, and the two modes combine. ``code`` saturates at
++2047 and −2048 with ``overrange`` when a fine difference or a chopped fine
+sum does not fit (F3).
+
+| mode | ``fine``, ``chop`` | rate | LSB at the input | first ``ready`` after a start | noise at tt, estimate from ``.noise`` (CI run) |
+|---|---|---|---|---|---|
+| default | 0, 0 | 4464 S/s | 31.25 uV | 336 us | 8.00 uV, 0.26 LSB |
+| chop | 0, 1 | 4464 S/s | 31.25 uV, code in half LSB | 560 us | 5.73 uV, 0.18 LSB |
+| fine | 1, 0 | 1250 S/s | 7.8125 uV | 1.2 ms | 9.14 uV, 1.17 fine LSB |
+| fine with chop | 1, 1 | 1250 S/s | 7.8125 uV, code in half fine LSB | 2.0 ms | 6.61 uV, 0.85 fine LSB |
+
+At +4 mV the fine mode reads 649 at ss on the whole extracted converter
+(row fine_function, CI run) and 519 and 410 at tt and ff (``make fine``);
+the model reads 519, 648 and 408, with an INL of 0.57, 0.89 and 0.41 fine
+LSB (rows fine_model and fine_inl). Its first conversion at 0 mV reads 0, 1
+and 0 (``make fine-zero``). Without chop the noise estimate is 1.13 to
+1.30 fine LSB rms, above one step; with chop it is 0.82 to 0.93 fine LSB
+(stretch rows fine_noise and fine_noise_chop). The fine mode costs 108 cells
+of logic and the ramp's split output, 80 mirror units in place of 5.
+
+The datasheet's section Fine mode has the rest of its figures. Power-down of
+the plan is not built.
 
 ## Use
 
@@ -382,6 +434,10 @@ make picture    # the layout pictures in doc/
 make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
 make chop       # outside CI: bench chop at tt and ff
 make chop-mismatch  # outside CI: bench chop at ss over six mismatch samples
+make fine       # outside CI: the fine mode's code at +4 mV at tt and ff
+make fine-zero  # outside CI: the fine mode's first conversion at 0 mV at tt, ss and ff
+make fine-agreement  # outside CI: the model against fine conversions at -3 and +3 mV at tt
+make fine-switch     # outside CI: the conversions after fine rises and falls, at ss
 make crossings  # outside CI: the block benches at the four crossings
 make linearity  # outside CI: the model's transfer and INL at tt, ss and ff, in build/linearity
 make flow       # the logic through the stock OpenROAD flow, as bench flow runs it, in build/flow
@@ -412,7 +468,9 @@ locked ones. Beside them, ``signoff/bidstep.toml`` holds the project's own
 stretch rows agreement_fraction and agreement_even, each gated by a
 ``[[goal]]`` at 0.25 LSB (a goal bounds only figures of rows), the chop
 mode's rows chop_residual, chop_function and chop_model, its stretch row
-chop_noise gated by a goal at 7.5 uV, and the planted faults. Only the last line ``SIGNOFF PASS`` of a run is a sign-off.
+chop_noise gated by a goal at 7.5 uV, the fine mode's rows fine_function,
+fine_model and fine_inl, its stretch rows fine_noise and fine_noise_chop (in
+fine LSB, max 1), and the planted faults. Only the last line ``SIGNOFF PASS`` of a run is a sign-off.
 Until then every row that is not met or not built stands in
 ``signoff/pending`` with its reason, and the verdict is ``SIGNOFF OPEN``.
 
@@ -424,7 +482,8 @@ Until then every row that is not met or not built stands in
 | zero | offset_lsb, the analog residual of both clean conversions, ripple_shift_lsb at 1 MHz and 1.00446 MHz, step_shift_lsb, all in one transient of four conversions | residual_offset, supply_ripple |
 | raw_offset | offset_mv, DC, by a 16-step bisection of the input to a 0.61 uV bracket, 30 samples a corner | raw_offset |
 | chop | residual_lsb, the first pair's analog residual at 0 mV in chop mode, and code_lsb, the code at +4 mV of the pair after the bridge steps, in one transient of four conversions at ss | chop_residual, chop_function |
-| noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core; chop_uv and its parts after the pair of chop mode; bridge_uv and bridge_chop_uv, the bridge's own noise | noise, noise_stretch, chop_noise and its goal |
+| fine | code_fs, the fine mode's code at +4 mV of the first conversion after one discarded step, at ss (``benches/fine_bench.py``, ``--inputs`` and ``--model`` for the runs of ``benches/extra_runs.toml``) | fine_function |
+| noise | noise_uv and its parts, an estimate from ``.noise``, with the ramp's window and capacitance from a transient of the extracted core; chop_uv and its parts after the pair of chop mode; bridge_uv and bridge_chop_uv, the bridge's own noise; fine_noise_lsb and fine_chop_lsb, the same in fine mode in fine LSB, with the held mirror's current noise in slow mode and the window scaled by the two currents | noise, noise_stretch, chop_noise and its goal, fine_noise, fine_noise_chop |
 | vtoi_loop | phase_margin_deg | vtoi_stability |
 | startup | start_us for 1 us and 1 ms supply ramps | bias_startup |
 | core (slope_core.toml) | count_zero, clocks from release to flip with equal preamp outputs | core_count |
@@ -433,18 +492,20 @@ Until then every row that is not met or not built stands in
 | mux_resistance (input_mux.toml) | ron_ohm, the worst of four paths, with ron_straight_ohm, ron_cross_ohm and their difference | mux_ron |
 | logic | failures, the failed checks of the logic testbench in Icarus | logic_bench |
 | flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2 and core_area_um2 of the routed logic | logic_setup_slack, logic_hold_slack, logic_route |
-| model | inl_lsb, chop_code_lsb and the model's main figures, from its characterisation at the corner | inl, inl_stretch, chop_model |
+| model | inl_lsb, chop_code_lsb, fine_code, fine_inl_lsb, split_ratio and the model's main figures, from its characterisation at the corner | inl, inl_stretch, chop_model, fine_model, fine_inl |
 
 Every bench also prints ``cpu_s``, its CPU seconds (user and system): a deck
 runs ``benches/cpu_seconds.sh`` last, which reads its ngspice process's times,
 and a command bench reads its own and its children's. ``make cpu-table``
 turns those of the last ``make test`` into the table of section CPU.
 
-The whole-circuit benches (transfer, zero, chop, and convert of ``make``) run
+The whole-circuit benches (transfer, zero, chop, fine, and convert of ``make``) run
 ``bidstep_analog`` with the logic in Icarus through ``d_cosim``, through kit buffer cells
 (sky130_fd_sc_hd__buf_2, as transistors) on ``zero``, ``swap``, ``reset`` and ``comp``.
-The bridge is four 5 kΩ arms from the supply, the 16 MHz clock has 2 ns edges
-behind 50 Ω, and vref comes through 200 Ω. Their operating point has ``reset``
+The bridge is four 5 kΩ arms from the supply, the 16 MHz clock is a digital
+oscillator that reaches the logic alone, and vref comes through 200 Ω. Their
+transients take steps of at most 5 ns and ngspice's KLU solver (design notes,
+section Digital clock in the converter benches). Their operating point has ``reset``
 asserted, as the logic holds it while ``rst_n`` is low. Supply ripple comes
 from up to two square sources with 2 ns edges in series with the supply, each
 gated on for a whole number of cycles, so that one transient holds clean
@@ -493,13 +554,22 @@ a large residual that must cancel, chopped sums past either end of the code
 (saturated, with ``overrange``), a bridge step out of the window, which must
 raise ``overrange`` in both pairs that hold it, ``chop`` changed in step 2
 both ways and in the reset clocks of step 1, ``enable`` dropped and ``rst_n``
-asserted between clock edges in chop mode. The testbench checks on every clock that
+asserted between clock edges in chop mode. In fine mode each model has a
+gain and a count at zero input of its own (127 counts/mV and 3142 counts for
+the typical one), and the fine cases hold codes at ±4 mV and 1.75 mV, flips
+at both ends of the 6144-count window, differences of 2415 either way with
+both steps in the window (saturated, with ``overrange``), ``fine`` changed in
+step 2 both ways, with ``chop`` at the same edge and in the reset clocks of
+step 1, ``rst_n`` asserted in a fine conversion, fine pairs in chop mode and
+chopped fine sums past either end. The testbench checks on every clock that
 ``zero`` is low in the discarded step after ``rst_n`` or ``enable`` and high
 for the whole of step 1, that ``zero`` changes only on the edge that asserts
 ``reset``, that ``reset`` lasts 256 clocks and the count 1536, and that
 ``ready`` pulses once a conversion, from the first full pair on in chop
 mode. ``swap`` must be low outside chop mode and in the discarded step, and
-follow the polarity in chop mode. At each ``ready`` the code must equal the
+follow the polarity in chop mode; ``slow`` must follow the fine level
+sampled at the start of the conversion, and the count must last 6144 clocks
+in fine mode. At each ``ready`` the code must equal the
 difference of the two counts that the flips give, or in chop mode the sum of
 the pair with each difference's sign taken out, and overrange must be set
 exactly when a step sees no crossing or ``comp`` high at its first count, or
@@ -507,8 +577,9 @@ a chopped sum does not fit. Each
 code must also lie within 2 LSB of the gain times the input. ``rst_n`` is
 asserted at power-up and between clock edges in step 1 and in step 2, and
 ``enable`` is dropped once in step 2. From the power-up reset on, any unknown
-or floating output fails. A compile failure, a time-out after 200 conversion
-times, or a run that prints no failure count makes the bench exit non-zero.
+or floating output fails. A compile failure, a time-out after 300 conversion
+times of the default mode, or a run that prints no failure count makes the
+bench exit non-zero. Each model runs 99 conversions.
 
 The flow bench (``flow/run.sh``, also ``make flow``) runs the stock OpenROAD
 flow in ``$FLOW_HOME`` on sky130hd for ``bidstep_logic`` at 16 MHz, with
@@ -524,9 +595,9 @@ fails the bench.
 ## Model
 
 ``model/bidstep_model`` is a Python model of one conversion, on the standard
-library alone. Its parameters come from two decks that ``characterise`` runs at
+library alone. Its parameters come from three decks that ``characterise`` runs at
 the corner of the sign-off through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, so the core is the extracted one. Both run
+``$SIGNOFF_NETLIST``, so the core is the extracted one. All three run
 ``bidstep_analog`` as instance ``xdut`` on the harness's supply, reference and
 bridge, with ``zero``, ``reset`` and ``comp`` through kit buffers.
 
@@ -534,6 +605,7 @@ bridge, with ``zero``, ``reset`` and ``comp`` through kit buffers.
 |---|---|---|
 | benches/model_preamp.spice | op at zero low from −6 mV to +6 mV in 0.5 mV steps, op at zero high, ``.noise`` from 4464 Hz, ramp held in reset | preamp transfer table, raw offset, input-referred noise |
 | benches/model_core.spice | three transients, each of a discarded step, a step at zero high and four or five steps at zero low, the bridge stepped from −6 mV to +6 mV in 1 mV steps, reset timed as the logic times it | comparator level and delay tables, ramp at the decision, first-step lag, release delay |
+| benches/model_slow.spice | one transient at +10 mV: a step in the default mode, then ``slow`` raised and a step of 6144 counts in slow mode | each step's ramp − pedestal fitted as a quadratic from −80 mV to 50 mV below the balance, the split ratio, the slope's change over the window, the comparator's delay in slow mode |
 
 In each step the preamp's output is the transfer table at the bridge input, or
 the raw offset when ``zero`` is high. The comparator decides when ramp −
@@ -568,17 +640,38 @@ that bench model printed in the CI run of the results table, at tt, ss and
 ff, with every block extracted. ``make linearity`` runs the same bench with
 ``signoff sim`` at the three corners in turn, outside CI.
 
+``Converter(parameters, fine=True)`` models the fine mode: 6144 count
+clocks and a ramp of its own, the model's ramp stretched level by level by
+the ratio of the times that bench model_slow's slow and default steps take
+to reach each level, and the comparator's delay in slow mode. It is settled,
+because ``slow`` leaves the mirror's gate where it was. When bench model_slow
+cannot run, the parameters keep the default mode, say why the fine mode is
+missing, and bench model prints the default mode's figures alone, so that
+the fine rows read no value and fail (design notes, section Fine mode's
+model and benches).
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.149 | 0.202 | 0.104 |
-| gain, counts/mV of the endpoint line | 32.33 | 40.38 | 25.43 |
+| inl_lsb (row inl ≤ 1, inl_stretch ≤ 0.5) | 0.143 | 0.203 | 0.104 |
+| gain, counts/mV of the endpoint line | 32.47 | 40.55 | 25.62 |
 | preamp gain at 0 mV | 10.037 | 9.829 | 10.121 |
-| ramp slope, linear term of the fit to the decision points, mV/us | 5.010 | 3.918 | 6.428 |
-| code at +4 mV | 129 | 161 | 101 |
-| count at zero input, release to buffered comp | 823.0 | 1055.5 | 635.0 |
-| first-step lag, counts | 0.20 | 0.24 | 0.16 |
-| characterisation CPU time, 4 ngspice runs | 207 s | 209 s | 205 s |
-| code at +4 mV in chop mode, settled pair (row chop_model) | 129.5 | 161.5 | 101.5 |
+| ramp slope, linear term of the fit to the decision points, mV/us | 4.991 | 3.906 | 6.387 |
+| code at +4 mV | 130 | 162 | 102 |
+| count at zero input, release to buffered comp | 826.3 | 1059.3 | 639.5 |
+| first-step lag, counts | 0.21 | 0.23 | 0.19 |
+| characterisation CPU time, 5 ngspice runs | 439 s | 462 s | 453 s |
+| code at +4 mV in chop mode, settled pair (row chop_model) | 130.0 | 162.5 | 102.5 |
+| fine mode: code at +4 mV (row fine_model) | 519 | 648 | 408 |
+| fine mode: INL over ±4 mV in fine LSB (row fine_inl ≤ 1) | 0.569 | 0.891 | 0.409 |
+| fine mode: gain, counts/mV of the endpoint line | 129.8 | 162.2 | 102.3 |
+| fine mode: count at zero input | 3304.9 | 4244.5 | 2553.0 |
+| split ratio, slow mode's ramp slope over the default's (bench model_slow) | 0.2502 | 0.2501 | 0.2503 |
+| slope change over the slow step's fitted window | 0.22% | 0.30% | 0.18% |
+| fine ramp slope, mV/us | 1.249 | 0.975 | 1.599 |
+| fine mode with chop: the settled pair's mean at +4 mV, fine LSB | 519 | 649 | 409 |
+
+The fine model's INL at ss, 0.89 fine LSB, is 0.22 LSB of the default
+mode, against the default mode's 0.20 LSB at the same corner.
 
 ## Planted faults
 
@@ -590,6 +683,7 @@ ff, with every block extracted. ``make linearity`` runs the same bench with
 | the subtraction's operands swapped in the logic | tests/faults/logic_operands_swapped.patch | row logic_bench |
 | the sign of polarity 1 left out of the chopped result in the logic | tests/faults/logic_chop_sign_dropped.patch | row logic_bench |
 | both preamp loads 310 um long in place of 145.5 um, in the schematic and the layout script | tests/faults/preamp_load_long.patch | row inl, bench model |
+| the code's fit check confined to chopped sums, so that a fine difference of 2415 wraps to −1681 without ``overrange`` | tests/faults/logic_fine_wrap.patch | row logic_bench |
 
 Each patch is applied by ``signoff run`` to a copy of the project, whose
 named check must then fail. A circuit fault in a drawn block must be made in
@@ -602,11 +696,12 @@ found seven MIM capacitors in the layout against six in the schematic and the
 floating top plate, and LVS of preamp found the swapped unit's drain on
 out_p. With the kick device gone, row bias_startup read 9999 us (no start)
 at ss after both the 1 us and the 1 ms supply ramp, while tt and ff still
-started (9.3 and 4.6 us after the 1 us ramp), and row logic_bench read 430
-failed checks with the operands swapped and 186 with the chop's sign left
-out. With the long loads on the extracted preamp, row inl read 1.003,
-4.43 and 0.902 LSB at tt, ss and ff, so the fault is caught at tt and ss but
-not at ff.
+started (9.4 and 4.7 us after the 1 us ramp), and row logic_bench read 517
+failed checks with the operands swapped, 225 with the chop's sign left out
+and 18 with the fine difference's fit check confined to chopped sums. With
+the long loads on the extracted preamp, row inl read 0.906, 4.42 and 1.001
+LSB at tt, ss and ff, so the fault is caught at ss and, by 0.001 LSB, at ff;
+before the ramp's split it read 1.003, 4.43 and 0.902.
 
 doc/design_review.rst holds the review of the plan, and doc/design_notes.rst
 the design failures met and their fixes.
