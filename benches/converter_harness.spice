@@ -38,7 +38,9 @@ rreference vref_src vref_ip 200
 * period. The decks' transients take at most 5 ns a step instead: a digital edge costs the analog
 * one point at its time, and a step that the solver rejects after the co-simulated logic has
 * taken an edge leaves the logic ahead of the analog, which Icarus reports as a time reversal.
-* 5 ns steps gave no such report where 10 and 20 ns did (design notes, section Digital clock).
+* 5 ns steps gave no such report in the CI run's benches where 10 and 20 ns did, but make chop
+* at ff still gave one; such a run fails (design notes, section Digital clock in the converter
+* benches).
 vclock_rate clock_rate 0 0
 aclock clock_rate clk clock16
 .model clock16 d_osc(cntl_array=[-1 1] freq_array=[16meg 16meg] duty_cycle=0.5 init_phase=0
