@@ -620,18 +620,20 @@ fine LSB, about ±16 mV at typical gain.
      - 1 (0.21)
      - 0 (0.03)
      - ``make fine-zero``, extracted
-   * - ramp current in fine mode over the default mode's, model bench
+   * - ramp slope in fine mode over the default mode's, at the pedestal
      -
      - 0.2502
      - 0.2501
      - 0.2503
-     - CI run, bench model (its slow-mode ramp bench)
+     - CI run, bench model, from its bench model_slow on the extracted
+       analog
    * - noise, estimate from ``.noise`` (after the chop pair)
      - goal ≤ 1 fine LSB
      - 1.17 (0.85)
      - 1.13 (0.82)
      - 1.30 (0.93)
-     - CI run, bench noise, drawn front end
+     - CI run, bench noise, extracted mux, preamp and bias with the core as
+       schematic
 
 The noise in fine mode lands above 1 fine LSB without chop, at 1.13 to
 1.30 fine LSB rms (8.8 to 10.2 uV) over the corners, and below it with chop,
@@ -662,7 +664,7 @@ default mode.
      - rate
      - LSB at the input
      - +4 mV reads
-     - noise at tt, estimate from ``.noise``
+     - noise at tt, estimate from ``.noise`` (CI run, bench noise)
    * - default
      - 0, 0
      - 4464 S/s

@@ -1303,8 +1303,9 @@ more than twice as much: bench zero took 25.8 CPU minutes at tt and bench
 chop 24.0 at ss (``signoff sim``, extracted blocks), against 11.2 and 10.7
 in the README's last CI run before the split, and bench transfer 42.1
 minutes at tt against 20.0. That would have put ``.ci/run`` near 270 CPU
-minutes. Hand runs of the transfer bench's 0 mV conversion at tt (340 us,
-ngspice's ``acct`` figures, on a loaded machine) show where it went:
+minutes. Hand runs of the transfer bench's 0 mV conversion at tt (340 us, the
+sign-off's deck with every block extracted, ngspice's ``acct`` figures, on a
+loaded machine) show where it went:
 
 .. list-table::
    :header-rows: 1
@@ -1346,7 +1347,8 @@ reversal" on stderr, and the sign-off counts the run as failed (bench zero
 at tt: 12 reports, no value). With steps of up to 20 ns the rejected steps
 ending on an edge lay one clock after each ``ready``, where the comparator
 falls as the ramp is reset, and at the first edge. The decks that use the
-harness now limit the step to 5 ns. Hand runs of bench zero's deck at tt:
+harness now limit the step to 5 ns. Hand runs of bench zero's deck at tt
+(the sign-off's deck with every block extracted):
 
 .. list-table::
    :header-rows: 1
