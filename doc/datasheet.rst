@@ -188,12 +188,18 @@ and changes only on the clock edge that asserts ``reset``. Every step runs all
 every step. The discarded step after ``enable`` or ``rst_n`` makes the first
 conversion start from the same state as every later one.
 
-The power-up time comes from ``make powerup`` at ss with every block
-extracted, run before the ramp's output was split for the fine mode and not
-run since: a 10 us supply ramp, then conversions at 0 mV. The ramp mirror's
-gate filter (120 us) starts with the mirror off, and the analog residual falls
-below 0.5 LSB from the conversion that ends 1.69 ms after the ramp starts. The
-system must ignore codes before then, or hold ``enable`` low until then.
+The power-up figures come from bench powerup at ss with every block
+extracted: a 10 us supply ramp, then conversions at 0 mV. ``make powerup``
+itself stops at 587 us with a time step too small under the KLU solver that
+the converter harness selects, so they come from a hand run of its deck with
+ngspice's default solver (design notes, section Documents against the drawn
+circuit). The ramp mirror's gate filter (120 us) starts with the mirror off.
+The conversions that end 0.80, 1.02, 1.24 and 1.47 ms after the ramp starts
+read −120, −32, −9 and −3. The one that ends at 1.69 ms reads 0, but its
+analog residual is still −0.80 LSB, and the residual is below 0.5 LSB only
+from the conversion that ends at 1.92 ms (−0.24 LSB). The system must ignore
+codes that end less than 1.7 ms after the ramp starts, or hold ``enable``
+low until then, which keeps \|code\| ≤ 1 at 0 mV.
 
 Electrical characteristics
 --------------------------
@@ -251,7 +257,8 @@ Limits are the specification's. Minimum and maximum are over tt, ss and ff.
      - 7.4 uV
      - 8.0 uV
      - 9.3 uV
-     - CI run, bench noise, drawn front end
+     - CI run, bench noise, drawn front end, which understates the drawn
+       comparator (section Noise)
    * - INL over ±4 mV
      - ≤ 1 LSB
      - 0.104 LSB
@@ -403,9 +410,18 @@ whose noise reaches the input through the degeneration between the split
 tails; the shorter degeneration of the third attempt at the stretch limit
 took ff from 11.3 to 9.95 uV with the ramp's window and capacitance then
 fixed at 48 us and 8 pF, and 9.47 uV with both from the circuit before the
-ramp's output was split, 9.27 uV since, which meets the stretch limit of
-10 uV at every corner (design notes, sections Noise stretch
+ramp's output was split, 9.27 uV since (design notes, sections Noise stretch
 attempt, Second noise stretch attempt and Third noise stretch attempt).
+
+Bench noise runs the comparator as schematic, and the drawn comparator's
+first stage has a wider band. In the extracted core the second stage's
+output ``stage2`` couples 5.9 fF onto ``x``, the diode node of the first
+stage's load mirror (``signoff extract`` of ``signoff/slope_core.toml``).
+Through the mirror this is positive feedback onto ``y``, which works against
+the 1 pF band capacitor ``xcband`` and widens the band, so the drawn first
+stage passes more of its white noise into the difference. The figures above
+therefore understate the drawn circuit's noise, and with the drawn
+comparator the stretch limit of 10 uV is missed at ff.
 
 Offset before and after subtraction
 -----------------------------------
@@ -476,7 +492,8 @@ restarts with one discarded step and a new first pair.
    * - rate
      - 4464 S/s
      - 4464 S/s, each pair overlapping the one before
-   * - noise, estimate from ``.noise``
+   * - noise, estimate from ``.noise``, comparator as schematic, which
+       understates the drawn one (section Noise)
      - 8.0 uV at tt (7.4 to 9.3 uV)
      - 5.7 uV at tt (5.3 to 6.6 uV)
 
@@ -527,7 +544,8 @@ counts with fractions. ``make chop`` runs the same bench at tt and ff, and
      - 5.73 (8.00)
      - 5.29 (7.39)
      - 6.63 (9.27)
-     - CI run, bench noise, drawn front end
+     - CI run, bench noise, drawn front end, which understates the drawn
+       comparator (section Noise)
    * - the bridge's own noise, after the pair (in one conversion)
      -
      - 1.06 uV (1.50 uV)
@@ -612,7 +630,8 @@ fine LSB, about ±16 mV at typical gain.
      - 0.569
      - 0.891
      - 0.409
-     - CI run, bench model
+     - CI run, bench model. The model understates the fine mode's bow, and
+       on the transistors the INL at ss is above 1 fine LSB
    * - code at 0 mV, first conversion after one discarded step (analog
        residual)
      - ≤ 1 fine LSB
@@ -633,11 +652,12 @@ fine LSB, about ±16 mV at typical gain.
      - 1.13 (0.82)
      - 1.30 (0.93)
      - CI run, bench noise, extracted mux, preamp and bias with the core as
-       schematic
+       schematic, which understates the drawn comparator (section Noise)
 
 The noise in fine mode lands above 1 fine LSB without chop, at 1.13 to
 1.30 fine LSB rms (8.8 to 10.2 uV) over the corners, and below it with chop,
-at 0.82 to 0.93 fine LSB. Ten bits are therefore real only with chop on, or
+at 0.82 to 0.93 fine LSB, with the comparator as schematic (the drawn one is
+noisier, section Noise). Ten bits are therefore real only with chop on, or
 with a little averaging: without chop a code's rms noise is slightly more
 than one of its steps. In microvolts the fine mode is noisier than the
 default mode (9.14 against 8.00 uV at tt), mostly through the ramp's
@@ -654,7 +674,8 @@ the default code before it rose (``make fine-switch`` at ss, +3 mV: 487,
 −3 and +3 mV lie 1 fine LSB from the transistors' at tt (``make
 fine-agreement``). INL is the model's, from its transition levels over
 ±4 mV, as in the default mode; at ss it is 0.89 fine LSB, 0.22 LSB of the
-default mode.
+default mode. The model understates the fine mode's bow, and on the
+transistors the fine mode's INL at ss is above 1 fine LSB.
 
 .. list-table:: The four modes
    :header-rows: 1
@@ -664,7 +685,8 @@ default mode.
      - rate
      - LSB at the input
      - +4 mV reads
-     - noise at tt, estimate from ``.noise`` (CI run, bench noise)
+     - noise at tt, estimate from ``.noise`` (CI run, bench noise, comparator
+       as schematic, which understates the drawn one)
    * - default
      - 0, 0
      - 4464 S/s

@@ -1575,3 +1575,77 @@ conversion pays for:
   operating points a sample, and a sample at ss took 14.1 s with the split
   ramp against 3.2 s with the old one (KLU both, hand runs of the CI run's
   deck); the ramp's output stacks only load the bias there.
+
+Documents against the drawn circuit
+-----------------------------------
+
+A review of the datasheet and README against the drawn circuit found three
+statements that were not true of it, and they now read as follows.
+
+Noise. Bench noise holds the comparator's ramp input and runs the core as
+schematic, and the datasheet had said that the noise meets the stretch limit
+of 10 uV at every corner. In the extracted core (``signoff extract
+signoff/slope_core.toml slope_core``) the second stage's output couples
+5.91 fF onto ``x``, the diode node of the first stage's load mirror, and
+1.68 fF onto ``y``. Through the mirror the first is positive feedback onto
+``y``, which works against the band capacitor ``xcband`` and widens the
+first stage's band. The review's ``.noise`` runs of the extracted comparator
+put the total above 10 uV at ff. No bench of the project runs the drawn
+comparator in ``.noise``, and those runs were not repeated here, so the
+documents give no figure for it. They say that every noise figure
+understates the drawn comparator and that the stretch limit is missed at
+ff.
+
+Power-up. The power-up figures were from ``make powerup`` before the ramp's
+output was split. ``make powerup`` at ss on the present circuit (every block
+extracted, digital clock, KLU, 5 ns steps) stopped at 587.03 us with
+"Timestep too small", at the ramp's release in the first step of the third
+conversion, so it gave no figures. A hand run of the same deck as the
+sign-off wrote it, with only ``.options klu`` taken out, ran through in
+13.6 CPU minutes and reported no time reversal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - conversion ends at
+     - code
+     - analog residual
+   * - 347 and 571 us
+     - overrange
+     - no crossing in a step
+   * - 795 us
+     - −120
+     - −120.60 LSB
+   * - 1019 us
+     - −32
+     - −31.85 LSB
+   * - 1243 us
+     - −9
+     - −9.17 LSB
+   * - 1467 us
+     - −3
+     - −2.72 LSB
+   * - 1691 us
+     - 0
+     - −0.80 LSB
+   * - 1915 us
+     - 0
+     - −0.24 LSB
+
+Each residual is about 0.3 of the one before, against a quarter with the
+ramp before its split. The code is within ±1 from the conversion that ends
+at 1.69 ms, so the README's discard time of 1.7 ms stands, but the residual
+is below 0.5 LSB only from the one that ends at 1.92 ms. The datasheet, the
+README and the comment in ``spice/ramp.spice`` now give these figures. The
+bench still selects KLU through the converter harness, so ``make powerup``
+fails as it stands. Taking KLU out of its deck is the likely fix and was
+not made.
+
+Fine mode's INL. Row fine_inl is defined on the model, whose INL in fine
+mode is 0.569, 0.891 and 0.409 fine LSB at tt, ss and ff. The review ran
+single fine steps of the whole extracted analog part at nine inputs over
+±4 mV and found the transistors' INL at ss above 1 fine LSB, with the bow
+larger than the model's. That run was not repeated here. The model and the
+row stay as they are, and the documents say that the figures are the
+model's, that it understates the fine mode's bow, and that on the
+transistors the fine mode's INL at ss is above 1 fine LSB.

@@ -285,3 +285,10 @@ below do not exist yet, and come with their modes.
        ``capacitance_pf`` printed beside them; tests/test_noise_post.py:
        ``test_doubled_window`` (the white current's part grows by √2),
        ``test_doubled_capacitance`` and ``test_garbled_ramp_fails``.
+   * - H1
+     - The datasheet claimed noise within 10 uV at every corner, power-up
+       figures from before the ramp's split, and the model's fine INL as the
+       circuit's.
+     - low
+     - Reworded for the drawn circuit.
+     - Design notes, section Documents against the drawn circuit.

@@ -14,7 +14,7 @@ xrcas gate iramp vss sky130_fd_pr__res_high_po_0p35 l=150 $ sets the cascode gat
 * gate filter
 * The input branch carries the bias's V-to-I noise at full scale, so the output gate is filtered near 1.3 kHz, below the 2 to 15 kHz band that the ramp window and the difference pass.
 * The filter capacitor returns to vdd and holds the output off while the supply comes up, so after power-up
-* the two steps see the same slope only after about 1.7 ms at ss.
+* the two steps match within 0.5 LSB only from the conversion that ends 1.92 ms after the supply ramp starts, at ss.
 xrfilt0 gate filt0 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt1 filt0 filt1 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm
 xrfilt2 filt1 filt2 vss sky130_fd_pr__res_high_po_0p35 l=1600 $ quarter of 6 mohm

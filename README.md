@@ -46,7 +46,9 @@ loads on the nets between the blocks and kit buffer cells
 the schematic", because the kit buffers have no extracted layout. The raw
 offset and noise benches hold the comparator's ramp input, so they run the
 extracted mux, preamp and bias with the core's three parts as schematic
-("extracted, core schematic"). The V-to-I loop bench opens the loop inside
+("extracted, core schematic"). The drawn comparator's first stage has a
+wider band than the schematic's, so the noise rows understate the drawn
+circuit (datasheet, section Noise). The V-to-I loop bench opens the loop inside
 the bias, so it runs the bias's two halves as schematic with the extracted
 preamp and core as their loads ("bias schematic").
 
@@ -59,8 +61,8 @@ preamp and core as their loads ("bias schematic").
 | supply_ripple: shift of the code at 0 mV, larger of 1 MHz and 1.00446 MHz | ≤ 1 LSB | extracted | 0 | 0 | 0 |
 | power: analog power from VDD, over the 0 mV conversion | ≤ 200 uW | extracted | 98.7 | | |
 | raw_offset: 30 samples, least to greatest | ±3 mV | extracted, core schematic | −0.60 to 1.24 | −0.67 to 1.26 | −0.57 to 1.23 |
-| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic | 8.00 | 7.39 | 9.27 |
-| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic | 8.00 | 7.39 | 9.27 |
+| noise: after the difference, estimate from ``.noise`` | ≤ 16 uV | extracted, core schematic, which understates the drawn comparator | 8.00 | 7.39 | 9.27 |
+| noise_stretch | ≤ 10 uV (stretch) | extracted, core schematic; missed at ff with the drawn comparator | 8.00 | 7.39 | 9.27 |
 | the ramp's window and capacitance in the noise estimate, not a row | | extracted core | 47.8 us, 8.77 pF | 61.0 us, 9.78 pF | 37.4 us, 7.82 pF |
 | vtoi_stability: phase margin | ≥ 45° | bias schematic | 70.2 | 74.2 | 67.8 |
 | bias_startup: 1 us supply ramp | ≤ 20 us | extracted bias, preamp and core | 5.9 | 7.3 | 4.6 |
@@ -73,12 +75,12 @@ preamp and core as their loads ("bias schematic").
 | chop_residual, the project's own: chop mode, analog residual of the first pair at 0 mV | ≤ 0.05 LSB | extracted | | 0.047 | |
 | chop_function, the project's own: chop mode, code at +4 mV of the pair after the bridge steps | 76.8 to 179.2 LSB | extracted | | 162.5 | |
 | chop_model, the project's own: chop mode, model's code at +4 mV | 76.8 to 179.2 LSB | model, from extracted | 130.0 | 162.5 | 102.5 |
-| chop_noise, the project's own: chop mode, noise after the pair, estimate from ``.noise`` | goal ≤ 7.5 uV | extracted, core schematic | 5.73 | 5.29 | 6.63 |
+| chop_noise, the project's own: chop mode, noise after the pair, estimate from ``.noise`` | goal ≤ 7.5 uV | extracted, core schematic, which understates the drawn comparator | 5.73 | 5.29 | 6.63 |
 | fine_function, the project's own: fine mode, code at +4 mV of the first conversion after one discarded step | 307.2 to 716.8 fine LSB | extracted | | 649 | |
 | fine_model, the project's own: fine mode, model's code at +4 mV | 307.2 to 716.8 fine LSB | model, from extracted | 519 | 648 | 408 |
-| fine_inl, the project's own: fine mode, INL over ±4 mV on the model | ≤ 1 fine LSB | model, from extracted | 0.569 | 0.891 | 0.409 |
-| fine_noise, the project's own: fine mode, noise after the difference, estimate from ``.noise`` | ≤ 1 fine LSB (stretch) | extracted, core schematic | 1.17 | 1.13 | 1.30 (missed) |
-| fine_noise_chop, the project's own: fine mode with chop, after the pair | ≤ 1 fine LSB (stretch) | extracted, core schematic | 0.85 | 0.82 | 0.93 |
+| fine_inl, the project's own: fine mode, INL over ±4 mV on the model | ≤ 1 fine LSB | model, from extracted; the model understates the bow, and on the transistors the INL at ss is above 1 fine LSB | 0.569 | 0.891 | 0.409 |
+| fine_noise, the project's own: fine mode, noise after the difference, estimate from ``.noise`` | ≤ 1 fine LSB (stretch) | extracted, core schematic, which understates the drawn comparator | 1.17 | 1.13 | 1.30 (missed) |
+| fine_noise_chop, the project's own: fine mode with chop, after the pair | ≤ 1 fine LSB (stretch) | extracted, core schematic, which understates the drawn comparator | 0.85 | 0.82 | 0.93 |
 
 Each drawn block's own configuration simulates one row on the block alone,
 extracted, fed by the other blocks as schematic:
@@ -219,14 +221,18 @@ saved is in the design notes, section CPU of the sign-off for two cores.
 
 Two runs are kept outside CI, each with every block extracted (its
 cells.spice lists input_mux, preamp, bias and slope_core as extracted by
-Magic); both were run before the ramp's output was split, and not since.
-The fine mode's make targets are recorded in the design notes, section Fine
-mode's model and benches. ``make powerup`` at ss converts 0 mV after a 10 us supply ramp: the
-conversions ending 0.80 to 1.92 ms after the ramp starts read −83, −20, −6,
-−2, −1 and 0, and the analog residual is below 0.5 LSB from the one ending at
-1.69 ms (section Timing). ``make crossings`` runs each block's shortest bench
-at the crossings of the ranges; every row was met, in 25.5 minutes of wall
-time (design notes, section Crossings run with every block drawn).
+Magic). The fine mode's make targets are recorded in the design notes,
+section Fine mode's model and benches. ``make powerup`` at ss converts 0 mV
+after a 10 us supply ramp. On the present circuit it fails, stopping at
+587 us with a time step too small under the KLU solver that the converter
+harness selects. A hand run of its deck with ngspice's default solver ran
+through, and its conversions ending 0.80 to 1.92 ms after the ramp starts
+read −120, −32, −9, −3, 0 and 0, with the analog residual below 0.5 LSB from
+the one ending at 1.92 ms (section Timing, and design notes, section
+Documents against the drawn circuit). ``make crossings`` runs each block's
+shortest bench at the crossings of the ranges; before the ramp's output was
+split, and not since, every row was met, in 25.5 minutes of wall time
+(design notes, section Crossings run with every block drawn).
 
 ## Blocks
 
@@ -355,8 +361,10 @@ counts or sees ``comp`` high at its first count.
 The ramp mirror's gate is filtered with a 120 us time constant. At power-up
 the filter capacitor, which returns to vdd, holds the mirror off, so the ramp
 current settles over many steps. Conversions that end less than 1.7 ms after
-the supply ramp starts read off (−83, −20, −6 and −2 LSB at 0 mV at ss, every
-block extracted), and must be discarded.
+the supply ramp starts read off (−120, −32, −9 and −3 LSB at 0 mV at ss, every
+block extracted), and must be discarded. The one that ends at 1.69 ms reads 0
+but still has an analog residual of −0.80 LSB, and the residual is below
+0.5 LSB only from the one that ends at 1.92 ms.
 
 ## Modes
 
@@ -383,7 +391,7 @@ change of ``chop`` while enabled ends the conversion in progress without
 | rate | 4464 S/s | 4464 S/s, each pair overlapping the one before |
 | code at +4 mV, ss (CI run, extracted) | 162 | 162.5 |
 | analog residual at 0 mV, ss, first conversion or first pair (CI run, extracted) | −0.13 LSB (−0.04 LSB for the second) | 0.047 LSB |
-| noise, estimate from ``.noise``, tt / ss / ff (CI run) | 8.00 / 7.39 / 9.27 uV | 5.73 / 5.29 / 6.63 uV |
+| noise, estimate from ``.noise``, tt / ss / ff (CI run, comparator as schematic, which understates the drawn one) | 8.00 / 7.39 / 9.27 uV | 5.73 / 5.29 / 6.63 uV |
 
 The datasheet's section Chop mode has the rest of its figures, and the design
 notes the choice of the half-LSB bit and the first pair's residual.
@@ -399,7 +407,7 @@ with one discarded step, and the two modes combine. ``code`` saturates at
 +2047 and −2048 with ``overrange`` when a fine difference or a chopped fine
 sum does not fit (F3).
 
-| mode | ``fine``, ``chop`` | rate | LSB at the input | first ``ready`` after a start | noise at tt, estimate from ``.noise`` (CI run) |
+| mode | ``fine``, ``chop`` | rate | LSB at the input | first ``ready`` after a start | noise at tt, estimate from ``.noise`` (CI run, comparator as schematic, which understates the drawn one) |
 |---|---|---|---|---|---|
 | default | 0, 0 | 4464 S/s | 31.25 uV | 336 us | 8.00 uV, 0.26 LSB |
 | chop | 0, 1 | 4464 S/s | 31.25 uV, code in half LSB | 560 us | 5.73 uV, 0.18 LSB |
@@ -410,9 +418,12 @@ At +4 mV the fine mode reads 649 at ss on the whole extracted converter
 (row fine_function, CI run) and 519 and 410 at tt and ff (``make fine``);
 the model reads 519, 648 and 408, with an INL of 0.57, 0.89 and 0.41 fine
 LSB (rows fine_model and fine_inl). Its first conversion at 0 mV reads 0, 1
-and 0 (``make fine-zero``). Without chop the noise estimate is 1.13 to
+and 0 (``make fine-zero``). The INL figures are the model's, and the model
+understates the fine mode's bow. On the transistors the fine mode's INL at
+ss is above 1 fine LSB. Without chop the noise estimate is 1.13 to
 1.30 fine LSB rms, above one step; with chop it is 0.82 to 0.93 fine LSB
-(stretch rows fine_noise and fine_noise_chop). The fine mode costs 108 cells
+(stretch rows fine_noise and fine_noise_chop, comparator as schematic,
+which understates the drawn one). The fine mode costs 108 cells
 of logic and the ramp's split output, 80 mirror units in place of 5.
 
 The datasheet's section Fine mode has the rest of its figures. Power-down of
@@ -431,7 +442,7 @@ make test       # pytest, then the whole sign-off of each block's configuration 
 make cpu-table  # after make test: each bench's CPU minutes at each corner
 make layout     # every block's GDS alone
 make picture    # the layout pictures in doc/
-make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss
+make powerup    # outside CI: conversions at 0 mV after a 10 us supply ramp, at ss (fails as it stands, section Results)
 make chop       # outside CI: bench chop at tt and ff
 make chop-mismatch  # outside CI: bench chop at ss over six mismatch samples
 make fine       # outside CI: the fine mode's code at +4 mV at tt and ff
